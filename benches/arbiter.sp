@@ -1,0 +1,198 @@
+* arbiter dead zone: edges found by bisection on the skew between a and b
+
+* supplies
+vsup vdd 0 {vdd}
+vdig vddd 0 {vddd}
+vgnd vss 0 0
+
+* Edge times of the two sources. skew is the applied delay of b behind a; the figures use
+* the skew measured at the 50 % crossings of a and b.
+.param skew=0 tstart=100p tedge=50p rsource=2k
+
+* sources, a 50 ps ramp through about the on-resistance of a stage switch
+vsrca srca vss pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
+vsrcb srcb vss pwl(0 0 {tstart+skew} 0 {tstart+skew+tedge} {vdd})
+rsrca srca ina {rsource}
+rsrcb srcb inb {rsource}
+
+* last array stage on each path
+xbufa ina a vdd vss dbuf
+xbufb inb b vdd vss dbuf
+
+* device under test
+xdut a b q1 q2 vdd vss arbiter
+
+* parity switch, straight, into the loop gate as in the core
+xparity a b fba fbb vss vdd vss tgswitch
+xgate fba fbb vdd vdd loopa loopb vdd vss loopgate
+cfba fba vss 5f
+cfbb fbb vss 5f
+
+* controller buffers on the arbiter inputs and outputs
+xosca osca a vddd vss sg13g2_buf_1
+xoscb oscb b vddd vss sg13g2_buf_1
+xreada read1 q1 vddd vss sg13g2_buf_1
+xreadb read2 q2 vddd vss sg13g2_buf_1
+
+* Wire loads as in the core: about 10 um from the array end to the arbiter and the
+* controller buffer (2 fF), the same on both paths.
+cwirea a vss 2f
+cwireb b vss 2f
+
+* Both outputs start high, a pair that no decision leaves, so an unwritten slave shows.
+* The master stages are set by the low inputs, so the operating point holds no open latch.
+.ic v(q1)={vdd} v(q2)={vdd}
+
+.control
+set num_threads=1
+save a b q1 q2 vdd
+
+* search state, kept in the constant plot across runs
+let skew_applied = 0
+let skew_ps = 0
+let supply = 0
+let half = 0
+let ta = 0
+let tb = 0
+let level1 = 0
+let level2 = 0
+let late1 = 0
+let late2 = 0
+let trial = 0
+let width1 = 0
+let width2 = 0
+let target = 0
+let slope = 0
+let lo1 = 0
+let hi1 = 0
+let lo2 = 0
+let hi2 = 0
+let lo1_applied = 0
+let hi1_applied = 0
+let lo2_applied = 0
+let hi2_applied = 0
+
+* Bracket ends in measured skew (ps) with their applied skew (s). q1 is low at lo1 and high
+* at hi1, q2 is high at lo2 and low at hi2. An end that no trial has set stays at 1000 ps.
+let lo1 = -1000
+let hi1 = 1000
+let lo2 = -1000
+let hi2 = 1000
+
+echo "skew_ps q1_v q2_v supply_v" > arbiter_trials.txt
+
+* Trials 0 and 1 sit at the bracket ends. Each later trial halves the wider of the two
+* brackets. Its applied skew is interpolated from the applied and measured skews of the
+* bracket ends, since a and b differ from the sources by the delay of their own buffers.
+while trial < 30
+  if trial = 0
+    let skew_applied = -40e-12
+  end
+  if trial = 1
+    let skew_applied = 40e-12
+  end
+  if trial > 1
+    let width1 = hi1 - lo1
+    let width2 = hi2 - lo2
+    if abs(lo1) > 999 | abs(hi1) > 999 | abs(lo2) > 999 | abs(hi2) > 999
+      echo "the first two trials do not bracket both edges, the search stops"
+      break
+    end
+    if width1 < 0.1
+      if width2 < 0.1
+        break
+      end
+    end
+    if width1 >= width2
+      let target = (lo1 + hi1) / 2
+      let slope = (hi1_applied - lo1_applied) / (hi1 - lo1)
+      let skew_applied = lo1_applied + slope * (target - lo1)
+    else
+      let target = (lo2 + hi2) / 2
+      let slope = (hi2_applied - lo2_applied) / (hi2 - lo2)
+      let skew_applied = lo2_applied + slope * (target - lo2)
+    end
+  end
+
+  alterparam skew = $&skew_applied
+  reset
+  tran 10p 3n
+
+  * A failed measure keeps its last value, so each is cleared first and checked after.
+  let supply = -1
+  let ta = -1
+  let tb = -1
+  let level1 = -1
+  let level2 = -1
+  let late1 = -1
+  let late2 = -1
+  meas tran supply find v(vdd) at=50p
+  let half = supply / 2
+  meas tran ta when v(a)=$&half rise=1
+  meas tran tb when v(b)=$&half rise=1
+  meas tran level1 find v(q1) at=2.8n
+  meas tran level2 find v(q2) at=2.8n
+  meas tran late1 find v(q1) at=3n
+  meas tran late2 find v(q2) at=3n
+  if ta < 0
+    echo "Error: a never crossed half the supply"
+    quit
+  end
+  if tb < 0
+    echo "Error: b never crossed half the supply"
+    quit
+  end
+  if level1 < -0.5
+    echo "Error: q1 was not read"
+    quit
+  end
+  if level2 < -0.5
+    echo "Error: q2 was not read"
+    quit
+  end
+
+  * An output that still moves between the two reads is not settled.
+  if abs(late1 - level1) > 0.1 * supply
+    echo "Error: q1 still settling at the end of trial $&trial"
+    quit
+  end
+  if abs(late2 - level2) > 0.1 * supply
+    echo "Error: q2 still settling at the end of trial $&trial"
+    quit
+  end
+
+  let skew_ps = (tb - ta) * 1e12
+  echo "$&skew_ps $&late1 $&late2 $&supply" >> arbiter_trials.txt
+
+  * narrow the brackets that this trial falls inside
+  if skew_ps > lo1
+    if skew_ps < hi1
+      if late1 > half
+        let hi1 = skew_ps
+        let hi1_applied = skew_applied
+      else
+        let lo1 = skew_ps
+        let lo1_applied = skew_applied
+      end
+    end
+  end
+  if skew_ps > lo2
+    if skew_ps < hi2
+      if late2 > half
+        let lo2 = skew_ps
+        let lo2_applied = skew_applied
+      else
+        let hi2 = skew_ps
+        let hi2_applied = skew_applied
+      end
+    end
+  end
+
+  destroy $curplot
+  let trial = trial + 1
+end
+
+echo "arbiter_trials = $&trial"
+.endc
+
+.end

@@ -1,0 +1,76 @@
+* atrloopkey whole loop with the controller, two challenges
+.include $ROOT/spice/sor.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ctrl.spice
+.include $ROOT/benches/harness.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model ctrl_cosim d_cosim simulation="$ROOT/build/cosim/puf_ctrl_cosim.so" delay=1p
+
+.control
+set num_threads=1
+save v(outa) v(outb) v(launch) v(done) v(response) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) i(vdd)
+let supply = @vdd[dc]
+let half = @vddd[dc] / 2
+let level = @vddd[dc] * 0.9
+let failures = 0
+let energy_sum = 0
+let index = 0
+
+while index lt 2
+  if index gt 0
+    alterparam case = $&index
+    reset
+  end
+  delete all
+  stop when v(done) gt $&level
+  tran 10p 300n
+
+  * phase at the first two falling arrivals and the first rising one
+  meas tran fall_a1 when v(outa)=$&half fall=1
+  meas tran fall_b1 when v(outb)=$&half fall=1
+  meas tran fall_a2 when v(outa)=$&half fall=2
+  meas tran fall_b2 when v(outb)=$&half fall=2
+  meas tran rise_a1 when v(outa)=$&half rise=1
+  meas tran rise_b1 when v(outb)=$&half rise=1
+  let dosc = (fall_a2 - fall_b2) - (fall_a1 - fall_b1)
+  let phase1 = rise_a1 - rise_b1
+  let offset = phase1 - dosc
+
+  * result at done
+  let last = length(time) - 1
+  let finished = v(done)[last] gt half
+  let response = v(response)[last] gt half
+  let unreliable = v(unreliable)[last] gt half
+  let count = (v(count0)[last] gt half) + 2 * (v(count1)[last] gt half) + 4 * (v(count2)[last] gt half)
+  let count = count + 8 * (v(count3)[last] gt half) + 16 * (v(count4)[last] gt half) + 32 * (v(count5)[last] gt half)
+  let decided = finished and not unreliable
+  let wrong_sign = decided and ((response and (dosc gt 0)) or (not response and (dosc lt 0)))
+  let failures = failures + not finished + wrong_sign
+
+  * analog supply energy from launch to done
+  meas tran launch_time when v(launch)=$&half rise=1
+  meas tran done_time when v(done)=$&half rise=1
+  meas tran charge integ i(vdd) from=launch_time to=done_time
+  let energy = -charge * supply
+  let energy_sum = energy_sum + energy
+
+  let dosc_ps = dosc * 1e12
+  let offset_ps = offset * 1e12
+  let passes = 2 * count + 1
+  let energy_case_pj = energy * 1e12
+  echo "dosc_ps_case$&index = $&dosc_ps"
+  echo "s_ps_case$&index = $&offset_ps"
+  echo "count_case$&index = $&count"
+  echo "passes_case$&index = $&passes"
+  echo "response_case$&index = $&response"
+  echo "unreliable_case$&index = $&unreliable"
+  echo "finished_case$&index = $&finished"
+  echo "energy_pj_case$&index = $&energy_case_pj"
+  let index = index + 1
+end
+
+let energy_pj = energy_sum / 2 * 1e12
+echo "failures = $&failures"
+echo "energy_pj = $&energy_pj"
+.endc
+.end

@@ -1,0 +1,139 @@
+// Reset test of puf_ctrl for a four-state simulator
+
+`timescale 1ns / 1fs
+
+module puf_ctrl_reset_tb;
+
+  localparam int Width = 1 + 32 + 1 + 1 + 1 + 1 + 6;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'bx;
+  logic        start = 1'bx;
+  logic [31:0] challenge = 'x;
+  logic        launch;
+  logic [31:0] sel;
+  logic        par;
+  logic        done;
+  logic        response;
+  logic        unreliable;
+  logic [5:0]  count;
+
+  // Loop inputs stay unknown until the loop model takes over
+  logic        from_loop = 1'b0;
+  logic        loop_osc, loop_q1, loop_q2;
+  logic        osc, q1, q2;
+
+  logic        watching = 1'b0;
+  logic [Width-1:0] outputs;
+  logic [Width-1:0] ever_unknown = '0;
+  int          failures = 0;
+
+  assign osc = from_loop ? loop_osc : 1'bx;
+  assign q1  = from_loop ? loop_q1 : 1'bx;
+  assign q2  = from_loop ? loop_q2 : 1'bx;
+  assign outputs = {launch, sel, par, done, response, unreliable, count};
+
+  puf_ctrl dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .start(start),
+      .challenge(challenge),
+      .osc(osc),
+      .q1(q1),
+      .q2(q2),
+      .launch(launch),
+      .sel(sel),
+      .par(par),
+      .done(done),
+      .response(response),
+      .unreliable(unreliable),
+      .count(count)
+  );
+
+  loop_model loop (
+      .launch(launch),
+      .osc(loop_osc),
+      .q1(loop_q1),
+      .q2(loop_q2)
+  );
+
+  always #2.5ns clk = ~clk;
+
+  // Every output change after the first reset is checked for X and Z
+  always @(outputs or posedge clk or negedge clk) begin
+    if (watching)
+      for (int i = 0; i < Width; i++) if ($isunknown(outputs[i])) ever_unknown[i] = 1'b1;
+  end
+
+  task automatic expect_cleared(input int label);
+    if (outputs !== '0) begin
+      failures++;
+      $display("FAIL %0t reset point %0d: outputs %b", $realtime, label, outputs);
+    end
+  endtask
+
+  task automatic readout(input logic [31:0] value, input int label);
+    @(negedge clk);
+    challenge = value;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    challenge = 'x;
+    for (int i = 0; i < 400 && done !== 1'b1; i++) @(negedge clk);
+    if (done !== 1'b1) begin
+      failures++;
+      $display("FAIL %0t readout %0d: no done", $realtime, label);
+    end
+  endtask
+
+  initial begin
+    // Reset with every input unknown and the clock running
+    #1ns rst_n = 1'b0;
+    #0.1ns watching = 1'b1;
+    expect_cleared(1);
+    repeat (3) @(negedge clk);
+    expect_cleared(2);
+
+    // Release with the challenge and the loop still unknown
+    start = 1'b0;
+    #1.2ns rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    expect_cleared(3);
+
+    // A readout, then reset in the middle of the next one
+    from_loop = 1'b1;
+    loop.step_ps = 1.0;
+    readout(32'hC001_0001, 1);
+    loop.step_ps = 0.1;
+    @(negedge clk);
+    challenge = 32'h0000_0003;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    challenge = 'x;
+    repeat (7) @(posedge clk);
+    #1.7ns rst_n = 1'b0;
+    #0.1ns expect_cleared(4);
+    repeat (3) @(negedge clk);
+    expect_cleared(5);
+    #0.4ns rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    expect_cleared(6);
+
+    // Reset while done is high
+    loop.step_ps = -2.0;
+    readout(32'h8000_0001, 2);
+    repeat (2) @(negedge clk);
+    #0.3ns rst_n = 1'b0;
+    #0.1ns expect_cleared(7);
+    #2ns rst_n = 1'b1;
+    loop.step_ps = 3.0;
+    readout(32'h0000_00FF, 3);
+    repeat (4) @(negedge clk);
+
+    $display("reset failures = %0d", failures);
+    $display("reset_unknowns = %0d", $countones(ever_unknown));
+    $finish;
+  end
+
+endmodule
