@@ -7,7 +7,7 @@ vgnd vss 0 0
 
 * Edge times of the two sources. skew is the applied delay of b behind a; the figures use
 * the skew measured at the 50 % crossings of a and b.
-.param skew=0 tstart=100p tedge=50p rsource=2k
+.param skew=0 tstart=150p tedge=50p rsource=2k
 
 * sources, a 50 ps ramp through about the on-resistance of a stage switch
 vsrca srca vss pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
@@ -22,7 +22,7 @@ xbufb inb b vdd vss dbuf
 * device under test
 xdut a b q1 q2 vdd vss arbiter
 
-* parity switch, straight, into the loop gate as in the core
+* parity switch, straight, into a launched loop gate as in the core
 xparity a b fba fbb vss vdd vss tgswitch
 xgate fba fbb vdd vdd loopa loopb vdd vss loopgate
 cfba fba vss 5f
@@ -79,17 +79,17 @@ let hi1 = 1000
 let lo2 = -1000
 let hi2 = 1000
 
-echo "skew_ps q1_v q2_v supply_v" > arbiter_trials.txt
+echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials.csv
 
 * Trials 0 and 1 sit at the bracket ends. Each later trial halves the wider of the two
 * brackets. Its applied skew is interpolated from the applied and measured skews of the
 * bracket ends, since a and b differ from the sources by the delay of their own buffers.
 while trial < 30
   if trial = 0
-    let skew_applied = -40e-12
+    let skew_applied = -100e-12
   end
   if trial = 1
-    let skew_applied = 40e-12
+    let skew_applied = 100e-12
   end
   if trial > 1
     let width1 = hi1 - lo1
@@ -116,7 +116,7 @@ while trial < 30
 
   alterparam skew = $&skew_applied
   reset
-  tran 10p 3n
+  tran 5p 3n
 
   * A failed measure keeps its last value, so each is cleared first and checked after.
   let supply = -1
@@ -127,13 +127,17 @@ while trial < 30
   let late1 = -1
   let late2 = -1
   meas tran supply find v(vdd) at=50p
+  if supply < 0
+    echo "Error: the supply was not read"
+    quit
+  end
   let half = supply / 2
   meas tran ta when v(a)=$&half rise=1
   meas tran tb when v(b)=$&half rise=1
-  meas tran level1 find v(q1) at=2.8n
-  meas tran level2 find v(q2) at=2.8n
-  meas tran late1 find v(q1) at=3n
-  meas tran late2 find v(q2) at=3n
+  meas tran level1 find v(q1) at=2.7n
+  meas tran level2 find v(q2) at=2.7n
+  meas tran late1 find v(q1) at=2.9n
+  meas tran late2 find v(q2) at=2.9n
   if ta < 0
     echo "Error: a never crossed half the supply"
     quit
@@ -162,7 +166,7 @@ while trial < 30
   end
 
   let skew_ps = (tb - ta) * 1e12
-  echo "$&skew_ps $&late1 $&late2 $&supply" >> arbiter_trials.txt
+  echo "$&skew_ps,$&late1,$&late2,$&supply" >> arbiter_trials.csv
 
   * narrow the brackets that this trial falls inside
   if skew_ps > lo1
@@ -192,6 +196,11 @@ while trial < 30
   let trial = trial + 1
 end
 
+let width1 = hi1 - lo1
+let width2 = hi2 - lo2
+if width1 >= 0.1 | width2 >= 0.1
+  echo "Error: the search ended with an edge bracket of $&width1 ps and $&width2 ps"
+end
 echo "arbiter_trials = $&trial"
 .endc
 

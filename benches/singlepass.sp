@@ -15,7 +15,7 @@ vdig vddd 0 {vddd}
 vgnd vss 0 0
 
 * launch, one kit buffer for both loop-gate inputs
-vlaunch launch_source vss pwl(0 0 200p 0 250p {vddd})
+vlaunch launch_source vss pwl(0 0 300p 0 350p {vddd})
 rlaunch launch_source launch_in 200
 xlaunch launch launch_in vddd vss sg13g2_buf_2
 
@@ -66,11 +66,18 @@ xcore launch launch par c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c1
 xosca osca outa vddd vss sg13g2_buf_1
 xoscb oscb outb vddd vss sg13g2_buf_1
 
-* At rest the array idles high with every buffer's middle node low. Without these nodesets
-* the operating point of the 64 inverters in series needs gmin stepping, some 3000 iterations.
-.nodeset v(xcore.ina)={vdd} v(xcore.inb)={vdd} v(xcore.fba)={vdd} v(xcore.fbb)={vdd}
+* At rest the array idles high with every buffer's middle node low. The transient starts from
+* these levels (uic) without an operating point, because Newton's method on the 64 inverters
+* in series needs thousands of iterations and fails at ss_cold for some mismatch samples. The
+* nodes left out settle well before launch, and every measure waits for the launch (td).
+.ic v(launch)=0 v(par)={vddd}
+.ic v(c0)={vddd} v(c1)=0 v(c2)={vddd} v(c3)={vddd} v(c4)=0 v(c5)=0 v(c6)={vddd} v(c7)={vddd}
++ v(c8)={vddd} v(c9)=0 v(c10)=0 v(c11)=0 v(c12)={vddd} v(c13)={vddd} v(c14)={vddd} v(c15)={vddd}
++ v(c16)=0 v(c17)=0 v(c18)=0 v(c19)=0 v(c20)={vddd} v(c21)={vddd} v(c22)={vddd} v(c23)=0
++ v(c24)=0 v(c25)={vddd} v(c26)={vddd} v(c27)=0 v(c28)=0 v(c29)={vddd} v(c30)=0 v(c31)={vddd}
+.ic v(xcore.ina)={vdd} v(xcore.inb)={vdd} v(xcore.fba)={vdd} v(xcore.fbb)={vdd}
 + v(outa)={vdd} v(outb)={vdd}
-.nodeset v(xcore.xsor.a1)={vdd} v(xcore.xsor.a2)={vdd} v(xcore.xsor.a3)={vdd} v(xcore.xsor.a4)={vdd}
+.ic v(xcore.xsor.a1)={vdd} v(xcore.xsor.a2)={vdd} v(xcore.xsor.a3)={vdd} v(xcore.xsor.a4)={vdd}
 + v(xcore.xsor.a5)={vdd} v(xcore.xsor.a6)={vdd} v(xcore.xsor.a7)={vdd} v(xcore.xsor.a8)={vdd}
 + v(xcore.xsor.a9)={vdd} v(xcore.xsor.a10)={vdd} v(xcore.xsor.a11)={vdd} v(xcore.xsor.a12)={vdd}
 + v(xcore.xsor.a13)={vdd} v(xcore.xsor.a14)={vdd} v(xcore.xsor.a15)={vdd} v(xcore.xsor.a16)={vdd}
@@ -78,7 +85,7 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 + v(xcore.xsor.a21)={vdd} v(xcore.xsor.a22)={vdd} v(xcore.xsor.a23)={vdd} v(xcore.xsor.a24)={vdd}
 + v(xcore.xsor.a25)={vdd} v(xcore.xsor.a26)={vdd} v(xcore.xsor.a27)={vdd} v(xcore.xsor.a28)={vdd}
 + v(xcore.xsor.a29)={vdd} v(xcore.xsor.a30)={vdd} v(xcore.xsor.a31)={vdd}
-.nodeset v(xcore.xsor.b1)={vdd} v(xcore.xsor.b2)={vdd} v(xcore.xsor.b3)={vdd} v(xcore.xsor.b4)={vdd}
+.ic v(xcore.xsor.b1)={vdd} v(xcore.xsor.b2)={vdd} v(xcore.xsor.b3)={vdd} v(xcore.xsor.b4)={vdd}
 + v(xcore.xsor.b5)={vdd} v(xcore.xsor.b6)={vdd} v(xcore.xsor.b7)={vdd} v(xcore.xsor.b8)={vdd}
 + v(xcore.xsor.b9)={vdd} v(xcore.xsor.b10)={vdd} v(xcore.xsor.b11)={vdd} v(xcore.xsor.b12)={vdd}
 + v(xcore.xsor.b13)={vdd} v(xcore.xsor.b14)={vdd} v(xcore.xsor.b15)={vdd} v(xcore.xsor.b16)={vdd}
@@ -86,7 +93,7 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 + v(xcore.xsor.b21)={vdd} v(xcore.xsor.b22)={vdd} v(xcore.xsor.b23)={vdd} v(xcore.xsor.b24)={vdd}
 + v(xcore.xsor.b25)={vdd} v(xcore.xsor.b26)={vdd} v(xcore.xsor.b27)={vdd} v(xcore.xsor.b28)={vdd}
 + v(xcore.xsor.b29)={vdd} v(xcore.xsor.b30)={vdd} v(xcore.xsor.b31)={vdd}
-.nodeset v(xcore.xsor.sa0)={vdd} v(xcore.xsor.sa1)={vdd} v(xcore.xsor.sa2)={vdd} v(xcore.xsor.sa3)={vdd}
+.ic v(xcore.xsor.sa0)={vdd} v(xcore.xsor.sa1)={vdd} v(xcore.xsor.sa2)={vdd} v(xcore.xsor.sa3)={vdd}
 + v(xcore.xsor.sa4)={vdd} v(xcore.xsor.sa5)={vdd} v(xcore.xsor.sa6)={vdd} v(xcore.xsor.sa7)={vdd}
 + v(xcore.xsor.sa8)={vdd} v(xcore.xsor.sa9)={vdd} v(xcore.xsor.sa10)={vdd} v(xcore.xsor.sa11)={vdd}
 + v(xcore.xsor.sa12)={vdd} v(xcore.xsor.sa13)={vdd} v(xcore.xsor.sa14)={vdd} v(xcore.xsor.sa15)={vdd}
@@ -94,7 +101,7 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 + v(xcore.xsor.sa20)={vdd} v(xcore.xsor.sa21)={vdd} v(xcore.xsor.sa22)={vdd} v(xcore.xsor.sa23)={vdd}
 + v(xcore.xsor.sa24)={vdd} v(xcore.xsor.sa25)={vdd} v(xcore.xsor.sa26)={vdd} v(xcore.xsor.sa27)={vdd}
 + v(xcore.xsor.sa28)={vdd} v(xcore.xsor.sa29)={vdd} v(xcore.xsor.sa30)={vdd} v(xcore.xsor.sa31)={vdd}
-.nodeset v(xcore.xsor.sb0)={vdd} v(xcore.xsor.sb1)={vdd} v(xcore.xsor.sb2)={vdd} v(xcore.xsor.sb3)={vdd}
+.ic v(xcore.xsor.sb0)={vdd} v(xcore.xsor.sb1)={vdd} v(xcore.xsor.sb2)={vdd} v(xcore.xsor.sb3)={vdd}
 + v(xcore.xsor.sb4)={vdd} v(xcore.xsor.sb5)={vdd} v(xcore.xsor.sb6)={vdd} v(xcore.xsor.sb7)={vdd}
 + v(xcore.xsor.sb8)={vdd} v(xcore.xsor.sb9)={vdd} v(xcore.xsor.sb10)={vdd} v(xcore.xsor.sb11)={vdd}
 + v(xcore.xsor.sb12)={vdd} v(xcore.xsor.sb13)={vdd} v(xcore.xsor.sb14)={vdd} v(xcore.xsor.sb15)={vdd}
@@ -102,7 +109,7 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 + v(xcore.xsor.sb20)={vdd} v(xcore.xsor.sb21)={vdd} v(xcore.xsor.sb22)={vdd} v(xcore.xsor.sb23)={vdd}
 + v(xcore.xsor.sb24)={vdd} v(xcore.xsor.sb25)={vdd} v(xcore.xsor.sb26)={vdd} v(xcore.xsor.sb27)={vdd}
 + v(xcore.xsor.sb28)={vdd} v(xcore.xsor.sb29)={vdd} v(xcore.xsor.sb30)={vdd} v(xcore.xsor.sb31)={vdd}
-.nodeset v(xcore.xsor.xbufa0.mid)=0 v(xcore.xsor.xbufa1.mid)=0 v(xcore.xsor.xbufa2.mid)=0
+.ic v(xcore.xsor.xbufa0.mid)=0 v(xcore.xsor.xbufa1.mid)=0 v(xcore.xsor.xbufa2.mid)=0
 + v(xcore.xsor.xbufa3.mid)=0 v(xcore.xsor.xbufa4.mid)=0 v(xcore.xsor.xbufa5.mid)=0
 + v(xcore.xsor.xbufa6.mid)=0 v(xcore.xsor.xbufa7.mid)=0 v(xcore.xsor.xbufa8.mid)=0
 + v(xcore.xsor.xbufa9.mid)=0 v(xcore.xsor.xbufa10.mid)=0 v(xcore.xsor.xbufa11.mid)=0
@@ -113,7 +120,7 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 + v(xcore.xsor.xbufa24.mid)=0 v(xcore.xsor.xbufa25.mid)=0 v(xcore.xsor.xbufa26.mid)=0
 + v(xcore.xsor.xbufa27.mid)=0 v(xcore.xsor.xbufa28.mid)=0 v(xcore.xsor.xbufa29.mid)=0
 + v(xcore.xsor.xbufa30.mid)=0 v(xcore.xsor.xbufa31.mid)=0
-.nodeset v(xcore.xsor.xbufb0.mid)=0 v(xcore.xsor.xbufb1.mid)=0 v(xcore.xsor.xbufb2.mid)=0
+.ic v(xcore.xsor.xbufb0.mid)=0 v(xcore.xsor.xbufb1.mid)=0 v(xcore.xsor.xbufb2.mid)=0
 + v(xcore.xsor.xbufb3.mid)=0 v(xcore.xsor.xbufb4.mid)=0 v(xcore.xsor.xbufb5.mid)=0
 + v(xcore.xsor.xbufb6.mid)=0 v(xcore.xsor.xbufb7.mid)=0 v(xcore.xsor.xbufb8.mid)=0
 + v(xcore.xsor.xbufb9.mid)=0 v(xcore.xsor.xbufb10.mid)=0 v(xcore.xsor.xbufb11.mid)=0
@@ -135,6 +142,8 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 * element. The node is held, so its load does not enter.
 vsup vdd 0 {vdd}
 vgnd vss 0 0
+
+* .noise refers its input to a source with an AC value
 vhalf half vss {vdd/2} ac 1
 
 * loop gate with launch high, driven on its feedback input
@@ -167,7 +176,8 @@ vsparityb nzparity_b half 0
 hsparitya nzsense_paritya vss vsparitya 1
 hsparityb nzsense_parityb vss vsparityb 1
 
-* first buffer inverter, driven on the buffer input, sensed at the middle node
+* First buffer inverter, driven on the buffer input, sensed at the middle node. That node has
+* no pin, so the sense source reaches it by its name in dbuf.
 vnzfirsta nzfirst_ina vss 0
 vnzfirstb nzfirst_inb vss 0
 xnzfirsta nzfirst_ina nzfirst_outa vdd vss dbuf
@@ -177,7 +187,7 @@ vsfirstb xnzfirstb.mid half 0
 hsfirsta nzsense_firsta vss vsfirsta 1
 hsfirstb nzsense_firstb vss vsfirstb 1
 
-* second buffer inverter, driven on the middle node, sensed at the buffer output
+* second buffer inverter, driven on the middle node by name, sensed at the buffer output
 xnzseconda vss nzsecond_a vdd vss dbuf
 xnzsecondb vss nzsecond_b vdd vss dbuf
 vnzseconda xnzseconda.mid vss 0
@@ -199,7 +209,7 @@ save v(vdd) v(outa) v(outb)
 * Three passes. Each stop halts the transient at the end of one pass, so the run ends
 * after pass 3 at every corner. 40 ns is far beyond three passes at ss_cold.
 stop when v(outa) < 0.3
-tran 5p 40n
+tran 5p 40n uic
 let pass_end = time[length(time) - 1]
 if pass_end < 39n
   delete all
@@ -225,12 +235,12 @@ let low = v(vdd)[0] / 10
 let high = v(vdd)[0] * 9 / 10
 
 * skew at the end of each pass
-meas tran ta1 when v(outa)=$&half fall=1
-meas tran tb1 when v(outb)=$&half fall=1
-meas tran ta2 when v(outa)=$&half rise=1
-meas tran tb2 when v(outb)=$&half rise=1
-meas tran ta3 when v(outa)=$&half fall=2
-meas tran tb3 when v(outb)=$&half fall=2
+meas tran ta1 when v(outa)=$&half fall=1 td=300p
+meas tran tb1 when v(outb)=$&half fall=1 td=300p
+meas tran ta2 when v(outa)=$&half rise=1 td=300p
+meas tran tb2 when v(outb)=$&half rise=1 td=300p
+meas tran ta3 when v(outa)=$&half fall=2 td=300p
+meas tran tb3 when v(outb)=$&half fall=2 td=300p
 let skew1_ps = (tb1 - ta1) * 1e12
 let skew2_ps = (tb2 - ta2) * 1e12
 let skew3_ps = (tb3 - ta3) * 1e12
@@ -242,51 +252,51 @@ print skew1_ps skew_pass2_ps skew_pass3_ps dosc_ps pass_ns
 
 * Edges for the jitter estimate, pass 2 rising and pass 3 falling at the array nodes. Each
 * element's transition (10 to 90 %) and its input at the moment its node crosses vdd/2.
-meas tran tr_gate_a_2 trig v(xcore.ina) val=$&low rise=1 targ v(xcore.ina) val=$&high rise=1
-meas tran tr_gate_b_2 trig v(xcore.inb) val=$&low rise=1 targ v(xcore.inb) val=$&high rise=1
-meas tran tr_gate_a_3 trig v(xcore.ina) val=$&high fall=2 targ v(xcore.ina) val=$&low fall=2
-meas tran tr_gate_b_3 trig v(xcore.inb) val=$&high fall=2 targ v(xcore.inb) val=$&low fall=2
-meas tran in_gate_a_2 find v(xcore.fba) when v(xcore.ina)=$&half rise=1
-meas tran in_gate_b_2 find v(xcore.fbb) when v(xcore.inb)=$&half rise=1
-meas tran in_gate_a_3 find v(xcore.fba) when v(xcore.ina)=$&half fall=2
-meas tran in_gate_b_3 find v(xcore.fbb) when v(xcore.inb)=$&half fall=2
+meas tran tr_gate_a_2 trig v(xcore.ina) val=$&low rise=1 td=300p targ v(xcore.ina) val=$&high rise=1 td=300p
+meas tran tr_gate_b_2 trig v(xcore.inb) val=$&low rise=1 td=300p targ v(xcore.inb) val=$&high rise=1 td=300p
+meas tran tr_gate_a_3 trig v(xcore.ina) val=$&high fall=2 td=300p targ v(xcore.ina) val=$&low fall=2 td=300p
+meas tran tr_gate_b_3 trig v(xcore.inb) val=$&high fall=2 td=300p targ v(xcore.inb) val=$&low fall=2 td=300p
+meas tran in_gate_a_2 find v(xcore.fba) when v(xcore.ina)=$&half rise=1 td=300p
+meas tran in_gate_b_2 find v(xcore.fbb) when v(xcore.inb)=$&half rise=1 td=300p
+meas tran in_gate_a_3 find v(xcore.fba) when v(xcore.ina)=$&half fall=2 td=300p
+meas tran in_gate_b_3 find v(xcore.fbb) when v(xcore.inb)=$&half fall=2 td=300p
 
-meas tran tr_switch_a_2 trig v(xcore.xsor.sa16) val=$&low rise=1 targ v(xcore.xsor.sa16) val=$&high rise=1
-meas tran tr_switch_b_2 trig v(xcore.xsor.sb16) val=$&low rise=1 targ v(xcore.xsor.sb16) val=$&high rise=1
-meas tran tr_switch_a_3 trig v(xcore.xsor.sa16) val=$&high fall=2 targ v(xcore.xsor.sa16) val=$&low fall=2
-meas tran tr_switch_b_3 trig v(xcore.xsor.sb16) val=$&high fall=2 targ v(xcore.xsor.sb16) val=$&low fall=2
-meas tran in_switch_a_2 find v(xcore.xsor.a16) when v(xcore.xsor.sa16)=$&half rise=1
-meas tran in_switch_b_2 find v(xcore.xsor.b16) when v(xcore.xsor.sb16)=$&half rise=1
-meas tran in_switch_a_3 find v(xcore.xsor.a16) when v(xcore.xsor.sa16)=$&half fall=2
-meas tran in_switch_b_3 find v(xcore.xsor.b16) when v(xcore.xsor.sb16)=$&half fall=2
+meas tran tr_switch_a_2 trig v(xcore.xsor.sa16) val=$&low rise=1 td=300p targ v(xcore.xsor.sa16) val=$&high rise=1 td=300p
+meas tran tr_switch_b_2 trig v(xcore.xsor.sb16) val=$&low rise=1 td=300p targ v(xcore.xsor.sb16) val=$&high rise=1 td=300p
+meas tran tr_switch_a_3 trig v(xcore.xsor.sa16) val=$&high fall=2 td=300p targ v(xcore.xsor.sa16) val=$&low fall=2 td=300p
+meas tran tr_switch_b_3 trig v(xcore.xsor.sb16) val=$&high fall=2 td=300p targ v(xcore.xsor.sb16) val=$&low fall=2 td=300p
+meas tran in_switch_a_2 find v(xcore.xsor.a16) when v(xcore.xsor.sa16)=$&half rise=1 td=300p
+meas tran in_switch_b_2 find v(xcore.xsor.b16) when v(xcore.xsor.sb16)=$&half rise=1 td=300p
+meas tran in_switch_a_3 find v(xcore.xsor.a16) when v(xcore.xsor.sa16)=$&half fall=2 td=300p
+meas tran in_switch_b_3 find v(xcore.xsor.b16) when v(xcore.xsor.sb16)=$&half fall=2 td=300p
 
-meas tran tr_first_a_2 trig v(xcore.xsor.xbufa16.mid) val=$&high fall=1 targ v(xcore.xsor.xbufa16.mid) val=$&low fall=1
-meas tran tr_first_b_2 trig v(xcore.xsor.xbufb16.mid) val=$&high fall=1 targ v(xcore.xsor.xbufb16.mid) val=$&low fall=1
-meas tran tr_first_a_3 trig v(xcore.xsor.xbufa16.mid) val=$&low rise=2 targ v(xcore.xsor.xbufa16.mid) val=$&high rise=2
-meas tran tr_first_b_3 trig v(xcore.xsor.xbufb16.mid) val=$&low rise=2 targ v(xcore.xsor.xbufb16.mid) val=$&high rise=2
-meas tran in_first_a_2 find v(xcore.xsor.sa16) when v(xcore.xsor.xbufa16.mid)=$&half fall=1
-meas tran in_first_b_2 find v(xcore.xsor.sb16) when v(xcore.xsor.xbufb16.mid)=$&half fall=1
-meas tran in_first_a_3 find v(xcore.xsor.sa16) when v(xcore.xsor.xbufa16.mid)=$&half rise=2
-meas tran in_first_b_3 find v(xcore.xsor.sb16) when v(xcore.xsor.xbufb16.mid)=$&half rise=2
+meas tran tr_first_a_2 trig v(xcore.xsor.xbufa16.mid) val=$&high fall=1 td=300p targ v(xcore.xsor.xbufa16.mid) val=$&low fall=1 td=300p
+meas tran tr_first_b_2 trig v(xcore.xsor.xbufb16.mid) val=$&high fall=1 td=300p targ v(xcore.xsor.xbufb16.mid) val=$&low fall=1 td=300p
+meas tran tr_first_a_3 trig v(xcore.xsor.xbufa16.mid) val=$&low rise=2 td=300p targ v(xcore.xsor.xbufa16.mid) val=$&high rise=2 td=300p
+meas tran tr_first_b_3 trig v(xcore.xsor.xbufb16.mid) val=$&low rise=2 td=300p targ v(xcore.xsor.xbufb16.mid) val=$&high rise=2 td=300p
+meas tran in_first_a_2 find v(xcore.xsor.sa16) when v(xcore.xsor.xbufa16.mid)=$&half fall=1 td=300p
+meas tran in_first_b_2 find v(xcore.xsor.sb16) when v(xcore.xsor.xbufb16.mid)=$&half fall=1 td=300p
+meas tran in_first_a_3 find v(xcore.xsor.sa16) when v(xcore.xsor.xbufa16.mid)=$&half rise=2 td=300p
+meas tran in_first_b_3 find v(xcore.xsor.sb16) when v(xcore.xsor.xbufb16.mid)=$&half rise=2 td=300p
 
-meas tran tr_second_a_2 trig v(xcore.xsor.a17) val=$&low rise=1 targ v(xcore.xsor.a17) val=$&high rise=1
-meas tran tr_second_b_2 trig v(xcore.xsor.b17) val=$&low rise=1 targ v(xcore.xsor.b17) val=$&high rise=1
-meas tran tr_second_a_3 trig v(xcore.xsor.a17) val=$&high fall=2 targ v(xcore.xsor.a17) val=$&low fall=2
-meas tran tr_second_b_3 trig v(xcore.xsor.b17) val=$&high fall=2 targ v(xcore.xsor.b17) val=$&low fall=2
-meas tran in_second_a_2 find v(xcore.xsor.xbufa16.mid) when v(xcore.xsor.a17)=$&half rise=1
-meas tran in_second_b_2 find v(xcore.xsor.xbufb16.mid) when v(xcore.xsor.b17)=$&half rise=1
-meas tran in_second_a_3 find v(xcore.xsor.xbufa16.mid) when v(xcore.xsor.a17)=$&half fall=2
-meas tran in_second_b_3 find v(xcore.xsor.xbufb16.mid) when v(xcore.xsor.b17)=$&half fall=2
+meas tran tr_second_a_2 trig v(xcore.xsor.a17) val=$&low rise=1 td=300p targ v(xcore.xsor.a17) val=$&high rise=1 td=300p
+meas tran tr_second_b_2 trig v(xcore.xsor.b17) val=$&low rise=1 td=300p targ v(xcore.xsor.b17) val=$&high rise=1 td=300p
+meas tran tr_second_a_3 trig v(xcore.xsor.a17) val=$&high fall=2 td=300p targ v(xcore.xsor.a17) val=$&low fall=2 td=300p
+meas tran tr_second_b_3 trig v(xcore.xsor.b17) val=$&high fall=2 td=300p targ v(xcore.xsor.b17) val=$&low fall=2 td=300p
+meas tran in_second_a_2 find v(xcore.xsor.xbufa16.mid) when v(xcore.xsor.a17)=$&half rise=1 td=300p
+meas tran in_second_b_2 find v(xcore.xsor.xbufb16.mid) when v(xcore.xsor.b17)=$&half rise=1 td=300p
+meas tran in_second_a_3 find v(xcore.xsor.xbufa16.mid) when v(xcore.xsor.a17)=$&half fall=2 td=300p
+meas tran in_second_b_3 find v(xcore.xsor.xbufb16.mid) when v(xcore.xsor.b17)=$&half fall=2 td=300p
 
 * With par = 1 the parity switch returns outb to fba and outa to fbb.
-meas tran tr_parity_a_2 trig v(xcore.fba) val=$&high fall=1 targ v(xcore.fba) val=$&low fall=1
-meas tran tr_parity_b_2 trig v(xcore.fbb) val=$&high fall=1 targ v(xcore.fbb) val=$&low fall=1
-meas tran tr_parity_a_3 trig v(xcore.fba) val=$&low rise=1 targ v(xcore.fba) val=$&high rise=1
-meas tran tr_parity_b_3 trig v(xcore.fbb) val=$&low rise=1 targ v(xcore.fbb) val=$&high rise=1
-meas tran in_parity_a_2 find v(outb) when v(xcore.fba)=$&half fall=1
-meas tran in_parity_b_2 find v(outa) when v(xcore.fbb)=$&half fall=1
-meas tran in_parity_a_3 find v(outb) when v(xcore.fba)=$&half rise=1
-meas tran in_parity_b_3 find v(outa) when v(xcore.fbb)=$&half rise=1
+meas tran tr_parity_a_2 trig v(xcore.fba) val=$&high fall=1 td=300p targ v(xcore.fba) val=$&low fall=1 td=300p
+meas tran tr_parity_b_2 trig v(xcore.fbb) val=$&high fall=1 td=300p targ v(xcore.fbb) val=$&low fall=1 td=300p
+meas tran tr_parity_a_3 trig v(xcore.fba) val=$&low rise=1 td=300p targ v(xcore.fba) val=$&high rise=1 td=300p
+meas tran tr_parity_b_3 trig v(xcore.fbb) val=$&low rise=1 td=300p targ v(xcore.fbb) val=$&high rise=1 td=300p
+meas tran in_parity_a_2 find v(outb) when v(xcore.fba)=$&half fall=1 td=300p
+meas tran in_parity_b_2 find v(outa) when v(xcore.fbb)=$&half fall=1 td=300p
+meas tran in_parity_a_3 find v(outb) when v(xcore.fba)=$&half rise=1 td=300p
+meas tran in_parity_b_3 find v(outa) when v(xcore.fbb)=$&half rise=1 td=300p
 
 * hand the transient's figures to the jitter arithmetic
 set edges = singlepass_edges.txt

@@ -1,11 +1,4 @@
-"""Jitter of one pass around the loop, estimated from .noise of its elements.
-
-Each edge is treated as a node that its element charges with a switching current I while
-the element's white noise current (one-sided density S) flows into it for the edge's
-transition time T. The charge error has variance S * T / 2 and moves the crossing by
-charge / I, so one edge contributes S * T / (2 * I**2). A pass sums its edges on each path,
-and the two paths are independent.
-"""
+"""Jitter of one pass around the loop, estimated from .noise of its elements."""
 
 import math
 import re
@@ -63,7 +56,12 @@ def required_names():
 
 
 def edge_sigma(noise, transition, current):
-    """Timing error (s) of one edge from its noise density (A^2/Hz), transition (s), current (A)."""
+    """Timing error (s) of one edge from its noise density (A^2/Hz), transition (s), current (A).
+
+    The element's white noise current flows into its node for the transition time, so the
+    charge error has a variance of noise * transition / 2 and moves the crossing by charge
+    over the switching current. This is a first-order estimate.
+    """
     if noise <= 0 or transition <= 0 or current == 0:
         raise EdgeError(f"edge needs positive noise and transition and a current: {noise}, {transition}, {current}")
     return math.sqrt(noise * transition / 2) / abs(current)
