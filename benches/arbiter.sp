@@ -61,6 +61,9 @@ let late2 = 0
 let trial = 0
 let width1 = 0
 let width2 = 0
+let done1 = 0
+let done2 = 0
+let pick = 0
 let target = 0
 let slope = 0
 let lo1 = 0
@@ -82,9 +85,10 @@ let hi2 = 1000
 echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials.csv
 
 * Trials 0 and 1 sit at the bracket ends. Each later trial halves the wider of the two
-* brackets. Its applied skew is interpolated from the applied and measured skews of the
-* bracket ends, since a and b differ from the sources by the delay of their own buffers.
-while trial < 30
+* brackets until both are below 0.1 ps. Its applied skew is interpolated from the applied
+* and measured skews of the bracket ends, since a and b differ from the sources by the
+* delay of their own buffers.
+while trial < 40
   if trial = 0
     let skew_applied = -100e-12
   end
@@ -99,11 +103,25 @@ while trial < 30
       break
     end
     if width1 < 0.1
-      if width2 < 0.1
-        break
-      end
+      let done1 = 1
     end
-    if width1 >= width2
+    if width2 < 0.1
+      let done2 = 1
+    end
+    if (done1 = 1) & (done2 = 1)
+      break
+    end
+    let pick = 1
+    if width2 > width1
+      let pick = 2
+    end
+    if done1 = 1
+      let pick = 2
+    end
+    if done2 = 1
+      let pick = 1
+    end
+    if pick = 1
       let target = (lo1 + hi1) / 2
       let slope = (hi1_applied - lo1_applied) / (hi1 - lo1)
       let skew_applied = lo1_applied + slope * (target - lo1)
@@ -116,7 +134,7 @@ while trial < 30
 
   alterparam skew = $&skew_applied
   reset
-  tran 5p 3n
+  tran 3p 3n
 
   * A failed measure keeps its last value, so each is cleared first and checked after.
   let supply = -1
@@ -192,13 +210,24 @@ while trial < 30
     end
   end
 
+  * The measured skew carries some 0.05 ps of numerical noise, so a trial can land outside
+  * the bracket that it was aimed at. That edge is then as close as the run resolves it.
+  if trial > 1
+    if (pick = 1) & (hi1 - lo1 >= width1)
+      let done1 = 1
+    end
+    if (pick = 2) & (hi2 - lo2 >= width2)
+      let done2 = 1
+    end
+  end
+
   destroy $curplot
   let trial = trial + 1
 end
 
 let width1 = hi1 - lo1
 let width2 = hi2 - lo2
-if width1 >= 0.1 | width2 >= 0.1
+if width1 > 0.3 | width2 > 0.3
   echo "Error: the search ended with an edge bracket of $&width1 ps and $&width2 ps"
 end
 echo "arbiter_trials = $&trial"

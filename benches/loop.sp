@@ -43,9 +43,9 @@ while index lt 2
   let unreliable = v(unreliable)[last] gt half
   let count = (v(count0)[last] gt half) + 2 * (v(count1)[last] gt half) + 4 * (v(count2)[last] gt half)
   let count = count + 8 * (v(count3)[last] gt half) + 16 * (v(count4)[last] gt half) + 32 * (v(count5)[last] gt half)
-  let decided = finished and not unreliable
-  let wrong_sign = decided and ((response and (dosc gt 0)) or (not response and (dosc lt 0)))
-  let failures = failures + not finished + wrong_sign
+  let decided = finished * (1 - unreliable)
+  let wrong_sign = decided * (response * (dosc gt 0) + (1 - response) * (dosc lt 0))
+  let failures = failures + (1 - finished) + wrong_sign
 
   * analog supply energy from launch to done
   meas tran launch_time when v(launch)=$&half rise=1

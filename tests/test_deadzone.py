@@ -50,6 +50,13 @@ def test_bench_trials_in_volts():
     assert zone.half_width == pytest.approx(6.6, abs=0.1)
 
 
+def test_close_trials_that_disagree():
+    # q1 high at 6.25 ps and low at 6.3 ps, q2 low at -7.0 ps and high at -6.95 ps
+    zone = zone_of("deadzone_noisy.csv")
+    assert zone.e_plus == pytest.approx(6.275, abs=0.01)
+    assert zone.e_minus == pytest.approx(-6.975, abs=0.01)
+
+
 def test_swapped_outputs_refused():
     with pytest.raises(deadzone.DeadZoneError, match="swapped"):
         zone_of("deadzone_swapped.csv")
@@ -62,6 +69,7 @@ def test_swapped_outputs_refused():
     "deadzone_unbracketed.csv",
     "deadzone_both_high.csv",
     "deadzone_unsettled.csv",
+    "deadzone_nonmonotonic.csv",
     "deadzone_missing.csv",
 ])
 def test_bad_files_refused(name):

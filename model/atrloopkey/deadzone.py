@@ -1,10 +1,4 @@
-"""Dead-zone edges of the arbiter from a sweep of the skew between its inputs a and b.
-
-Skew is t(b) - t(a) in ps, positive when a leads. q1 goes high above the edge e_plus and q2
-goes high below the edge e_minus, so inside the dead zone both are low. Each edge is taken at
-half level between the two sweep points that bracket it, and the dead zone is reported as its
-half-width (e_plus - e_minus) / 2 and its decision point (e_plus + e_minus) / 2.
-"""
+"""Dead-zone edges of the arbiter from a sweep of the skew between its inputs."""
 
 import csv
 import dataclasses
@@ -15,6 +9,9 @@ import numpy as np
 # A level between these shares of the supply is an output that had not settled.
 LOW = 0.1
 HIGH = 0.9
+
+# skew (ps) below which two trials may disagree
+NOISE = 0.2
 
 LOGIC_HEADER = ["skew_ps", "q1", "q2"]
 VOLTS_HEADER = ["skew_ps", "q1_v", "q2_v", "supply_v"]
@@ -71,7 +68,11 @@ def _crossing(skew, level, low, high):
 
 
 def edges(skew, q1, q2, supply=None):
-    """Find e_plus and e_minus (ps). q1 and q2 are logic levels, or voltages with their supply."""
+    """Find e_plus and e_minus (ps), each at half level between the points that bracket it.
+
+    Skew is t(b) - t(a), positive when a leads. q1 is high above e_plus and q2 below e_minus,
+    given as logic levels or as voltages with their supply.
+    """
     skew = _numbers("skew", skew)
     if skew.size == 0:
         raise DeadZoneError("the sweep is empty")
@@ -92,20 +93,29 @@ def edges(skew, q1, q2, supply=None):
     if skew[high1].max() < skew[high2].min():
         raise DeadZoneError("q1 and q2 are swapped: q1 is high at negative skew and q2 at positive skew")
 
-    first1 = np.flatnonzero(high1)[0]
-    last2 = np.flatnonzero(high2)[-1]
-    if not high1[first1:].all() or skew[first1] in skew[~high1]:
-        raise DeadZoneError("q1 does not rise once with skew")
-    if not high2[: last2 + 1].all() or skew[last2] in skew[~high2]:
-        raise DeadZoneError("q2 does not fall once with skew")
-    if first1 == 0:
-        raise DeadZoneError("the sweep does not bracket e_plus: q1 is high at its lowest skew")
-    if last2 == skew.size - 1:
-        raise DeadZoneError("the sweep does not bracket e_minus: q2 is high at its highest skew")
-
-    e_plus = _crossing(skew, one, first1 - 1, first1)
-    e_minus = _crossing(skew, two, last2 + 1, last2)
+    e_plus = _edge("q1", skew, one, high1, rising=True)
+    e_minus = _edge("q2", skew, two, high2, rising=False)
     return e_plus, e_minus
+
+
+def _edge(name, skew, level, high, rising):
+    """The one change of an output along the sorted sweep.
+
+    Two trials closer than the simulator resolves skew may disagree, so an inversion of up
+    to NOISE between the last point on one side and the first on the other is taken as the
+    edge at its middle. A wider one is refused.
+    """
+    before, after = (~high, high) if rising else (high, ~high)
+    edge_name = "e_plus" if rising else "e_minus"
+    last_before = np.flatnonzero(before)[-1]
+    first_after = np.flatnonzero(after)[0]
+    if skew[last_before] - skew[first_after] > NOISE:
+        raise DeadZoneError(f"{name} does not {'rise' if rising else 'fall'} once with skew")
+    if not before[0] or not after[-1]:
+        raise DeadZoneError(f"the sweep does not bracket {edge_name}")
+    if skew[last_before] >= skew[first_after]:
+        return (skew[last_before] + skew[first_after]) / 2
+    return _crossing(skew, level, last_before if rising else first_after, first_after if rising else last_before)
 
 
 def dead_zone(skew, q1, q2, supply=None):
