@@ -27,7 +27,7 @@ fix that the design carries, and the run or test that covers it now.
      - serious
      - launch = run and not stop. Only run low resets the osc domain. The clk domain
        synchronises stop, copies the result, raises done and then clears run.
-     - ``rtl/puf_ctrl.sv``, the loop rows, and the logic bench ``benches/rtl.sh``.
+     - ``rtl/puf_ctrl.sv``, the loop rows, and the logic bench ``benches/rtl.py``.
    * - 3
      - An arbiter bench driven by a bare NAND gave faster edges than the loop and added loop-gate
        mismatch to the decision point.

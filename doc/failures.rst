@@ -77,3 +77,45 @@ The ngspice shim that connects Verilator to d_cosim moves port bits with a 32-bi
 38-bit input vector mapped bit 37 onto bit 5. The wrapper ``rtl/puf_ctrl_cosim.sv`` therefore
 keeps every vector within 32 bits (control[5:0] and challenge[31:0] in, status[10:0] and
 sel[31:0] out) and lists them in the order of Verilator's width classes.
+
+Arbiter master as a gated latch
+-------------------------------
+
+The first flip-flop followed the source with a gated D-latch master (data NAND against an
+inverted clock). Its setup time was 31.6 ps at tt and 52.6 ps at ss_cold, far above the dead zone
+that the loop needs, because it was set by a race between a falling and a rising path. The
+master now decides in a cross-coupled NAND2 latch in which data races clock, each side entering
+through the same inverter and input NAND. The clock-side pull-down (3.9 um) is wider than the
+data side (2.0 um), and that ratio sets the dead zone: 6.60 ps at tt, 5.67 ps at ss_cold and
+7.30 ps at ff_hot (arbiter bench, schematic, plain ngspice with the options of the sign-off).
+
+A race latch of NAND3 gates left both race nodes near 0.55 V for 500 to 700 ps at ss_cold, where
+both device types sit near threshold, so early reads came back unsettled. NAND2 race gates and
+reads at 2.7 ns and 2.9 ns, which must agree, fixed it.
+
+Decision-point sigma above its limit
+------------------------------------
+
+With minimum input inverters the decision point had a sigma of 1.50 ps over 30 seeds at tt. The
+inverter that turns each ramp into a latch input carried most of it. A long-channel input
+inverter with a heavy nMOS (2.0 um by 0.26 um, pMOS 0.6 um by 0.26 um) and wider race pull-downs
+brought it to 1.25 ps over the same seeds (schematic). About 0.5 to 0.8 ps of that comes from the
+driving dbufs and loads, which change the edge shape of a against b.
+
+Arbiter bench
+-------------
+
+- The kit's buf_1 has the pin order X, A, so the load buffer first drove q1.
+- Numerical noise of about 0.05 to 0.1 ps on the measured skew could land a trial outside its
+  bracket and stall the bisection (2 of 30 samples at ff_hot). An edge is now closed when that
+  happens, and the deck fails if a bracket ends wider than 0.3 ps.
+- A 10 ps step overstated the half-width by 0.35 ps. The bench runs at 3 ps, within 0.1 ps of a
+  1 ps run.
+
+Loop bench sign check
+---------------------
+
+The first sign check in ``benches/loop.sp`` counted no failure at ss_cold, where three of six
+decisions had the other sign. ngspice's ``not`` takes the whole rest of an expression, so
+``failures + not finished + wrong_sign`` summed nothing, and ``not response and (dosc lt 0)``
+flagged every decision of 0. The check is now written with products and differences of 0 and 1.

@@ -43,7 +43,31 @@ synchronises stop, copies the held result, raises done and only then clears run.
 
 ## Results
 
-Figures from `signoff run signoff/atrloopkey.toml` on the schematics (RESULTS).
+Every figure below is from the schematics, in the sign-off run of the CI job (`signoff run
+signoff/atrloopkey.toml` on a clean clone, 8 cores). Nothing is drawn or extracted yet.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Dead-zone half-width | 4 to 12 ps | 5.67 to 7.30 ps (6.60 ps at tt) | ss_cold, ff_hot, tt | met on the schematic, extraction pending |
+| Decision-point sigma | at most 1.5 ps | 1.25 ps | tt, 30 samples | met |
+| Single-pass mismatch over jitter | at least 6 | 3.14 (worst), up to 4.40 | tt, 40 samples a corner | missed, pending |
+| Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 challenges | met |
+| Whole loop, every corner | 0 failures | 2 in one ss_cold sample (1, 2, 1 over the three) | ss_cold | missed, pending |
+| Energy per bit | at most 100 pJ | 20.5 pJ | tt, mean of 3 samples | met |
+| Latency at the maximum count | at most 150 ns | 144.5 ns | ss_cold, no mismatch | met |
+| Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
+| Model rows and flow rows | | not built | | pending |
+
+The jitter in the ratio row is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The loop misses at ss_cold and the ratio row
+misses because the two paths couple through the shared select nets of every switch stage, which
+pulls their edges together. `doc/failures.rst` has the measurements and the fix that a run of the
+open array confirmed. `signoff/pending` lists every row and part that is not met or not built.
+
+The CI job took 30.6 minutes of wall time and 203 CPU-minutes on 8 cores. One pass of the whole
+loop takes about 23 s of one thread at tt (a loop sample with both challenges flagged, 42
+passes, took 16 minutes), and a loop sample takes 8 to 16 minutes at any corner, so the loop bench
+has 60 minutes. The 120 single-pass runs take 45 s each and the 33 arbiter runs 36 s each.
 
 ## Set-up
 
