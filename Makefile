@@ -9,9 +9,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 COSIM := build/cosim/puf_ctrl_cosim.so
 
-.PHONY: all cells cosim rtl test loop clean
+LAYOUTS := loopgate arbiter
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-all: cells cosim spice/sor.spice benches/harness.spice
+.PHONY: all cells cosim rtl test loop clean layout rules crossings pictures
+
+all: cells layout cosim spice/sor.spice benches/harness.spice benches/idle_mixed.spice
 
 cells: $(NETLISTS)
 
@@ -21,6 +24,26 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $(CURDIR)/$<
 	test -s $@
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic exits 0 after a Tcl error, so the old GDS goes first and the new one is tested
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
+
+# layout pictures for the documents
+pictures: layout
+	python3 layout/picture.py build/layout/arbiter.gds doc/arbiter_layout.png 1800
+	python3 layout/picture.py build/layout/loopgate.gds doc/loopgate_layout.png 600
+
+# every cell drawn so far
+rules:
+	@set -- build/layout/*.gds; \
+	if [ ! -e "$$1" ]; then echo "rules: no drawn layout in build/layout" >&2; exit 1; fi; \
+	python3 layout/rules.py "$$@"
 
 cosim: $(COSIM)
 
@@ -39,15 +62,42 @@ spice/sor.spice: spice/sor.py
 benches/harness.spice: benches/harness.py
 	python3 $<
 
+benches/idle_mixed.spice benches/idle_reset.spice: benches/idle.py
+	python3 $<
+
 rtl:
 	python3 benches/rtl.py
 
-# whole loop at typical, two challenges on one mismatch sample
+# whole loop at typical, two challenges on each of two mismatch samples
 loop: all
-	signoff sim signoff/atrloopkey.toml loop --corner tt --samples 1
+	signoff sim signoff/atrloopkey.toml loop --corner tt --samples 2 -j 2 --out build/loop
+
+# Impulse sensitivities of the chain at three corners, then their check by seeded transient
+# noise. It rewrites benches/chain_*.txt and doc/jitter_check.rst, runs outside CI and takes
+# about 75 minutes on one core. The cells come from a nominal single-pass run, so that drawn cells
+# enter as their extraction exactly as in the bench. That run's own post fails while the
+# tables are stale, so its exit code is ignored and its cells.spice is tested instead.
+JITTER_CORNERS := tt ss_cold ff_hot
+JITTER_CELLS := build/jitter_check/netlists/spec/singlepass/tt/cells.spice
+.PHONY: jitter-check
+jitter-check: cells
+	rm -rf build/jitter_check/netlists
+	-signoff sim signoff/atrloopkey.toml singlepass --corner tt --samples 0 --out build/jitter_check/netlists
+	test -s $(JITTER_CELLS)
+	python3 benches/chain.py --cells $(JITTER_CELLS) $(JITTER_CORNERS)
+	python3 benches/jitter_check.py --cells $(JITTER_CELLS) $(JITTER_CORNERS)
+	python3 benches/jitter_check.py --cells $(JITTER_CELLS) --document $(JITTER_CORNERS)
+
+# each block's shortest bench at the corner crossings, outside CI, about 40 minutes on 4 cores
+crossings: all
+	signoff sim signoff/crossings.toml arbiter loopgate gain --samples 0 -j 4 --out build/crossings
+	python3 benches/crossings.py build/crossings/spec/values.csv
 
 test: all
 	python3 -m pytest -q tests
+	$(MAKE) rules
+	signoff run signoff/arbiter.toml
+	signoff run signoff/loopgate.toml
 	signoff run signoff/atrloopkey.toml
 
 clean:

@@ -15,29 +15,26 @@ vsrcb srcb vss pwl(0 0 {tstart+skew} 0 {tstart+skew+tedge} {vdd})
 rsrca srca ina {rsource}
 rsrcb srcb inb {rsource}
 
-* last array stage on each path
-xbufa ina a vdd vss dbuf
-xbufb inb b vdd vss dbuf
+* last array stage on each path and the arbiter's own buffers
+xbufa ina outa vdd vss dbuf
+xbufb inb outb vdd vss dbuf
+xisolatea outa a vdd vss dbuf
+xisolateb outb b vdd vss dbuf
 
 * device under test
 xdut a b q1 q2 vdd vss arbiter
 
 * parity switch, straight, into a launched loop gate as in the core
-xparity a b fba fbb vss vdd vss tgswitch
+xparity outa outb fba fbb vss vdd vss tgswitch
 xgate fba fbb vdd vdd loopa loopb vdd vss loopgate
 cfba fba vss 5f
 cfbb fbb vss 5f
 
-* controller buffers on the arbiter inputs and outputs
-xosca osca a vddd vss sg13g2_buf_1
-xoscb oscb b vddd vss sg13g2_buf_1
+* controller buffers on the array outputs and the arbiter outputs
+xosca osca outa vddd vss sg13g2_buf_1
+xoscb oscb outb vddd vss sg13g2_buf_1
 xreada read1 q1 vddd vss sg13g2_buf_1
 xreadb read2 q2 vddd vss sg13g2_buf_1
-
-* Wire loads as in the core: about 10 um from the array end to the arbiter and the
-* controller buffer (2 fF), the same on both paths.
-cwirea a vss 2f
-cwireb b vss 2f
 
 * Both outputs start high, a pair that no decision leaves, so an unwritten slave shows.
 * The master stages are set by the low inputs, so the operating point holds no open latch.

@@ -6,6 +6,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model ctrl_cosim d_cosim simulation="$ROOT/build/cosim/puf_ctrl_cosim.so" delay=1p
 
+* The transient starts from the idle state (uic), because the operating point of the
+* array fails and its fallback leaves the arbiter latches between the rails.
+.include $ROOT/benches/idle_reset.spice
+
 * Without mismatch the two routes are equal, the phase stays inside the dead zone and the
 * controller runs to its maximum count.
 .control
@@ -14,7 +18,7 @@ save v(start) v(done) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(co
 let half = @vddd[dc] / 2
 let level = @vddd[dc] * 0.9
 stop when v(done) gt $&level
-tran 10p 300n
+tran 10p 300n uic
 
 meas tran start_time when v(start)=$&half rise=1
 meas tran done_time when v(done)=$&half rise=1
@@ -30,5 +34,6 @@ if unreliable
 else
   echo "no flag at the maximum count, so no latency figure"
 end
+rusage time
 .endc
 .end

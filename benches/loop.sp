@@ -6,14 +6,21 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model ctrl_cosim d_cosim simulation="$ROOT/build/cosim/puf_ctrl_cosim.so" delay=1p
 
+* The transient starts from the idle state (uic), because the operating point of the
+* array fails and its fallback leaves the arbiter latches between the rails.
+.include $ROOT/benches/idle_reset.spice
+
 .control
 set num_threads=1
-save v(outa) v(outb) v(launch) v(done) v(response) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) i(vdd)
+save v(outa) v(outb) v(launch) v(q1) v(q2)
++ v(xcore.xarbiter.datawin1) v(xcore.xarbiter.clockwin1) v(xcore.xarbiter.datawin2) v(xcore.xarbiter.clockwin2)
++ v(done) v(response) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) i(vdd)
 let supply = @vdd[dc]
 let half = @vddd[dc] / 2
 let level = @vddd[dc] * 0.9
 let failures = 0
 let energy_sum = 0
+let off_rail = 0
 let index = 0
 
 while index lt 2
@@ -23,7 +30,7 @@ while index lt 2
   end
   delete all
   stop when v(done) gt $&level
-  tran 10p 300n
+  tran 10p 300n uic
 
   * phase at the first two falling arrivals and the first rising one
   meas tran fall_a1 when v(outa)=$&half fall=1
@@ -46,6 +53,24 @@ while index lt 2
   let decided = finished * (1 - unreliable)
   let wrong_sign = decided * (response * (dosc gt 0) + (1 - response) * (dosc lt 0))
   let failures = failures + (1 - finished) + wrong_sign
+
+  * arbiter outputs and race nodes at launch, distance from the nearer rail
+  let latch = vector(6)
+  meas tran latch_q1 find v(q1) when v(launch)=$&half rise=1
+  meas tran latch_q2 find v(q2) when v(launch)=$&half rise=1
+  meas tran latch_data1 find v(xcore.xarbiter.datawin1) when v(launch)=$&half rise=1
+  meas tran latch_clock1 find v(xcore.xarbiter.clockwin1) when v(launch)=$&half rise=1
+  meas tran latch_data2 find v(xcore.xarbiter.datawin2) when v(launch)=$&half rise=1
+  meas tran latch_clock2 find v(xcore.xarbiter.clockwin2) when v(launch)=$&half rise=1
+  let latch[0] = latch_q1
+  let latch[1] = latch_q2
+  let latch[2] = latch_data1
+  let latch[3] = latch_clock1
+  let latch[4] = latch_data2
+  let latch[5] = latch_clock2
+  let distance = latch * (latch lt supply / 2) + (supply - latch) * (latch ge supply / 2)
+  let worst = vecmax(distance)
+  let off_rail = worst * (worst gt off_rail) + off_rail * (worst le off_rail)
 
   * analog supply energy from launch to done
   meas tran launch_time when v(launch)=$&half rise=1
@@ -72,5 +97,8 @@ end
 let energy_pj = energy_sum / 2 * 1e12
 echo "failures = $&failures"
 echo "energy_pj = $&energy_pj"
+let start_off_rail_mv = off_rail * 1e3
+echo "start_off_rail_mv = $&start_off_rail_mv"
+rusage time
 .endc
 .end

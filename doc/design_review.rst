@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and by arithmetic on the kit's
 Liberty tables and mismatch parameters. A second reading of the plan and the specification added
-three cases (R1 to R3). Nothing in either was simulated. The table keeps each failing case, the
-fix that the design carries, and the run or test that covers it now.
+three cases (R1 to R3). Nothing in either was simulated. A second round (13 to 21) read the
+first whole loop, whose sign-off run showed that the two rings lock, and the plan's change for
+it. The table keeps each failing case, the fix that the design carries, and the run or test that
+covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +109,65 @@ fix that the design carries, and the run or test that covers it now.
      - The figure is the skew added by pass 2 alone over the one-pass jitter, with the same ratio
        printed for pass 3.
      - ``benches/singlepass.sp``.
+   * - 13
+     - The two rings lock through the gate nets that every switch shares between its paths. Pass 2
+       and pass 3 added skews with a correlation of -0.97 at tt and -0.9999 at ss_cold, so dosc
+       had a sigma of 2.0 and 0.17 ps and the ss_cold decisions followed the launch offset.
+     - serious
+     - Each output's pair of gates has its own gate nets from its own local inverters, with about
+       290 fF of cap_cmim on each of the four nets. The arbiter hangs on buffers of its own.
+     - ``benches/gain.sp`` (rows skew_gain_min and skew_gain_max), mismatch_to_jitter and
+       loop_corners.
+   * - 14
+     - The jitter estimate charged a switch's channel noise into its node for a whole transition,
+       although the node follows its input through R C, and read about twice an
+       impulse-sensitivity check.
+     - serious
+     - Each element's .noise density is weighted by its impulse sensitivity along the edge, taken
+       once a corner on a short nominal chain, with known-answer tests and a seeded transient
+       check outside CI.
+     - ``model/atrloopkey/isf.py`` with ``tests/test_isf.py``, ``benches/chain.py``, the
+       ``jitter-check`` target and ``doc/jitter_check.rst``.
+   * - 15
+     - The loop's operating point failed and fell back to a transient, which can leave the arbiter
+       latches between the rails at launch.
+     - serious
+     - The loop and latency decks start from the idle state with ``uic`` (``benches/idle.py``).
+     - Row loop_start (arbiter outputs and race nodes within 10 mV of a rail at launch).
+   * - 16
+     - The new decoupling capacitors would start undefined in the single-pass bench, which
+       launches at 300 ps.
+     - minor
+     - Initial conditions for every gate net and the inner plate of its capacitor.
+     - ``benches/idle_mixed.spice``, included by the single-pass and gain decks.
+   * - 17
+     - Decoupling the launch net would slow its ramp and turn NAND mismatch into launch offset.
+     - serious
+     - The launch net carries no capacitor and is held by one sg13g2_buf_8 at the loop gate's
+       axis, because each feedback edge kicks it through its NAND.
+     - Row launch_offset_sigma (singlepass) and the loop gate's own row in
+       ``signoff/loopgate.toml``.
+   * - 18
+     - A skew-gain window of 0.9 to 1.1 lets the count at n = 10 fall to 4.4 steps.
+     - serious
+     - The window is 0.97 to 1.03 at 5 and 20 ps of either sign, every pass and corner. The 1 ps
+       gains are printed only.
+     - ``benches/gain.sp``.
+   * - 19
+     - A gain bench on the open array misses the loop gate, the launch net and the arbiter.
+     - serious
+     - The gain bench runs the whole nominal core with the extracted loop gate and arbiter, and
+       the loop gate has its own gain row with unequal feedback edges.
+     - ``benches/gain.sp`` and ``benches/loopgate.sp``.
+   * - 20
+     - Calibration at all-straight and all-crossed challenges never times the parity switch's
+       crossed gates.
+     - serious
+     - Calibration challenges with stage 0 flipped as well.
+     - Not built yet. Listed in ``signoff/pending`` under the model.
+   * - 21
+     - The isolated switch and the calibration break the CPU budget.
+     - serious
+     - The switch was timed in the whole loop first and each bench's minutes were set from it.
+       Sensitivities are taken once a corner.
+     - The CI times in ``README.md``.

@@ -11,15 +11,15 @@ xsor ina inb outa outb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16
 xparity outa outb fba fbb par vdd vss tgswitch
 
 * decision
-xarbiter outa outb q1 q2 vdd vss arbiter
+* The arbiter hangs on buffers of its own, because its latches kick their inputs when they
+* resolve and, on outa and outb, that pushes a late rising edge further back.
+xisolatea outa arbiter_a vdd vss dbuf
+xisolateb outb arbiter_b vdd vss dbuf
+xarbiter arbiter_a arbiter_b q1 q2 vdd vss arbiter
 
-* Wire loads until drawn. The array is folded so that its end lies beside the loop gate, which
-* leaves about 25 um from the parity switch to the gate (5 fF) and 10 um from the array end to
-* the arbiter and the controller buffer (2 fF). The two paths are loaded alike.
+* Wire loads of the array routes until the array is drawn. The array is folded so that its end
+* lies beside the loop gate, which leaves about 25 um from the parity switch to the gate
+* (5 fF). The loop gate and the arbiter come with their extracted wiring.
 cfba fba vss 5f
 cfbb fbb vss 5f
-cina ina vss 1f
-cinb inb vss 1f
-couta outa vss 2f
-coutb outb vss 2f
 .ends core

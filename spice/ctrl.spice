@@ -58,7 +58,9 @@ adrive [d_launch d_par
 + a_sel21 a_sel20 a_sel19 a_sel18 a_sel17 a_sel16 a_sel15 a_sel14 a_sel13 a_sel12
 + a_sel11 a_sel10 a_sel9 a_sel8 a_sel7 a_sel6 a_sel5 a_sel4 a_sel3 a_sel2 a_sel1 a_sel0]
 + ctrl_dac
-xlaunch launch a_launch vddd vss sg13g2_buf_2
+* Launch is one net for both loop-gate inputs. Each path's feedback edge kicks it through
+* its NAND's gate, so it is held by a strong buffer at the gate's axis.
+xlaunch launch a_launch vddd vss sg13g2_buf_8
 xpar par a_par vddd vss sg13g2_buf_2
 xsel0 sel0 a_sel0 vddd vss sg13g2_buf_2
 xsel1 sel1 a_sel1 vddd vss sg13g2_buf_2

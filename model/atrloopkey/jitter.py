@@ -1,20 +1,23 @@
-"""Jitter of one pass around the loop, estimated from .noise of its elements."""
+"""Jitter of one pass around the loop, from .noise densities weighted by impulse sensitivity."""
 
 import math
 import re
 
+from . import isf
+
 # edges of one element type that one pass crosses on one path
 EDGES_PER_PASS = {"gate": 1, "switch": 32, "first": 32, "second": 32, "parity": 1}
 
-# sign of the switching current at the array nodes, pass 2 rising and pass 3 falling
-CURRENT_SIGN = {
-    2: {"gate": 1, "switch": 1, "first": -1, "second": 1, "parity": -1},
-    3: {"gate": -1, "switch": -1, "first": 1, "second": -1, "parity": 1},
+# direction of each element's node, pass 2 rising and pass 3 falling at the array
+RISING = {
+    2: {"gate": True, "switch": True, "first": False, "second": True, "parity": False},
+    3: {"gate": False, "switch": False, "first": True, "second": False, "parity": True},
 }
 
 SIDES = ("a", "b")
 PASSES = (2, 3)
 SKEWS = ("skew1_ps", "skew_pass2_ps", "skew_pass3_ps", "pass_ns")
+WORDS = ("corner", "cells")
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -23,11 +26,14 @@ class EdgeError(ValueError):
     pass
 
 
-def parse(text):
-    """Name = value lines into a dict; any other line, a repeat or a non-number is an error."""
+def parse(text, words=()):
+    """Name = value lines into a dict; any other line, a repeat or a non-number is an error.
+
+    Lines starting with # are comments, and the names in words keep their value as text.
+    """
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = LINE.match(line)
         if not match:
@@ -35,6 +41,9 @@ def parse(text):
         name, text_value = match.groups()
         if name in values:
             raise EdgeError(f"{name} is given twice")
+        if name in words:
+            values[name] = text_value
+            continue
         try:
             value = float(text_value)
         except ValueError:
@@ -42,62 +51,75 @@ def parse(text):
         if not math.isfinite(value):
             raise EdgeError(f"{name} is not finite: {text_value}")
         values[name] = value
+    if not values:
+        raise EdgeError("no values")
     return values
 
 
-def required_names():
-    names = list(SKEWS)
+def parse_table(text):
+    return parse(text, WORDS)
+
+
+def instants(values, what):
+    found = []
+    while f"instant_{len(found)}" in values:
+        found.append(values[f"instant_{len(found)}"])
+    if len(found) < 3:
+        raise EdgeError(f"{what} gives {len(found)} instants")
+    return found
+
+
+def need(values, name, what):
+    if name not in values:
+        raise EdgeError(f"{what} is missing {name}")
+    return values[name]
+
+
+def element_variance(edges, table, element, side, pass_number):
+    """Variance (s^2) of the path difference from one element of one path over one pass."""
+    grid = instants(table, "the sensitivity table")
+    transition = need(table, f"transition_{element}_{pass_number}", "the sensitivity table")
+    own = need(edges, f"transition_{element}_{side}_{pass_number}", "the edges")
+    if not 0.5 < own / transition < 2:
+        raise EdgeError(f"{element} {side} pass {pass_number}: transition {own:.3g} s against {transition:.3g} s "
+                        "in the sensitivity table, which belongs to another circuit")
+    gamma = [need(table, f"gamma_{element}_{pass_number}_{index}", "the sensitivity table") for index in range(len(grid))]
+    if (sum(gamma) < 0) != RISING[pass_number][element]:
+        raise EdgeError(f"gamma_{element}_{pass_number} has the wrong sign for this edge")
+    density = [need(edges, f"density_{element}_{side}_{pass_number}_{index}", "the edges") for index in range(len(grid))]
+    times = [value * transition for value in grid]
+    try:
+        return EDGES_PER_PASS[element] * isf.crossing_variance(times, density, gamma)
+    except isf.SensitivityError as error:
+        raise EdgeError(f"{element} {side} pass {pass_number}: {error}") from None
+
+
+def pass_jitter(edges, table, pass_number):
+    """Sigma (s) of the difference between the paths over one pass, and each element's variance."""
+    if instants(edges, "the edges") != instants(table, "the sensitivity table"):
+        raise EdgeError("the edges and the sensitivity table have different instants")
+    variance = {element: 0.0 for element in EDGES_PER_PASS}
     for element in EDGES_PER_PASS:
         for side in SIDES:
-            for pass_number in PASSES:
-                key = f"{element}_{side}_{pass_number}"
-                names += [f"transition_{key}", f"current_{key}", f"noise_{key}"]
-    return names
+            variance[element] += element_variance(edges, table, element, side, pass_number)
+    return math.sqrt(sum(variance.values())), variance
 
 
-def edge_sigma(noise, transition, current):
-    """Timing error (s) of one edge from its noise density (A^2/Hz), transition (s), current (A).
-
-    The element's white noise current flows into its node for the transition time, so the
-    charge error has a variance of noise * transition / 2 and moves the crossing by charge
-    over the switching current. This is a first-order estimate.
-    """
-    if noise <= 0 or transition <= 0 or current == 0:
-        raise EdgeError(f"edge needs positive noise and transition and a current: {noise}, {transition}, {current}")
-    return math.sqrt(noise * transition / 2) / abs(current)
-
-
-def pass_jitter(values, pass_number):
-    """Sigma (s) of the difference between the paths over one pass, and each element's share."""
-    missing = [name for name in required_names() if name not in values]
-    if missing:
-        raise EdgeError("missing: " + ", ".join(missing))
-    variance = {element: 0.0 for element in EDGES_PER_PASS}
-    for element, count in EDGES_PER_PASS.items():
-        for side in SIDES:
-            key = f"{element}_{side}_{pass_number}"
-            current = values[f"current_{key}"]
-            if current * CURRENT_SIGN[pass_number][element] <= 0:
-                raise EdgeError(f"current_{key} = {current} has the wrong sign for this edge")
-            sigma = edge_sigma(values[f"noise_{key}"], values[f"transition_{key}"], current)
-            variance[element] += count * sigma**2
-    total = sum(variance.values())
-    shares = {element: part / total for element, part in variance.items()}
-    return math.sqrt(total), shares
-
-
-def figures(values):
-    """The bench's figures: jitter per pass, the ratios and each element's share of pass 2."""
-    jitter2, shares2 = pass_jitter(values, 2)
-    jitter3, _ = pass_jitter(values, 3)
-    if values["pass_ns"] <= 0:
-        raise EdgeError(f"pass_ns = {values['pass_ns']} is not positive")
+def figures(edges, table):
+    """The bench's figures: jitter per pass, the ratios and each element's part of pass 2."""
+    for name in SKEWS:
+        need(edges, name, "the edges")
+    if edges["pass_ns"] <= 0:
+        raise EdgeError(f"pass_ns = {edges['pass_ns']} is not positive")
+    jitter2, variance2 = pass_jitter(edges, table, 2)
+    jitter3, _ = pass_jitter(edges, table, 3)
     result = {
         "jitter_estimate_ps": jitter2 * 1e12,
         "jitter_estimate_pass3_ps": jitter3 * 1e12,
-        "mismatch_to_jitter": values["skew_pass2_ps"] / (jitter2 * 1e12),
-        "mismatch_to_jitter_pass3": values["skew_pass3_ps"] / (jitter3 * 1e12),
+        "mismatch_to_jitter": edges["skew_pass2_ps"] / (jitter2 * 1e12),
+        "mismatch_to_jitter_pass3": edges["skew_pass3_ps"] / (jitter3 * 1e12),
     }
-    for element, share in shares2.items():
-        result[f"jitter_share_{element}_pct"] = share * 100
+    for element, part in variance2.items():
+        result[f"jitter_{element}_ps"] = math.sqrt(part) * 1e12
+        result[f"jitter_share_{element}_pct"] = part / jitter2**2 * 100
     return result
