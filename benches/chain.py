@@ -198,15 +198,19 @@ def source_line(edges):
     return line, stop
 
 
+def transient_control(vectors, stop, table):
+    """Control block of one chain transient that writes the probed nodes to a table."""
+    return (f"set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            f"save {vectors}\ntran 2p {stop:.6g} 0 10p\nwrdata {table} {vectors}\n")
+
+
 def nominal(folder, head, cells, vdd):
     """50 % crossing and 10-90 % transition of every element node on a settled rising and falling pass."""
     edges = SETTLE_EDGES + 2
     line, stop = source_line(edges)
     nodes = sorted({node for sides in ELEMENTS.values() for node, _ in sides.values()} | set(PROBE))
     vectors = " ".join(f"v({node})" for node in nodes)
-    control = (f"set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-               f"save {vectors}\ntran 2p {stop:.6g} 0 10p\nwrdata nominal.txt {vectors}\n")
-    run(folder, "nominal", deck(head, cells, line, control))
+    run(folder, "nominal", deck(head, cells, line, transient_control(vectors, stop, "nominal.txt")))
     columns = read_columns(folder / "nominal.txt")
     time = columns["time"]
     timing = {}
@@ -271,9 +275,7 @@ def sensitivities(folder, head, cells, vdd, timing):
     line, stop = source_line(plan[-1][0] + 2)
     body = "\n".join([line] + injection_sources(plan, timing))
     vectors = " ".join(f"v({node})" for node in PROBE)
-    control = (f"set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-               f"save {vectors}\ntran 2p {stop:.6g} 0 10p\nwrdata injected.txt {vectors}\n")
-    run(folder, "injected", deck(head, cells, body, control))
+    run(folder, "injected", deck(head, cells, body, transient_control(vectors, stop, "injected.txt")))
     columns = read_columns(folder / "injected.txt")
     time = columns["time"]
     found = [crossings(time, columns[f"v({node})"], vdd / 2) for node in PROBE]

@@ -97,8 +97,9 @@ end
 let energy_pj = energy_sum / 2 * 1e12
 echo "failures = $&failures"
 echo "energy_pj = $&energy_pj"
+* printed in full, because the latches sit a few microvolts from the rails in every sample
 let start_off_rail_mv = off_rail * 1e3
-echo "start_off_rail_mv = $&start_off_rail_mv"
+print start_off_rail_mv
 rusage time
 .endc
 .end

@@ -115,7 +115,7 @@ covers it now.
        had a sigma of 2.0 and 0.17 ps and the ss_cold decisions followed the launch offset.
      - serious
      - Each output's pair of gates has its own gate nets from its own local inverters, with about
-       290 fF of cap_cmim on each of the four nets. The arbiter hangs on buffers of its own.
+       430 fF of cap_cmim on each of the four nets. The arbiter hangs on buffers of its own.
      - ``benches/gain.sp`` (rows skew_gain_min and skew_gain_max), mismatch_to_jitter and
        loop_corners.
    * - 14
@@ -145,7 +145,8 @@ covers it now.
      - serious
      - The launch net carries no capacitor and is held by one sg13g2_buf_8 at the loop gate's
        axis, because each feedback edge kicks it through its NAND.
-     - Row launch_offset_sigma (singlepass) and the loop gate's own row in
+     - Row launch_offset_sigma (singlepass), still missed and pending because the parity switch
+       and the NAND's feedback input add to s, and the loop gate's own row in
        ``signoff/loopgate.toml``.
    * - 18
      - A skew-gain window of 0.9 to 1.1 lets the count at n = 10 fall to 4.4 steps.

@@ -124,6 +124,27 @@ feedback edge pulls the shared launch net by about 8 mV through the gate of its 
 transistor, which weakens the other NAND. With a sg13g2_buf_8 the same row reads 1.0065, so the
 controller's launch output now goes through a sg13g2_buf_8 at the loop gate.
 
+Launch offset above its own limit
+---------------------------------
+
+The own row launch_offset_sigma holds the sigma of s (skew after pass 1 less the skew added by
+pass 3) to 2 ps. The single-pass bench read 3.2 ps at tt, 5.3 ps at ss_cold and 2.2 ps at ff_hot
+over four samples a corner (``signoff sim ... singlepass --samples 4``, schematic switch array
+with the extracted loop gate and arbiter). The plan counted only the loop gate's launch input and
+the launch buffer in s, but pass 3 also runs through the feedback input of the NAND and through
+the parity switch, which pass 1 skips, so their mismatch is in s too. Two attempts are recorded,
+both on the four ss_cold samples in plain ngspice on the signoff decks:
+
+=============================================  ===============================  =====
+Change                                          s of the four samples (ps)       sigma
+=============================================  ===============================  =====
+none                                            2.21, -3.17, -1.55, 8.81         5.3
+loop-gate nMOS 2.96 um instead of 0.74 um       2.81, -1.84, -2.59, 10.16        5.8
+parity switch gates four times wider            0.73, -5.43, -2.17, 2.95         3.6
+=============================================  ===============================  =====
+
+Neither reached 2 ps and neither went into the design. The row stays in ``signoff/pending``.
+
 Controller dropped a start that followed done
 ---------------------------------------------
 

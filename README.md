@@ -10,13 +10,20 @@ noise region, and a small controller counts oscillations, holds off early decisi
 bit that never decides.
 
 ```
-            launch (one kit buffer)              c[31:0]
- puf_ctrl ───────────► loopgate ──ina/inb──► 32 x (tgswitch, dbuf on each path) ──outa/outb──┬──► arbiter ──q1,q2──► puf_ctrl
-   ▲  ▲                   ▲                                                                     │
+            launch (one sg13g2_buf_8)            c[31:0]
+ puf_ctrl ───────────► loopgate ──ina/inb──► 32 x (tgswitch, dbuf on each path) ──outa/outb──┬──► dbuf ──► arbiter ──q1,q2──► puf_ctrl
+   ▲  ▲                   ▲                                                                     │   (one on each path)
    │  └── par ──────────┐ └──────fba/fbb────────── tgswitch (sel = par) ◄──────────────────────┤
    │                    └─────────────────────────────────────────────────────────────────────►│
    └───────────────────────────────── osc (outa through a kit buffer, outb loaded alike) ◄─────┘
 ```
+
+The two paths must stay independent, or the rings pull each other into step and the eye never
+opens. Every node that both paths touch is therefore stiff. In each tgswitch the two gates that
+drive outa and the two that drive outb have gate nets of their own, each pair from its own local
+inverters, with about 430 fF of cap_cmim on each of the four nets. The launch net is one net
+held by a sg13g2_buf_8 at the loop gate, and the arbiter hangs on a buffer of its own on each
+path so that its latches cannot kick outa and outb.
 
 ## Operation
 
@@ -29,6 +36,9 @@ that follows each oscillation. From N_min = 4 on, exactly one high flip-flop is 
 (response = q1, outa led). At N_max = 10 without one, the bit is flagged unreliable. launch is
 run and not stop, so the loop empties within one pass of the decision. The clock domain then
 synchronises stop, copies the held result, raises done and only then clears run.
+
+The challenge reaches the switches one clock (5 ns) before launch, and the local inverters
+settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -43,55 +53,74 @@ synchronises stop, copies the held result, raises done and only then clears run.
 
 ## Results
 
-Every figure below is from the schematics, in the sign-off run of the CI job (`signoff run
-signoff/atrloopkey.toml` on a clean clone, 8 cores). Nothing is drawn or extracted yet.
+Every figure below is from the sign-off run of the CI job (`signoff run` of the three
+configurations on a clean clone, 8 cores). The switch array, the buffers and the
+controller boundary are simulated from their schematics, and the arbiter and the loop gate from
+their extracted layouts (capacitance only).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Dead-zone half-width | 4 to 12 ps | 5.67 to 7.30 ps (6.60 ps at tt) | ss_cold, ff_hot, tt | met on the schematic, extraction pending |
-| Decision-point sigma | at most 1.5 ps | 1.25 ps | tt, 30 samples | met |
-| Single-pass mismatch over jitter | at least 6 | 3.14 (worst), up to 4.40 | tt, 40 samples a corner | missed, pending |
+| Dead-zone half-width | 4 to 12 ps | 8.08 to 8.51 ps (8.08 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter | met |
+| Decision-point sigma | at most 1.5 ps | 1.23 ps | tt, 30 samples | met |
+| Single-pass mismatch over jitter | at least 6 | 9.97 (tt), 10.36 (ss_cold), 11.45 (ff_hot) | 40 samples a corner | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 challenges | met |
-| Whole loop, every corner | 0 failures | 2 in one ss_cold sample (1, 2, 1 over the three) | ss_cold | missed, pending |
-| Energy per bit | at most 100 pJ | 20.5 pJ | tt, mean of 3 samples | met |
-| Latency at the maximum count | at most 150 ns | 144.5 ns | ss_cold, no mismatch | met |
+| Whole loop, every corner | 0 failures | 0 | 3 samples by 2 challenges at each corner | met |
+| Energy per bit | at most 100 pJ | 13.3 pJ | tt, mean of 3 samples | met |
+| Latency at the maximum count | at most 150 ns | 139.5 ns | ss_cold, no mismatch | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
+| Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
+| Launch offset sigma (own row) | at most 2 ps | 3.05 ps (tt), 5.20 ps (ss_cold), 1.98 ps (ff_hot) | 40 samples a corner | missed, pending |
+| Latches at rail at launch (own row) | at most 10 mV | 0.025 to 0.033 mV | every loop case | met |
+| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
+| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Model rows and flow rows | | not built | | pending |
 
-The jitter in the ratio row is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The loop misses at ss_cold and the ratio row
-misses because the two paths couple through the shared select nets of every switch stage, which
-pulls their edges together. `doc/failures.rst` has the measurements and the fix that a run of the
-open array confirmed. `signoff/pending` lists every row and part that is not met or not built.
+The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
+sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
+transient. A seeded transient run of a short chain agrees with it within 0.87 to 1.10
+(`doc/jitter_check.rst`). The corner crossings are in `doc/crossings.rst`, the design failures
+met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
+`signoff/pending`.
 
-The CI job took 30.6 minutes of wall time and 203 CPU-minutes on 8 cores. One pass of the whole
-loop takes about 23 s of one thread at tt (a loop sample with both challenges flagged, 42
-passes, took 16 minutes), and a loop sample takes 8 to 16 minutes at any corner, so the loop bench
-has 60 minutes. The 120 single-pass runs take 45 s each and the 33 arbiter runs 36 s each.
+The CI job took 43.8 minutes of wall time and 277 CPU-minutes on 8 cores, over the 35 minutes
+and 240 CPU-minutes aimed at. The 120 single-pass runs take about 75 s each and are the largest
+part. One pass of the whole loop took about 23 s of one thread at tt with the first switch and
+takes about 27 s with the isolated switch (a loop case of 9 passes took 261 s, with the 20 ns
+before launch), and 25 s at ss_cold (the latency run, 21 passes in 517 s).
 
 ## Set-up
 
 The project needs the machine's `signoff` command (its sign-off), ngspice 45 with libngspice and
-vlnggen, xschem, Verilator, Icarus Verilog, Python 3 and the IHP SG13G2 kit under PDK_ROOT
-(default /opt/pdk). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending`.
+vlnggen, xschem, Magic, Verilator, Icarus Verilog, Python 3 with the klayout module and the IHP
+SG13G2 kit under PDK_ROOT (default /opt/pdk). Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make loop       # builds everything and runs the whole loop at typical, three mismatch samples
-bash .ci/run    # installs the Python packages, builds, runs pytest and the whole sign-off
+make loop       # builds everything and runs the whole loop at typical on two mismatch samples
+bash .ci/run    # installs the Python packages, builds, runs pytest, the rule script and the sign-off
 ```
+
+`make loop` takes about 11 minutes on 2 cores. For each sample it prints, per challenge, the
+step dosc and the launch offset s in ps, the count, the passes, the response, the flag and the
+energy, and then the failures, the mean energy and the largest distance of the latches from a
+rail at launch, followed by the verdict of each loop row on the two samples.
+
+Other targets run outside CI: `make crossings` (the corner crossings, about 40 minutes on 4
+cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
+pictures` (the layout plots in `doc/`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols (tgswitch, dbuf, arbiter, loopgate) |
-| spice/ | SPICE levels above them: sor (typed out by sor.py), core, and the controller boundary ctrl |
+| layout/ | Magic scripts of the drawn arbiter and loop gate, the rule script and the plot script |
+| spice/ | SPICE levels above the cells: sor (typed out by sor.py), core, and the controller boundary ctrl |
 | rtl/ | puf_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks and scripts that signoff runs |
+| benches/ | ngspice decks and scripts that signoff runs, and their generators |
 | model/ | Python package: dead-zone extractor and jitter arithmetic |
 | tests/ | pytest tests, logic benches (tests/rtl), inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings), locked limits and the pending list |
+| doc/ | design review, design failures, crossings, jitter check and layout plots |
