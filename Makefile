@@ -89,9 +89,10 @@ jitter-check: cells
 	python3 benches/jitter_check.py --cells $(JITTER_CELLS) --document $(JITTER_CORNERS)
 
 # each block's shortest bench at the corner crossings, outside CI, about 40 minutes on 4 cores
+# The table is written even when a row misses there, and make then fails with signoff's status.
 crossings: all
-	signoff sim signoff/crossings.toml arbiter loopgate gain --samples 0 -j 4 --out build/crossings
-	python3 benches/crossings.py build/crossings/spec/values.csv
+	signoff sim signoff/crossings.toml arbiter loopgate gain --samples 0 -j 4 --out build/crossings; \
+	status=$$?; python3 benches/crossings.py build/crossings/spec/values.csv && exit $$status
 
 test: all
 	python3 -m pytest -q tests

@@ -132,8 +132,9 @@ pass 3) to 2 ps. The single-pass bench read 3.2 ps at tt, 5.3 ps at ss_cold and 
 over four samples a corner (``signoff sim ... singlepass --samples 4``, schematic switch array
 with the extracted loop gate and arbiter). The plan counted only the loop gate's launch input and
 the launch buffer in s, but pass 3 also runs through the feedback input of the NAND and through
-the parity switch, which pass 1 skips, so their mismatch is in s too. Two attempts are recorded,
-both on the four ss_cold samples in plain ngspice on the signoff decks:
+the parity switch, which pass 1 skips, so their mismatch is in s too. The CI sign-off run read
+3.05 ps at tt, 5.20 ps at ss_cold and 1.98 ps at ff_hot over 40 samples. Three attempts are
+recorded, all on the four ss_cold samples in plain ngspice on the signoff decks:
 
 =============================================  ===============================  =====
 Change                                          s of the four samples (ps)       sigma
@@ -141,9 +142,10 @@ Change                                          s of the four samples (ps)      
 none                                            2.21, -3.17, -1.55, 8.81         5.3
 loop-gate nMOS 2.96 um instead of 0.74 um       2.81, -1.84, -2.59, 10.16        5.8
 parity switch gates four times wider            0.73, -5.43, -2.17, 2.95         3.6
+both of the above, loop-gate pMOS wider too     0.47, -4.04, -3.56, 4.16         3.8
 =============================================  ===============================  =====
 
-Neither reached 2 ps and neither went into the design. The row stays in ``signoff/pending``.
+None reached 2 ps and none went into the design. The row stays in ``signoff/pending``.
 
 Controller dropped a start that followed done
 ---------------------------------------------

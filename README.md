@@ -69,7 +69,7 @@ their extracted layouts (capacitance only).
 | Latency at the maximum count | at most 150 ns | 139.5 ns | ss_cold, no mismatch | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
 | Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
-| Launch offset sigma (own row) | at most 2 ps | 3.05 ps (tt), 5.20 ps (ss_cold), 1.98 ps (ff_hot) | 40 samples a corner | missed, pending |
+| Launch offset sigma (own row) | at most 2 ps | 3.05 ps (tt), 5.20 ps (ss_cold), 1.98 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
 | Latches at rail at launch (own row) | at most 10 mV | 0.025 to 0.033 mV | every loop case | met |
 | Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
@@ -102,10 +102,12 @@ make loop       # builds everything and runs the whole loop at typical on two mi
 bash .ci/run    # installs the Python packages, builds, runs pytest, the rule script and the sign-off
 ```
 
-`make loop` takes about 11 minutes on 2 cores. For each sample it prints, per challenge, the
-step dosc and the launch offset s in ps, the count, the passes, the response, the flag and the
-energy, and then the failures, the mean energy and the largest distance of the latches from a
-rail at launch, followed by the verdict of each loop row on the two samples.
+`make loop` took 9 minutes of wall time (17 CPU-minutes) on a fresh clone. For each sample it
+prints, per challenge, the step dosc and the launch offset s in ps, the count, the passes, the
+response, the flag and the energy, and then the failures, the mean energy and the largest
+distance of the latches from a rail at launch. It ends with the verdict of each loop row on the
+two samples: loop_typical, loop_corners, energy_per_bit and loop_start are met, and
+model_agreement has no figure until the model is built, so make reports an error at the end.
 
 Other targets run outside CI: `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
