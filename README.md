@@ -77,8 +77,9 @@ their extracted layouts (capacitance only).
 
 The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
-transient. A seeded transient run of a short chain agrees with it within 0.87 to 1.10
-(`doc/jitter_check.rst`). The corner crossings are in `doc/crossings.rst`, the design failures
+transient. A seeded transient run of a short chain agreed with it within 0.87 to 1.10 on an
+earlier sizing of the switch (`doc/jitter_check.rst` names the cells), and has not been repeated
+on the final one. The corner crossings are in `doc/crossings.rst`, the design failures
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
