@@ -12,7 +12,7 @@ COSIM := build/cosim/puf_ctrl_cosim.so
 LAYOUTS := loopgate arbiter
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all cells cosim rtl test loop clean layout rules crossings pictures
+.PHONY: all cells cosim rtl flow test loop agreement clean layout rules crossings pictures
 
 all: cells layout cosim spice/sor.spice benches/harness.spice benches/idle_mixed.spice
 
@@ -68,9 +68,17 @@ benches/idle_mixed.spice benches/idle_reset.spice: benches/idle.py
 rtl:
 	python3 benches/rtl.py
 
+# puf_ctrl through the kit's stock OpenROAD flow into build/flow, about 1.5 minutes on 4 cores
+flow:
+	python3 benches/flow.py
+
 # whole loop at typical, two challenges on each of two mismatch samples
 loop: all
 	signoff sim signoff/atrloopkey.toml loop --corner tt --samples 2 -j 2 --out build/loop
+
+# model against the whole loop, two mismatch samples at typical, about 35 minutes on 2 cores
+agreement: all
+	signoff sim signoff/agreement.toml agreement --corner tt --samples 2 -j 2 --out build/agreement
 
 # Impulse sensitivities of the chain at three corners, then their check by seeded transient
 # noise. It rewrites benches/chain_*.txt and doc/jitter_check.rst, runs outside CI and takes

@@ -24,8 +24,40 @@ let off_rail = 0
 let index = 0
 
 while index lt 2
+  * case 1 applies challenge 0xbb67ae85, with odd parity
   if index gt 0
-    alterparam case = $&index
+    alterparam b0 = 1
+    alterparam b1 = 0
+    alterparam b2 = 1
+    alterparam b3 = 0
+    alterparam b4 = 0
+    alterparam b5 = 0
+    alterparam b6 = 0
+    alterparam b7 = 1
+    alterparam b8 = 0
+    alterparam b9 = 1
+    alterparam b10 = 1
+    alterparam b11 = 1
+    alterparam b12 = 0
+    alterparam b13 = 1
+    alterparam b14 = 0
+    alterparam b15 = 1
+    alterparam b16 = 1
+    alterparam b17 = 1
+    alterparam b18 = 1
+    alterparam b19 = 0
+    alterparam b20 = 0
+    alterparam b21 = 1
+    alterparam b22 = 1
+    alterparam b23 = 0
+    alterparam b24 = 1
+    alterparam b25 = 1
+    alterparam b26 = 0
+    alterparam b27 = 1
+    alterparam b28 = 1
+    alterparam b29 = 1
+    alterparam b30 = 0
+    alterparam b31 = 1
     reset
   end
   delete all

@@ -15,7 +15,7 @@ TESTS = ROOT / "tests" / "rtl"
 
 # NMAX may sit anywhere from 10 to 12, so the bench runs at both ends
 NMAX_VALUES = (12, 10)
-MIN_CHECKS = 300
+MIN_CHECKS = 900
 
 
 class BenchError(Exception):

@@ -152,7 +152,7 @@ save v(vdd) v(outa) v(outb)
 * Three passes. Each stop halts the transient at the end of one pass, so the run ends
 * after pass 3 at every corner. 40 ns is far beyond three passes at ss_cold.
 stop when v(outa) < 0.3
-tran 5p 40n uic
+tran 10p 40n uic
 let pass_end = time[length(time) - 1]
 if pass_end < 39n
   delete all

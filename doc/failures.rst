@@ -205,3 +205,18 @@ The first sign check in ``benches/loop.sp`` counted no failure at ss_cold, where
 decisions had the other sign. ngspice's ``not`` takes the whole rest of an expression, so
 ``failures + not finished + wrong_sign`` summed nothing, and ``not response and (dosc lt 0)``
 flagged every decision of 0. The check is now written with products and differences of 0 and 1.
+
+Model prediction of the loop's passes
+-------------------------------------
+
+The first run of ``make agreement`` (two samples at tt) timed every element in four calibration
+single passes. The element delays of two runs agreed within 0.044 ps (sigma), and each run's own
+elements summed to its measured dosc within 0.001 ps, but the table averaged over the four runs
+missed the calibration challenges' own dosc by 0.2 to 0.7 ps, and the shots missed their
+predicted phase by 0.2 to 2.5 ps. The late cases that the model picked (about 1 to 2.4 ps of
+dosc) then came out with half the predicted dosc and ended in the flag, so one sample read
+passes_excess 6.85 and the other had no decision after N_min. The cause is most likely that an
+element's delay depends on the skew between the rails at that stage, which the additive model
+leaves out and which is of the size of the small dosc that a late case needs. One sample took
+about 30 minutes, so the bench stays outside CI and the row stays pending after this first
+attempt.

@@ -72,6 +72,13 @@ module puf_ctrl_reset_tb;
     end
   endtask
 
+  task automatic expect_osc_idle(input int label);
+    if ({dut.stop, dut.oscillation, dut.held_response, dut.held_unreliable, dut.held_count} !== '0) begin
+      failures++;
+      $display("FAIL %0t reset point %0d: osc domain not idle", $realtime, label);
+    end
+  endtask
+
   task automatic readout(input logic [31:0] value, input int label);
     @(negedge clk);
     challenge = value;
@@ -129,6 +136,27 @@ module puf_ctrl_reset_tb;
     #2ns rst_n = 1'b1;
     loop.step_ps = 3.0;
     readout(32'h0000_00FF, 3);
+
+    // Reset while osc is low, away from any clk edge, then a readout
+    loop.step_ps = 0.2;
+    @(negedge clk);
+    challenge = 32'h0F00_00F0;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    challenge = 'x;
+    repeat (2) @(negedge loop_osc);
+    #0.6ns rst_n = 1'b0;
+    #0.1ns expect_cleared(8);
+    expect_osc_idle(8);
+    repeat (4) @(negedge clk);
+    expect_cleared(9);
+    #1.3ns rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    expect_cleared(10);
+    expect_osc_idle(10);
+    loop.step_ps = -1.0;
+    readout(32'h7000_000E, 4);
     repeat (4) @(negedge clk);
 
     $display("reset failures = %0d", failures);

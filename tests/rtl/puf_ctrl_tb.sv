@@ -104,7 +104,7 @@ module puf_ctrl_tb #(
     expect_result(exp_response, exp_unreliable, exp_count);
 
     cycles = 0;
-    launch_fall_cycle = -1;
+    launch_fall_cycle = launch === 1'b0 ? 0 : -1;
     while (done !== 1'b1 && cycles < Timeout) begin
       @(posedge clk);
       #0.5ns;
@@ -114,7 +114,7 @@ module puf_ctrl_tb #(
     check({name, ": done within the timeout"}, done === 1'b1);
     if (done !== 1'b1) return;
 
-    check({name, ": launch fell before done"}, launch_fall_cycle > 0);
+    check({name, ": launch fell before done"}, launch_fall_cycle >= 0);
     check({name, ": done at most four clocks after stop"},
           cycles - launch_fall_cycle <= 4 && cycles - launch_fall_cycle >= 1);
     check({name, ": response"}, response === exp_response);
@@ -164,8 +164,48 @@ module puf_ctrl_tb #(
     endcase
   endtask
 
+  task automatic check_cleared(input string name);
+    check({name, ": outputs cleared"},
+          {launch, sel, par, done, response, unreliable, count} === '0);
+    check({name, ": clk domain cleared"},
+          dut.run === 1'b0 && dut.armed === 1'b0 && dut.stop_sync === 2'b00);
+    check({name, ": osc domain cleared"},
+          dut.stop === 1'b0 && dut.oscillation === 6'd0 && dut.held_response === 1'b0 &&
+          dut.held_unreliable === 1'b0 && dut.held_count === 6'd0);
+  endtask
+
+  // The loop must empty and stay high once launch is low
+  task automatic check_loop_stops(input string name);
+    int edges;
+    repeat (3) @(posedge clk);
+    edges = loop.falling_edges;
+    repeat (4) @(posedge clk);
+    check({name, ": loop stopped"}, loop.falling_edges == edges && osc === 1'b1);
+  endtask
+
+  // Start pulse with another challenge while a readout runs
+  task automatic stray_start(input logic [31:0] value, input string name);
+    logic [31:0] held;
+    logic [5:0]  oscillation;
+    held = sel;
+    oscillation = dut.oscillation;
+    @(negedge clk);
+    challenge = value;
+    start     = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    check({name, ": stray start keeps sel"}, sel === held);
+    check({name, ": stray start keeps par"}, par === ^held);
+    check({name, ": stray start keeps run"}, dut.run === 1'b1);
+    check({name, ": stray start leaves the count running"},
+          dut.oscillation >= oscillation);
+  endtask
+
   initial begin
+    real step_at_nmin;
     real step_at_nmax;
+    real step_past_nmax;
+    int  edges;
 
     $display("puf_ctrl_tb NMIN = %0d NMAX = %0d", NMIN, NMAX);
 
@@ -201,6 +241,29 @@ module puf_ctrl_tb #(
     expect_kind("at_nmax", "nmax");
     run_case("at_nmax", 32'h0F0F_0F0E, 4.4, 0.0, step_at_nmax, 1'b1);
 
+    // First arbiter answer exactly at NMIN, of either sign
+    step_at_nmin = 6.7 / (NMIN - 0.5);
+    configure(2.9, 0.0, step_at_nmin, 1'b0);
+    expect_kind("first_at_nmin_a", "nmin");
+    run_case("first_at_nmin_a", 32'h0000_0300, 2.9, 0.0, step_at_nmin, 1'b0);
+    check("first_at_nmin_a: no answer before NMIN", step_at_nmin * (NMIN - 1) < 6.7);
+    configure(3.6, 0.0, -step_at_nmin, 1'b1);
+    expect_kind("first_at_nmin_b", "nmin");
+    run_case("first_at_nmin_b", 32'h4000_0001, 3.6, 0.0, -step_at_nmin, 1'b1);
+
+    // Flag at NMAX while the arbiter answers on the emptying pass
+    step_past_nmax = 6.7 / (NMAX + 0.5);
+    configure(2.6, 0.0, step_past_nmax, 1'b0);
+    expect_kind("flag_at_nmax_a", "flag");
+    run_case("flag_at_nmax_a", 32'h00FF_0000, 2.6, 0.0, step_past_nmax, 1'b0);
+    check("flag_at_nmax_a: arbiter answered one oscillation after NMAX",
+          loop.oscillation == NMAX + 1 && (q1 ^ q2) === 1'b1);
+    configure(4.1, 0.0, -step_past_nmax, 1'b1);
+    expect_kind("flag_at_nmax_b", "flag");
+    run_case("flag_at_nmax_b", 32'h8421_8421, 4.1, 0.0, -step_past_nmax, 1'b1);
+    check("flag_at_nmax_b: arbiter answered one oscillation after NMAX",
+          loop.oscillation == NMAX + 1 && (q1 ^ q2) === 1'b1);
+
     // Dead zone until NMAX, with both arbiter levels
     configure(4.4, 0.0, 0.3, 1'b0);
     expect_kind("flag_low", "flag");
@@ -230,6 +293,37 @@ module puf_ctrl_tb #(
     check("busy: start during a run keeps launch", launch === 1'b1);
     finish_run("busy", 2);
 
+    // Repeated starts during a late readout, until stop
+    configure(2.3, 0.0, step_at_nmax, 1'b0);
+    pulse_start(32'h0C0C_3030, "busy_late");
+    while (launch === 1'b1) stray_start(32'hFFFF_0000 ^ sel, "busy_late");
+    finish_run("busy_late", 3);
+
+    // A start between stop and done
+    configure(2.8, 0.0, -1.5, 1'b0);
+    pulse_start(32'h6000_0006, "busy_stop");
+    wait (launch === 1'b0);
+    check("busy_stop: done still low at stop", done === 1'b0);
+    stray_start(32'h1111_1111, "busy_stop");
+    check("busy_stop: done not yet high", done === 1'b0);
+    finish_run("busy_stop", 4);
+
+    // start held for three clocks loads only its first challenge
+    configure(2.5, 0.0, 2.5, 1'b1);
+    @(negedge clk);
+    challenge = 32'h0000_F00D;
+    start     = 1'b1;
+    @(negedge clk);
+    challenge = 32'hBAD0_0000;
+    check("held_start: first challenge loaded", sel === 32'h0000_F00D);
+    @(negedge clk);
+    challenge = 32'h0BAD_0BAD;
+    @(negedge clk);
+    start = 1'b0;
+    check("held_start: sel kept", sel === 32'h0000_F00D && par === ^32'h0000_F00D);
+    check("held_start: one launch", launch === 1'b1 && dut.run === 1'b1);
+    finish_run("held_start", 6);
+
     // Reset in the middle of a run
     configure(3.0, 0.0, 0.2, 1'b0);
     pulse_start(32'h7777_0001, "reset");
@@ -247,6 +341,35 @@ module puf_ctrl_tb #(
     repeat (4) @(posedge clk);
     check("reset: loop idle after reset", osc === 1'b1);
     run_case("after_reset", 32'h8000_0000, 2.5, 0.0, 2.0, 1'b0);
+
+    // Reset while osc is low, away from any clk edge
+    configure(3.7, 0.0, 0.1, 1'b0);
+    pulse_start(32'h2468_ACE0, "reset_osc");
+    repeat (3) @(negedge osc);
+    #0.9ns check("reset_osc: osc low at reset", osc === 1'b0 && launch === 1'b1);
+    rst_n = 1'b0;
+    #0.1ns check_cleared("reset_osc");
+    check_loop_stops("reset_osc");
+    @(negedge clk);
+    #0.7ns rst_n = 1'b1;
+    repeat (8) @(posedge clk);
+    check_cleared("reset_osc released");
+    run_case("after_reset_osc", 32'h1357_9BDF, 3.7, 0.0, -2.2, 1'b0);
+
+    // Reset between stop and done, so a stop was already on its way through
+    configure(2.4, 0.0, 3.0, 1'b1);
+    pulse_start(32'h0000_8001, "reset_stop");
+    wait (launch === 1'b0);
+    @(posedge clk);
+    #0.4ns rst_n = 1'b0;
+    #0.1ns check_cleared("reset_stop");
+    edges = loop.falling_edges;
+    repeat (2) @(posedge clk);
+    #1.1ns rst_n = 1'b1;
+    repeat (8) @(posedge clk);
+    check_cleared("reset_stop released");
+    check("reset_stop: loop idle", loop.falling_edges == edges && osc === 1'b1);
+    run_case("after_reset_stop", 32'hFFFF_0001, 2.4, 0.0, 3.0, 1'b1);
 
     $display("checks = %0d", checks);
     $display("bench failures = %0d", failures);

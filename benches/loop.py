@@ -1,0 +1,470 @@
+#!/usr/bin/env python3
+"""Whole loop with the controller: calibration, arbiter edges, bench cases and the model's passes."""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+from atrloopkey import puf  # noqa: E402
+from atrloopkey.rates import FLAG  # noqa: E402
+
+STAGES = 32
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# calibration challenges: all straight, all crossed, and both with stage 0 flipped
+ALL_STRAIGHT = 0x00000000
+ALL_CROSSED = 0xFFFFFFFF
+CALIBRATION = (ALL_STRAIGHT, ALL_CROSSED, ALL_STRAIGHT ^ 1, ALL_CROSSED ^ 1)
+
+# Each edge starts bracketed by the specification's half-width limits of 4 and 12 ps, widened
+# by three decision-point sigmas of 1.5 ps, and is bisected by two shots after the four of
+# the calibration runs.
+EDGE_BRACKET = (-16.5, -0.5, 0.5, 16.5)
+SHOTS_PER_EDGE = 2
+
+# A case is chosen so that the model puts its crossing of the dead-zone edge at this many
+# oscillations, which decides at N_MIN + 1 and leaves the prediction one oscillation either way.
+CASE_CROSSING = 4.9
+CANDIDATES = 200_000
+
+# The measure of agreement: the larger of 15 % of the loop's passes and two passes.
+AGREEMENT_SHARE = 0.15
+AGREEMENT_PASSES = 2
+
+
+class LoopError(Exception):
+    pass
+
+
+def bits(word):
+    return [(word >> index) & 1 for index in range(STAGES)]
+
+
+def parity(word):
+    return bin(word).count("1") & 1
+
+
+# Deck
+
+def deck(control):
+    nets = " ".join(f"v(xcore.xsor.a{k}) v(xcore.xsor.b{k})" for k in range(1, STAGES))
+    return "\n".join([
+        "* atrloopkey whole loop",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/sor.spice",
+        f".include {ROOT}/spice/core.spice",
+        f".include {ROOT}/spice/ctrl.spice",
+        f".include {ROOT}/benches/harness.spice",
+        f".include {os.environ['PDK_ROOT']}/{STDCELLS}",
+        f'.model ctrl_cosim d_cosim simulation="{ROOT}/build/cosim/puf_ctrl_cosim.so" delay=1p',
+        "",
+        "* The transient starts from the idle state (uic), because the operating point of the",
+        "* array fails and its fallback leaves the arbiter latches between the rails.",
+        f".include {ROOT}/benches/idle_reset.spice",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let supply = @vdd[dc]",
+        "let low = supply / 10",
+        "let high = supply * 9 / 10",
+        control.replace("ARRAY_NETS", nets),
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def challenge_lines(word):
+    # start comes just ahead of its clock edge, so that launch follows at about 5.7 ns
+    lines = [f"alterparam b{index} = {bit}" for index, bit in enumerate(bits(word))]
+    return lines + ["alterparam lead = 0.2n", "reset"]
+
+
+TIMED = ("v(xcore.ina) v(xcore.inb) ARRAY_NETS v(outa) v(outb) v(xcore.fba) v(xcore.fbb) "
+         "v(q1) v(q2) v(launch)")
+
+
+def timed_run(word, name, stops, step):
+    """One launch of the loop stopped after the listed level crossings, waveforms written out."""
+    lines = challenge_lines(word) + [f"save {TIMED}", "delete all"]
+    first, *rest = stops
+    lines += [f"stop when {first}", f"tran {step} 400n uic"]
+    for condition in rest:
+        lines += ["delete all", f"stop when {condition}", "resume"]
+    lines += ["delete all", f"wrdata {name}.txt {TIMED}", "destroy all"]
+    return lines
+
+
+# Calibration runs end once both loop-gate outputs have started pass 4, so that every element
+# of pass 2 (rising) and pass 3 (falling) is timed, the return into pass 4 too.
+CALIBRATION_STOPS = ("v(xcore.ina) < $&low", "v(xcore.ina) > $&high", "v(xcore.ina) < $&low",
+                     "v(xcore.ina) > $&high", "v(xcore.inb) > $&high")
+
+# A shot ends half way through pass 3, when the arbiter has long settled on oscillation 1.
+SHOT_STOPS = ("v(xcore.ina) < $&low", "v(xcore.ina) > $&high", "v(xcore.ina) < $&low",
+              "v(xcore.xsor.a16) < $&low")
+
+
+def simulate(folder, name, control):
+    path = folder / f"{name}.sp"
+    path.write_text(deck("\n".join(control)))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    text = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted",
+                                           text, re.MULTILINE):
+        raise LoopError(f"ngspice failed in {name}, see {name}.log")
+    return text
+
+
+# Waveforms
+
+def read_waves(path):
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise LoopError(f"{path.name} holds no waveform")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:])
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise LoopError(f"{path.name}: {len(names)} names but rows of {data.shape}")
+    waves = {}
+    for index, name in enumerate(names[1:], start=1):
+        key = re.sub(r"^v\(|\)$", "", name)
+        key = re.sub(r"^xcore\.(xsor\.)?", "", key)
+        waves[key] = data[:, index]
+    waves["time"] = data[:, 0]
+    return waves
+
+
+def crossing(waves, node, level, rising, count):
+    """Time of the count-th crossing of level, rising or falling, by linear interpolation."""
+    t, v = waves["time"], waves[node]
+    above = v > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(found) < count:
+        raise LoopError(f"{node} crosses {'up' if rising else 'down'} only {len(found)} times, not {count}")
+    k = found[count - 1]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def node(rail, position):
+    """Array node on a rail: position 0 is the loop-gate output, 32 the array output."""
+    if position == 0:
+        return "ina" if rail == 0 else "inb"
+    if position == STAGES:
+        return "outa" if rail == 0 else "outb"
+    return f"{'ab'[rail]}{position}"
+
+
+def column(kind, source, target, edge):
+    name = "straight" if kind == 0 else "crossed"
+    rails = "ab"[source] if kind == 0 else "ab"[source] + "ab"[target]
+    return puf.COLUMNS.index(f"{name}_{rails}_{edge}")
+
+
+def element_delays(waves, word, half):
+    """Delays (ps) of every element that the run's two routes pass, as {(element, column): value}.
+
+    Pass 2 rises through the array and pass 3 falls. Element 32 is the return element, from the
+    array output through the parity switch and the loop gate to the next pass's input.
+    """
+    challenge = bits(word)
+    delays = {}
+    for start in (0, 1):
+        rail = start
+        for index in range(STAGES):
+            crossed = challenge[index]
+            out_rail = 1 - rail if crossed else rail
+            for edge, rising, count in (("rise", True, 1), ("fall", False, 2)):
+                begin = crossing(waves, node(rail, index), half, rising, count)
+                end = crossing(waves, node(out_rail, index + 1), half, rising, count)
+                delays[(index, column(crossed, rail, out_rail, edge))] = (end - begin) * 1e12
+            rail = out_rail
+        crossed = parity(word)
+        back = 1 - rail if crossed else rail
+        arrive_rise = crossing(waves, node(rail, STAGES), half, True, 1)
+        arrive_fall = crossing(waves, node(rail, STAGES), half, False, 2)
+        delays[(STAGES, column(crossed, rail, back, "rise"))] = (crossing(waves, node(back, 0), half, False, 2) - arrive_rise) * 1e12
+        delays[(STAGES, column(crossed, rail, back, "fall"))] = (crossing(waves, node(back, 0), half, True, 2) - arrive_fall) * 1e12
+    return delays
+
+
+def loop_phase(waves, half):
+    """dosc and the launch offset as the loop measures them, and the phase of oscillation 1 (ps)."""
+    fall = [crossing(waves, out, half, False, 1) for out in ("outa", "outb")]
+    fall2 = [crossing(waves, out, half, False, 2) for out in ("outa", "outb")]
+    rise = [crossing(waves, out, half, True, 1) for out in ("outa", "outb")]
+    dosc = ((fall2[0] - fall2[1]) - (fall[0] - fall[1])) * 1e12
+    phase1 = (rise[0] - rise[1]) * 1e12
+    return dosc, phase1 - dosc, phase1
+
+
+def read_end(waves, half):
+    """q1 and q2 at the end of a run, as 0 or 1."""
+    return int(waves["q1"][-1] > half), int(waves["q2"][-1] > half)
+
+
+# Edge search
+
+class Edges:
+    """Brackets of the lower and upper dead-zone edges in phase, from shots at oscillation 1."""
+
+    def __init__(self):
+        self.lower = [EDGE_BRACKET[0], EDGE_BRACKET[1]]
+        self.upper = [EDGE_BRACKET[2], EDGE_BRACKET[3]]
+        self.shots = []
+
+    def add(self, phase1, q1, q2):
+        self.shots.append((phase1, q1, q2))
+        if q1 and not q2 and phase1 < self.lower[1]:
+            self.lower[0] = max(self.lower[0], phase1)
+        elif q2 and not q1 and phase1 > self.upper[0]:
+            self.upper[1] = min(self.upper[1], phase1)
+        elif not q1 and not q2:
+            if phase1 < 0:
+                self.lower[1] = min(self.lower[1], phase1)
+            else:
+                self.upper[0] = max(self.upper[0], phase1)
+
+    def estimate(self):
+        return sum(self.lower) / 2, sum(self.upper) / 2
+
+
+# Model prediction
+
+class Calibration:
+    def __init__(self, runs):
+        sums = {}
+        for delays in runs:
+            for key, value in delays.items():
+                sums.setdefault(key, []).append(value)
+        self.table = np.full((STAGES + 1, len(puf.COLUMNS)), np.nan)
+        for (element, col), values in sums.items():
+            self.table[element, col] = np.mean(values)
+        if np.isnan(self.table).any():
+            missing = np.argwhere(np.isnan(self.table))
+            raise LoopError(f"calibration left {len(missing)} element delays untimed, first {missing[0]}")
+        self.stage = self.table[:STAGES]
+        self.ret = self.table[STAGES]
+
+    def dosc(self, words):
+        challenges = np.array([bits(word) for word in words])
+        return puf.dosc_table(self.stage[None], self.ret[None], challenges)[0]
+
+
+def predicted_oscillations(offset, dosc, lower, upper):
+    """Oscillation of the read and the outcome from phi(n) = s + n dosc, the noise-free model at g = 1."""
+    n = np.arange(1, puf.N_MAX + 1)
+    phases = puf.phase(n, offset, dosc, 1.0)
+    outcome, read = puf.decide(phases, lower, upper)
+    return outcome, read
+
+
+def choose(rng, score, parity_wanted):
+    words = rng.integers(0, 2**32, size=CANDIDATES, dtype=np.uint64)
+    words = [int(word) for word in words if parity(int(word)) == parity_wanted]
+    values = score(words)
+    best = int(np.argmin(values))
+    return words[best], values[best]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    rng = np.random.default_rng(seed + 7919)
+    started = time.monotonic()
+
+    # calibration
+    control = ["let half = supply / 2"]
+    for index, word in enumerate(CALIBRATION):
+        control += timed_run(word, f"calibration{index}", CALIBRATION_STOPS, "5p")
+    simulate(folder, "calibration", control)
+    half = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
+    runs, offsets, edges = [], {0: [], 1: []}, Edges()
+    for index, word in enumerate(CALIBRATION):
+        waves = read_waves(folder / f"calibration{index}.txt")
+        runs.append(element_delays(waves, word, half))
+        dosc, offset, phase1 = loop_phase(waves, half)
+        offsets[parity(word)].append(offset)
+        q1, q2 = read_end(waves, half)
+        edges.add(phase1, q1, q2)
+        print(f"calibration{index}_dosc_ps = {dosc:.4g}")
+        print(f"calibration{index}_s_ps = {offset:.4g}")
+    calibration = Calibration(runs)
+    for index, word in enumerate(CALIBRATION):
+        print(f"calibration{index}_model_dosc_ps = {calibration.dosc([word])[0]:.4g}")
+    offset_by_parity = {key: float(np.mean(values)) for key, values in offsets.items()}
+    print(f"note: calibration took {time.monotonic() - started:.0f} s")
+
+    # arbiter edges
+    shot = 0
+    for side in (0, 1):
+        for _ in range(SHOTS_PER_EDGE):
+            bracket = edges.lower if side == 0 else edges.upper
+            target = sum(bracket) / 2
+            want = shot % 2
+
+            def miss(words):
+                return np.abs(offset_by_parity[want] + calibration.dosc(words) - target)
+
+            word, _ = choose(rng, miss, want)
+            predicted = offset_by_parity[want] + calibration.dosc([word])[0]
+            simulate(folder, f"shot{shot}", timed_run(word, f"shot{shot}", SHOT_STOPS, "10p"))
+            waves = read_waves(folder / f"shot{shot}.txt")
+            dosc, offset, phase1 = loop_phase_first(waves, half)
+            q1, q2 = read_end(waves, half)
+            edges.add(phase1, q1, q2)
+            print(f"shot{shot} = {word:#010x} phase {phase1:.3f} ps predicted {predicted:.3f} ps q1 {q1} q2 {q2}")
+            shot += 1
+    lower, upper = edges.estimate()
+    print(f"edge_lower_ps = {lower:.4g}")
+    print(f"edge_upper_ps = {upper:.4g}")
+    print(f"note: edges took {time.monotonic() - started:.0f} s in all")
+
+    # bench cases, one of each parity, chosen to decide after N_min
+    cases = []
+    for want in (0, 1):
+        offset = offset_by_parity[want]
+
+        def lateness(words):
+            dosc = calibration.dosc(words)
+            edge = np.where(dosc > 0, upper, lower)
+            with np.errstate(divide="ignore"):
+                crossing_at = (edge - offset) / dosc
+            return np.where(crossing_at > 0, np.abs(crossing_at - CASE_CROSSING), np.inf)
+
+        word, _ = choose(rng, lateness, want)
+        cases.append(word)
+    return run_cases(folder, cases, calibration, lower, upper, started)
+
+
+def loop_phase_first(waves, half):
+    """Phase of oscillation 1 in a shot, which ends before the second falling pass."""
+    rise = [crossing(waves, out, half, True, 1) for out in ("outa", "outb")]
+    return None, None, (rise[0] - rise[1]) * 1e12
+
+
+CASE_CONTROL = """
+save v(outa) v(outb) v(launch) v(q1) v(q2)
++ v(xcore.xarbiter.datawin1) v(xcore.xarbiter.clockwin1) v(xcore.xarbiter.datawin2) v(xcore.xarbiter.clockwin2)
++ v(done) v(response) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) i(vdd)
+let half = @vddd[dc] / 2
+let level = @vddd[dc] * 0.9
+delete all
+stop when v(done) gt $&level
+tran 10p 300n uic
+
+meas tran fall_a1 when v(outa)=$&half fall=1
+meas tran fall_b1 when v(outb)=$&half fall=1
+meas tran fall_a2 when v(outa)=$&half fall=2
+meas tran fall_b2 when v(outb)=$&half fall=2
+meas tran rise_a1 when v(outa)=$&half rise=1
+meas tran rise_b1 when v(outb)=$&half rise=1
+let dosc_ps = ((fall_a2 - fall_b2) - (fall_a1 - fall_b1)) * 1e12
+let offset_ps = (rise_a1 - rise_b1) * 1e12 - dosc_ps
+
+let last = length(time) - 1
+let finished = v(done)[last] gt half
+let response = v(response)[last] gt half
+let unreliable = v(unreliable)[last] gt half
+let count = (v(count0)[last] gt half) + 2 * (v(count1)[last] gt half) + 4 * (v(count2)[last] gt half)
+let count = count + 8 * (v(count3)[last] gt half) + 16 * (v(count4)[last] gt half) + 32 * (v(count5)[last] gt half)
+
+* arbiter outputs and race nodes at launch
+meas tran launch_time when v(launch)=$&half rise=1
+meas tran start_q1 find v(q1) at=launch_time
+meas tran start_q2 find v(q2) at=launch_time
+meas tran start_data1 find v(xcore.xarbiter.datawin1) at=launch_time
+meas tran start_clock1 find v(xcore.xarbiter.clockwin1) at=launch_time
+meas tran start_data2 find v(xcore.xarbiter.datawin2) at=launch_time
+meas tran start_clock2 find v(xcore.xarbiter.clockwin2) at=launch_time
+
+* analog supply energy from launch to done
+meas tran done_time when v(done)=$&half rise=1
+meas tran charge integ i(vdd) from=launch_time to=done_time
+let energy_pj = -charge * supply * 1e12
+wrdata CASE_FILE v(outa) v(outb) v(q1) v(q2)
+print dosc_ps offset_ps count response unreliable finished energy_pj
+print start_q1 start_q2 start_data1 start_clock1 start_data2 start_clock2
+"""
+
+
+def number(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise LoopError(f"no {name} in the case log")
+    return float(found[-1])
+
+
+def run_cases(folder, cases, calibration, lower, upper, started):
+    failures = 0
+    energies, off_rail, excess, late = [], 0.0, [], 0
+    for index, word in enumerate(cases):
+        control = CASE_CONTROL.replace("CASE_FILE", f"case{index}.txt")
+        text = simulate(folder, f"case{index}", challenge_lines(word) + [control])
+        values = {name: number(text, name) for name in (
+            "dosc_ps", "offset_ps", "count", "response", "unreliable", "finished", "energy_pj",
+            "start_q1", "start_q2", "start_data1", "start_clock1", "start_data2", "start_clock2")}
+        supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        for name in ("start_q1", "start_q2", "start_data1", "start_clock1", "start_data2", "start_clock2"):
+            level = values[name]
+            off_rail = max(off_rail, min(abs(level), abs(supply - level)))
+
+        dosc, offset = values["dosc_ps"], values["offset_ps"]
+        finished, unreliable, response = (bool(values[name]) for name in ("finished", "unreliable", "response"))
+        count = int(values["count"])
+        decided = finished and not unreliable
+        wrong = decided and ((response and dosc > 0) or (not response and dosc < 0))
+        failures += int(not finished) + int(wrong)
+        energies.append(values["energy_pj"])
+        late += int(decided and count > puf.N_MIN)
+
+        model_dosc = calibration.dosc([word])[0]
+        outcome, read = predicted_oscillations(offset, model_dosc, lower, upper)
+        loop_passes = 2 * count + 1
+        model_passes = 2 * read + 1
+        allowed = max(AGREEMENT_SHARE * loop_passes, AGREEMENT_PASSES)
+        excess.append(abs(loop_passes - model_passes) - allowed)
+        model_outcome = "flag" if outcome == FLAG else str(outcome)
+        loop_outcome = "flag" if unreliable else str(int(response))
+        print(f"case{index} = {word:#010x} parity {parity(word)}")
+        print(f"dosc_ps_case{index} = {dosc:.4g}")
+        print(f"model_dosc_ps_case{index} = {model_dosc:.4g}")
+        print(f"s_ps_case{index} = {offset:.4g}")
+        print(f"passes_case{index} = {loop_passes}")
+        print(f"model_passes_case{index} = {model_passes}")
+        print(f"outcome_case{index} = {loop_outcome} model {model_outcome}")
+        print(f"energy_pj_case{index} = {values['energy_pj']:.4g}")
+
+    print(f"note: the whole bench took {time.monotonic() - started:.0f} s")
+    if not late:
+        print("loop: no bench case decided after N_min, so the model's agreement is untested", file=sys.stderr)
+        return 1
+    print(f"late_cases = {late}")
+    print(f"failures = {failures}")
+    print(f"energy_pj = {np.mean(energies):.6g}")
+    print(f"start_off_rail_mv = {off_rail * 1e3:.6g}")
+    print(f"passes_excess = {max(excess):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LoopError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -53,8 +53,11 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-Every figure below is from the sign-off run of the CI job (`signoff run` of the three
-configurations on a clean clone, 8 cores). The switch array, the buffers and the
+The transistor and logic figures below are from the sign-off run of the CI job on commit ca97bb0
+(`signoff run` of the three configurations on a clean clone, 8 cores). The single-pass deck has
+since moved from a 5 ps to a 10 ps time step (two samples at tt moved by less than 1 % in the
+ratio and by 0.3 ps in the launch offset) and the loop benches launch 10 ns earlier. The flow rows
+are from `signoff sim signoff/atrloopkey.toml flow` on the present code. The switch array, the buffers and the
 controller boundary are simulated from their schematics, and the arbiter and the loop gate from
 their extracted layouts (capacitance only).
 
@@ -73,7 +76,12 @@ their extracted layouts (capacitance only).
 | Latches at rail at launch (own row) | at most 10 mV | 0.025 to 0.033 mV | every loop case | met |
 | Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
-| Model rows and flow rows | | not built | | pending |
+| Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
+| Flow, setup slack | at least 0 ns | 0.374 ns (slow), 0.974 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
+| Flow, hold slack | at least 0 ns | 0.116 ns (slow), 0.164 ns (fast) | 5 % derate | met |
+| Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
+| Model agreement | excess at most 0 passes | 6.85 passes on one sample, no late case on the other | `make agreement`, tt, outside CI | missed, pending |
+| Bit-error rate, flag rate, temperature flips | | not built | | pending |
 
 The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
@@ -110,7 +118,13 @@ distance of the latches from a rail at launch. It ends with the verdict of each 
 two samples: loop_typical, loop_corners, energy_per_bit and loop_start are met, and
 model_agreement has no figure until the model is built, so make reports an error at the end.
 
-Other targets run outside CI: `make crossings` (the corner crossings, about 40 minutes on 4
+`make agreement` runs the whole loop with its calibration: four single passes (all straight, all
+crossed, and both with stage 0 flipped) time every element, shots at chosen challenges bracket
+the arbiter's edges, and two challenges picked to decide after N_min are then run to done and
+compared with the passes that the additive model (`model/atrloopkey/puf.py`) predicts. One sample
+takes about 30 minutes at tt, which is why it is not part of CI.
+
+Other targets run outside CI: `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
 pictures` (the layout plots in `doc/`).
 
@@ -123,7 +137,7 @@ pictures` (the layout plots in `doc/`).
 | spice/ | SPICE levels above the cells: sor (typed out by sor.py), core, and the controller boundary ctrl |
 | rtl/ | puf_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and scripts that signoff runs, and their generators |
-| model/ | Python package: dead-zone extractor and jitter arithmetic |
+| model/ | Python package: dead-zone extractor, jitter arithmetic, the additive delay and phase model, error and flag rates |
 | tests/ | pytest tests, logic benches (tests/rtl), inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings), locked limits and the pending list |
 | doc/ | design review, design failures, crossings, jitter check and layout plots |
