@@ -207,9 +207,8 @@ def loop_phase(waves, half):
     """dosc and the launch offset as the loop measures them, and the phase of oscillation 1 (ps)."""
     fall = [crossing(waves, out, half, False, 1) for out in ("outa", "outb")]
     fall2 = [crossing(waves, out, half, False, 2) for out in ("outa", "outb")]
-    rise = [crossing(waves, out, half, True, 1) for out in ("outa", "outb")]
     dosc = ((fall2[0] - fall2[1]) - (fall[0] - fall[1])) * 1e12
-    phase1 = (rise[0] - rise[1]) * 1e12
+    phase1 = first_phase(waves, half)
     return dosc, phase1 - dosc, phase1
 
 
@@ -279,7 +278,7 @@ def choose(rng, score, parity_wanted):
     words = [int(word) for word in words if parity(int(word)) == parity_wanted]
     values = score(words)
     best = int(np.argmin(values))
-    return words[best], values[best]
+    return words[best]
 
 
 def main():
@@ -289,7 +288,7 @@ def main():
     started = time.monotonic()
 
     # calibration
-    control = ["let half = supply / 2"]
+    control = []
     for index, word in enumerate(CALIBRATION):
         control += timed_run(word, f"calibration{index}", CALIBRATION_STOPS, "5p")
     simulate(folder, "calibration", control)
@@ -321,11 +320,11 @@ def main():
             def miss(words):
                 return np.abs(offset_by_parity[want] + calibration.dosc(words) - target)
 
-            word, _ = choose(rng, miss, want)
+            word = choose(rng, miss, want)
             predicted = offset_by_parity[want] + calibration.dosc([word])[0]
             simulate(folder, f"shot{shot}", timed_run(word, f"shot{shot}", SHOT_STOPS, "10p"))
             waves = read_waves(folder / f"shot{shot}.txt")
-            dosc, offset, phase1 = loop_phase_first(waves, half)
+            phase1 = first_phase(waves, half)
             q1, q2 = read_end(waves, half)
             edges.add(phase1, q1, q2)
             print(f"shot{shot} = {word:#010x} phase {phase1:.3f} ps predicted {predicted:.3f} ps q1 {q1} q2 {q2}")
@@ -347,15 +346,15 @@ def main():
                 crossing_at = (edge - offset) / dosc
             return np.where(crossing_at > 0, np.abs(crossing_at - CASE_CROSSING), np.inf)
 
-        word, _ = choose(rng, lateness, want)
+        word = choose(rng, lateness, want)
         cases.append(word)
     return run_cases(folder, cases, calibration, lower, upper, started)
 
 
-def loop_phase_first(waves, half):
-    """Phase of oscillation 1 in a shot, which ends before the second falling pass."""
+def first_phase(waves, half):
+    """Phase of oscillation 1 (ps) in a shot, which ends before the second falling pass."""
     rise = [crossing(waves, out, half, True, 1) for out in ("outa", "outb")]
-    return None, None, (rise[0] - rise[1]) * 1e12
+    return (rise[0] - rise[1]) * 1e12
 
 
 CASE_CONTROL = """

@@ -79,13 +79,17 @@ module puf_ctrl_reset_tb;
     end
   endtask
 
-  task automatic readout(input logic [31:0] value, input int label);
+  task automatic pulse_start(input logic [31:0] value);
     @(negedge clk);
     challenge = value;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
     challenge = 'x;
+  endtask
+
+  task automatic readout(input logic [31:0] value, input int label);
+    pulse_start(value);
     for (int i = 0; i < 400 && done !== 1'b1; i++) @(negedge clk);
     if (done !== 1'b1) begin
       failures++;
@@ -112,12 +116,7 @@ module puf_ctrl_reset_tb;
     loop.step_ps = 1.0;
     readout(32'hC001_0001, 1);
     loop.step_ps = 0.1;
-    @(negedge clk);
-    challenge = 32'h0000_0003;
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    challenge = 'x;
+    pulse_start(32'h0000_0003);
     repeat (7) @(posedge clk);
     #1.7ns rst_n = 1'b0;
     #0.1ns expect_cleared(4);
@@ -139,12 +138,7 @@ module puf_ctrl_reset_tb;
 
     // Reset while osc is low, away from any clk edge, then a readout
     loop.step_ps = 0.2;
-    @(negedge clk);
-    challenge = 32'h0F00_00F0;
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    challenge = 'x;
+    pulse_start(32'h0F00_00F0);
     repeat (2) @(negedge loop_osc);
     #0.6ns rst_n = 1'b0;
     #0.1ns expect_cleared(8);
