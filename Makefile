@@ -12,7 +12,7 @@ COSIM := build/cosim/puf_ctrl_cosim.so
 LAYOUTS := loopgate arbiter
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all cells cosim rtl flow test loop agreement clean layout rules crossings pictures
+.PHONY: all cells cosim rtl flow test loop agreement population clean layout rules crossings pictures
 
 all: cells layout cosim spice/sor.spice benches/harness.spice benches/idle_mixed.spice
 
@@ -79,6 +79,12 @@ loop: all
 # model against the whole loop, two mismatch samples at typical, about 35 minutes on 2 cores
 agreement: all
 	signoff sim signoff/agreement.toml agreement --corner tt --samples 2 -j 2 --out build/agreement
+
+# eight instances by sixteen challenges at ss_cold against the model, about 1.5 hours on 8
+# cores, types out doc/population.rst
+population: all
+	-signoff sim signoff/population.toml population --corner ss_cold --samples 8 -j 8 --out build/population
+	python3 benches/population_table.py build/population/spec/population > doc/population.rst
 
 # Impulse sensitivities of the chain at three corners, then their check by seeded transient
 # noise. It rewrites benches/chain_*.txt and doc/jitter_check.rst, runs outside CI and takes

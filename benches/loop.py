@@ -17,10 +17,12 @@ from atrloopkey.rates import FLAG  # noqa: E402
 STAGES = 32
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# calibration challenges: all straight, all crossed, and both with stage 0 flipped
+# Calibration challenges: all straight, all crossed, both with stage 0 flipped, and the two
+# alternating words, which time every stage after a neighbour of the other kind.
 ALL_STRAIGHT = 0x00000000
 ALL_CROSSED = 0xFFFFFFFF
-CALIBRATION = (ALL_STRAIGHT, ALL_CROSSED, ALL_STRAIGHT ^ 1, ALL_CROSSED ^ 1)
+ALTERNATING = 0x55555555
+CALIBRATION = (ALL_STRAIGHT, ALL_CROSSED, ALL_STRAIGHT ^ 1, ALL_CROSSED ^ 1, ALTERNATING, ALTERNATING ^ ALL_CROSSED)
 
 # Each edge starts bracketed by the specification's half-width limits of 4 and 12 ps, widened
 # by three decision-point sigmas of 1.5 ps, and is bisected by two shots after the four of
@@ -32,6 +34,9 @@ SHOTS_PER_EDGE = 2
 # oscillations, which decides at N_MIN + 1 and leaves the prediction one oscillation either way.
 CASE_CROSSING = 4.9
 CANDIDATES = 200_000
+
+# Population mode: challenges drawn at random for every instance
+POPULATION_CHALLENGES = 16
 
 # The measure of agreement: the larger of 15 % of the loop's passes and two passes.
 AGREEMENT_SHARE = 0.15
@@ -281,7 +286,7 @@ def choose(rng, score, parity_wanted):
     return words[best]
 
 
-def main():
+def main(population=False):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     rng = np.random.default_rng(seed + 7919)
@@ -334,17 +339,24 @@ def main():
     print(f"edge_upper_ps = {upper:.4g}")
     print(f"note: edges took {time.monotonic() - started:.0f} s in all")
 
+    if population:
+        cases = [int(word) for word in rng.integers(0, 2**32, size=POPULATION_CHALLENGES, dtype=np.uint64)]
+        return run_cases(folder, cases, calibration, lower, upper, started, need_late=False)
+
     # bench cases, one of each parity, chosen to decide after N_min
     cases = []
     for want in (0, 1):
         offset = offset_by_parity[want]
 
+        # The case must cross the edge on the far side from s, which needs the larger dosc and
+        # so the smaller share of the model's dosc error.
         def lateness(words):
             dosc = calibration.dosc(words)
             edge = np.where(dosc > 0, upper, lower)
             with np.errstate(divide="ignore"):
                 crossing_at = (edge - offset) / dosc
-            return np.where(crossing_at > 0, np.abs(crossing_at - CASE_CROSSING), np.inf)
+            far = np.sign(dosc) != np.sign(offset)
+            return np.where(far & (crossing_at > 0), np.abs(crossing_at - CASE_CROSSING), np.inf)
 
         word = choose(rng, lateness, want)
         cases.append(word)
@@ -409,9 +421,10 @@ def number(text, name):
     return float(found[-1])
 
 
-def run_cases(folder, cases, calibration, lower, upper, started):
+def run_cases(folder, cases, calibration, lower, upper, started, need_late=True):
     failures = 0
     energies, off_rail, excess, late = [], 0.0, [], 0
+    table = ["challenge,parity,dosc_ps,model_dosc_ps,s_ps,outcome,model_outcome,sign_ok,passes,model_passes,excess"]
     for index, word in enumerate(cases):
         control = CASE_CONTROL.replace("CASE_FILE", f"case{index}.txt")
         text = simulate(folder, f"case{index}", challenge_lines(word) + [control])
@@ -439,7 +452,10 @@ def run_cases(folder, cases, calibration, lower, upper, started):
         allowed = max(AGREEMENT_SHARE * loop_passes, AGREEMENT_PASSES)
         excess.append(abs(loop_passes - model_passes) - allowed)
         model_outcome = "flag" if outcome == FLAG else str(outcome)
-        loop_outcome = "flag" if unreliable else str(int(response))
+        loop_outcome = "flag" if unreliable else (str(int(response)) if finished else "none")
+        table.append(f"{word:#010x},{parity(word)},{dosc:.4f},{model_dosc:.4f},{offset:.4f},{loop_outcome},"
+                     f"{model_outcome},{int(not wrong) if decided else ''},{loop_passes},{model_passes},"
+                     f"{excess[-1]:.2f}")
         print(f"case{index} = {word:#010x} parity {parity(word)}")
         print(f"dosc_ps_case{index} = {dosc:.4g}")
         print(f"model_dosc_ps_case{index} = {model_dosc:.4g}")
@@ -449,8 +465,9 @@ def run_cases(folder, cases, calibration, lower, upper, started):
         print(f"outcome_case{index} = {loop_outcome} model {model_outcome}")
         print(f"energy_pj_case{index} = {values['energy_pj']:.4g}")
 
+    (folder / "cases.csv").write_text("\n".join(table) + "\n")
     print(f"note: the whole bench took {time.monotonic() - started:.0f} s")
-    if not late:
+    if need_late and not late:
         print("loop: no bench case decided after N_min, so the model's agreement is untested", file=sys.stderr)
         return 1
     print(f"late_cases = {late}")
@@ -463,7 +480,9 @@ def run_cases(folder, cases, calibration, lower, upper, started):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        if sys.argv[1:] not in ([], ["population"]):
+            raise LoopError(f"unknown arguments {sys.argv[1:]}, only population is known")
+        sys.exit(main(population=sys.argv[1:] == ["population"]))
     except (LoopError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,8 @@
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(outa) v(outb) v(launch) v(q1) v(q2)
 + v(xcore.xarbiter.datawin1) v(xcore.xarbiter.clockwin1) v(xcore.xarbiter.datawin2) v(xcore.xarbiter.clockwin2)
 + v(done) v(response) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) i(vdd)
@@ -74,6 +76,13 @@ while index lt 2
   let dosc = (fall_a2 - fall_b2) - (fall_a1 - fall_b1)
   let phase1 = rise_a1 - rise_b1
   let offset = phase1 - dosc
+
+  * array outputs for the datasheet's phase plot
+  if index eq 0
+    wrdata phase_case0.txt v(outa) v(outb)
+  else
+    wrdata phase_case1.txt v(outa) v(outb)
+  end
 
   * result at done
   let last = length(time) - 1

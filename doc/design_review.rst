@@ -42,8 +42,9 @@ covers it now.
        phi(1).
      - minor
      - The arbiter's edges in the loop are read from the measured phi(1).
-     - One odd and one even challenge in ``benches/harness.py``. The edge search inside the loop
-       comes with the model (row model_agreement, pending).
+     - One odd and one even challenge in ``benches/harness.py``. ``benches/loop.py`` searches
+       the edges inside the loop with shots at chosen phi(1) of both parities (row
+       model_agreement, outside CI and pending).
    * - 5
      - The ratio row divided a rise and fall average by the jitter of one pass.
      - minor
@@ -87,7 +88,8 @@ covers it now.
      - minor
      - Budgets use the jitter between the two paths, N_max is lowered, and a flag is an erasure,
        never an error.
-     - ``benches/singlepass.sp``. The model rows are pending.
+     - ``benches/singlepass.sp``, and the model bench ``benches/model.py``, whose rates read
+       each corner's own jitter estimate (rows bit_error_rate, flag_rate).
    * - R1
      - Two routed launch outputs of the controller could skew by 20 ps, which decides about 12 %
        of bits with the sign of the layout, and no bench saw it.
@@ -101,7 +103,9 @@ covers it now.
      - serious
      - The model must predict each case's dosc from that instance's stage delays measured under
        other challenges, and the bench must hold cases that decide well after N_min.
-     - Not built yet. Listed in ``signoff/pending`` under the model.
+     - ``benches/loop.py`` (``make agreement``) picks one case of each parity that the model puts
+       past N_min and fails when none decides late. It runs outside CI, and the row is missed
+       and pending (``doc/failures.rst``).
    * - R3
      - dosc / 2 over its jitter is not the single-pass ratio, and correlated rise and fall
        mismatch inflates it.
@@ -165,10 +169,13 @@ covers it now.
        crossed gates.
      - serious
      - Calibration challenges with stage 0 flipped as well.
-     - Not built yet. Listed in ``signoff/pending`` under the model.
+     - ``benches/loop.py`` times every element in single passes at all straight, all crossed,
+       both with stage 0 flipped and both alternating words (``make agreement`` and ``make
+       population``).
    * - 21
      - The isolated switch and the calibration break the CPU budget.
      - serious
      - The switch was timed in the whole loop first and each bench's minutes were set from it.
        Sensitivities are taken once a corner.
-     - The CI times in ``README.md``.
+     - The CI times in ``README.md``. The calibrated loop bench takes about 30 minutes a sample,
+       so it runs outside CI and the CI loop bench keeps its two fixed challenges.

@@ -220,3 +220,26 @@ element's delay depends on the skew between the rails at that stage, which the a
 leaves out and which is of the size of the small dosc that a late case needs. One sample took
 about 30 minutes, so the bench stays outside CI and the row stays pending after this first
 attempt.
+
+The second attempt looked at where the table misses. Eight single passes of one tt sample
+(the four calibration words, both alternating words and two random words) were timed at a 5 ps
+and at a 1 ps step. The same element read 0.10 ps rms apart in two challenges at either step,
+so the spread is in the circuit and not in the time step, and summed over the 66 elements of a
+pass pair it leaves the model's dosc about 0.5 to 1 ps off. The 1 ps step moved every element by
+0.27 ps alike, which drops out of dosc. Two changes followed in ``benches/loop.py``. The
+calibration also times both alternating words (0x55555555 and 0xaaaaaaaa), so every element
+is averaged over neighbours of both kinds. A late case must cross the dead-zone edge on the far
+side from s, which needs about twice the dosc and halves the share of the model's error. The
+second run of ``make agreement`` (tt, two samples, 38 minutes on 2 cores, 51 CPU-minutes)
+read passes_excess 0 on both samples, with three of the four cases deciding after N_min and the
+measured dosc within -13 to +55 % of the model's. The row stays pending, because the bench
+takes about 25 CPU-minutes a sample at tt and runs outside CI.
+
+Arbiter trials in the model bench
+---------------------------------
+
+The model bench finds each arbiter copy's edges by bisection at a 10 ps step. Under mismatch
+two trials 0.2 ps apart near an edge came out in the other order of measured skew, and the
+dead-zone extractor refused the copy. The measured skew carries about 0.2 ps of time-step
+noise, while the applied skew is exact. Each trial is now placed at its applied skew plus the
+copy's mean difference between measured and applied skew.

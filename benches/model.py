@@ -1,0 +1,1029 @@
+#!/usr/bin/env python3
+"""Model bench: element Monte Carlo, skew gain, dead zone and jitter at one corner, then the population rates."""
+import dataclasses
+import json
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+from atrloopkey import deadzone, jitter, puf, rates  # noqa: E402
+import chain  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / chain.STDCELLS
+COLUMNS = puf.COLUMNS
+
+# Monte Carlo sizes and the population
+RETURN_COPIES = 40
+ARBITER_COPIES = 8
+INSTANCES = 256
+CHALLENGES = 256
+DRAWS = 8
+
+# Kit sections that have a mismatch twin
+MISMATCH_LIBS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+
+# Temperatures of the flip comparison, at the typical process and supply
+COLD = -40
+HOT = 85
+
+# Element transients stop at most 20 ps apart. Against 2 ps steps that moves each delay by
+# about 1 ps, but alike in every copy (0.06 ps rms between copies), so the spread is kept.
+MC_STEP = 20e-12
+GAIN_STEP = 5e-12
+ARBITER_STEP = 10e-12
+RAMP = 50e-12
+
+# Gain chain: eight stages, odd parity, with stage 4 straight for the element edges
+GAIN_BITS = (1, 0, 1, 1, 0, 0, 1, 1)
+GAIN_SKEWS_PS = (20.0, -20.0, 5.0, -5.0)
+NOISE_STAGE = 4
+NOISE_COPY = 2
+
+# Arbiter search: brackets of applied skew, ps
+NOMINAL_BRACKET = (-30.0, 30.0)
+MC_HALF_BRACKET = 15.0
+RESOLUTION_PS = 0.1
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Environment and header
+
+@dataclasses.dataclass
+class Setting:
+    corner: str
+    process: str
+    vdd: float
+    vddd: float
+    temp: float
+    seed: int
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def environment(values):
+    """The corner of this run from the SIGNOFF_ variables; a missing or garbled one is refused."""
+    def need(name):
+        text = values.get(f"SIGNOFF_{name}", "").strip()
+        if not text:
+            raise BenchError(f"SIGNOFF_{name} is not set")
+        return text
+
+    def number(name):
+        text = need(name)
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"SIGNOFF_{name} is not finite: {text!r}")
+        return value
+
+    # a run without samples gets no seed and simulates with the header's seed 1
+    seed_text = values.get("SIGNOFF_SEED", "").strip() or "1"
+    if not re.fullmatch(r"[0-9]+", seed_text) or int(seed_text) < 1:
+        raise BenchError(f"SIGNOFF_SEED is not a positive integer: {seed_text!r}")
+    return Setting(corner=need("CORNER"), process=need("PROCESS"), vdd=number("VDD"), vddd=number("VDDD"),
+                   temp=number("TEMP"), seed=int(seed_text), folder=Path(need("DIR")),
+                   header=Path(need("HEADER")), netlist=Path(need("NETLIST")))
+
+
+LIB_LINE = re.compile(r"^(\.lib\s+\S*corner(" + "|".join(MISMATCH_LIBS) + r")\.lib\s+)(\w+)$", re.I)
+
+
+def header_for(text, mismatch=False, seed=None, temp=None):
+    """The run's header, with the corner's mismatch sections, another seed or another temperature.
+
+    A header without its MOSlv section, its .temp line or, where a seed is set, its seed option
+    is refused, since the edit would otherwise go silently missing.
+    """
+    lines = []
+    sections = set()
+    seeded = heated = False
+    for line in text.splitlines():
+        words = line.strip()
+        match = LIB_LINE.match(words)
+        if match:
+            sections.add(match.group(2).lower())
+            if mismatch and not match.group(3).endswith("_mismatch"):
+                line = f"{match.group(1)}{match.group(3)}_mismatch"
+        if re.match(r"\.option\b", words, re.I) and seed is not None:
+            line, count = re.subn(r"\bseed\s*=\s*\d+", f"seed={seed}", line)
+            if count != 1:
+                raise BenchError(f"the header's option line holds {count} seeds: {words!r}")
+            seeded = True
+        if re.match(r"\.temp\b", words, re.I):
+            if heated:
+                raise BenchError("the header sets the temperature twice")
+            heated = True
+            if temp is not None:
+                line = f".temp {temp:g}"
+        lines.append(line)
+    if "moslv" not in sections:
+        raise BenchError("the header loads no cornerMOSlv.lib section")
+    if not heated:
+        raise BenchError("the header has no .temp line")
+    if seed is not None and not seeded:
+        raise BenchError("the header has no seed option")
+    return "\n".join(lines) + "\n"
+
+
+# Waveforms
+
+def crossing_times(time_points, voltage, level, directions):
+    """Times at which voltage crosses level, linear between points, in the expected order.
+
+    directions lists "rise" and "fall" for every crossing that the node must make. A node that
+    crosses more or fewer times, or the other way, is refused.
+    """
+    time_points = np.asarray(time_points, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time_points.ndim != 1 or time_points.shape != voltage.shape or time_points.size < 2:
+        raise BenchError(f"a waveform needs matching time and voltage columns, not {time_points.shape} "
+                         f"and {voltage.shape}")
+    if not (np.all(np.isfinite(time_points)) and np.all(np.isfinite(voltage))):
+        raise BenchError("a waveform holds NaN or an infinite value")
+    if np.any(np.diff(time_points) <= 0):
+        raise BenchError("a waveform's time does not rise")
+    above = voltage > level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        found.append(("rise" if voltage[index] > voltage[index - 1] else "fall",
+                      _crossing(time_points, voltage, level, index)))
+    seen = [direction for direction, _ in found]
+    if seen != list(directions):
+        raise BenchError(f"{len(seen)} crossings ({' '.join(seen) or 'none'}) where {' '.join(directions)} "
+                         "was expected")
+    return np.array([at for _, at in found])
+
+
+def _crossing(time_points, voltage, level, index):
+    """Crossing between points index - 1 and index, on the cubic through the four points around it.
+
+    The transients stop up to 20 ps apart, and a straight line between two points of an edge
+    misses its crossing by about 0.1 ps, differently in every copy; the cubic by a few fs.
+    """
+    before, after = time_points[index - 1], time_points[index]
+    share = (level - voltage[index - 1]) / (voltage[index] - voltage[index - 1])
+    linear = before + share * (after - before)
+    window = slice(max(0, index - 2), min(len(time_points), index + 2))
+    if window.stop - window.start < 4:
+        return linear
+    span = after - before
+    coefficients = np.polyfit((time_points[window] - before) / span, voltage[window] - level, 3)
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+    if len(roots) != 1:
+        return linear
+    return before + roots[0] * span
+
+
+def read_table(path):
+    """wrdata columns as arrays."""
+    try:
+        return {name: np.array(values) for name, values in chain.read_columns(path).items()}
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+
+
+def node_times(table, node, level, directions):
+    try:
+        return crossing_times(table["time"], table[f"v({node})"], level, directions)
+    except KeyError:
+        raise BenchError(f"no v({node}) in the simulation's table") from None
+    except BenchError as error:
+        raise BenchError(f"{node}: {error}") from None
+
+
+def check_level(table, node, expected, vdd):
+    """A static net, such as a switch gate net, must sit at its rail from the start."""
+    value = table[f"v({node})"][0]
+    if abs(value - expected) > 0.1 * vdd:
+        raise BenchError(f"{node} starts at {value:.3f} V, not at {expected:.3f} V")
+
+
+# Simulation
+
+class Runner:
+    def __init__(self, setting):
+        self.setting = setting
+        self.header = setting.header.read_text()
+        self.times = {}
+        chain.spiceinit(setting.folder)
+
+    def deck(self, title, header, body, control):
+        cells = f".include {self.setting.netlist}\n"
+        if not re.search(r"^\.subckt\s+sg13g2_buf_2\b", self.setting.netlist.read_text(), re.I | re.M):
+            cells += f".include {STDCELLS}\n"
+        return f"* {title}\n{header}{cells}{body}\n.control\n{control}.endc\n.end\n"
+
+    def run(self, step, name, text):
+        start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start_wall = time.monotonic()
+        try:
+            chain.run(self.setting.folder, name, text)
+        except chain.ChainError as error:
+            raise BenchError(str(error)) from None
+        end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
+        spent = self.times.setdefault(step, [0.0, 0.0])
+        spent[0] += cpu
+        spent[1] += time.monotonic() - start_wall
+
+
+def nodesets(levels):
+    """.nodeset lines from (node, level in V), a few to a line."""
+    entries = [f"v({node})={level:.6g}" for node, level in levels]
+    return "\n".join(".nodeset " + " ".join(entries[start:start + 6]) for start in range(0, len(entries), 6))
+
+
+def switch_levels(prefix, selected, vdd):
+    on = vdd if selected else 0.0
+    return [(f"{prefix}.sel_a", on), (f"{prefix}.sel_b", on), (f"{prefix}.selb_a", vdd - on),
+            (f"{prefix}.selb_b", vdd - on)]
+
+
+def transient_control(vectors, stop, step, table):
+    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"save {' '.join(vectors)}", f"tran {step:.6g} {stop:.6g}", f"wrdata {table} {' '.join(vectors)}"]
+    return "\n".join(lines) + "\n"
+
+
+# 1. Stage Monte Carlo
+
+STAGE_CHAINS = 25
+CHAIN_STAGES = 4
+
+
+def half_period(setting, stages):
+    """Time for one edge to cross a chain of stages at the corner, with room to settle."""
+    slow = {"ss": 1.8, "ff": 0.8}.get(setting.process, 1.0)
+    return (0.35e-9 + stages * 0.12e-9) * slow
+
+
+def stage_chain(stages, vdd):
+    """Shaping buffers, stages under test with their selects from kit buffers, and a loading stage."""
+    lines = [".subckt stagechain src sel vdd vddd vss",
+             "rpa src pa 2k", "rpb src pb 2k", "cpa pa vss 0.5f", "cpb pb vss 0.5f",
+             "xpreva pa a0 vdd vss dbuf", "xprevb pb b0 vdd vss dbuf", "cwa a0 vss 1.0f", "cwb b0 vss 1.0f"]
+    levels = [("pa", vdd), ("pb", vdd), ("a0", vdd), ("b0", vdd), ("xpreva.mid", 0.0), ("xprevb.mid", 0.0)]
+    for stage in range(stages):
+        following = stage + 1
+        lines += [f"xdrive{stage} c{stage} sel vddd vss sg13g2_buf_2",
+                  f"xswitch{stage} a{stage} b{stage} sa{stage} sb{stage} c{stage} vdd vss tgswitch",
+                  f"xbufa{stage} sa{stage} a{following} vdd vss dbuf",
+                  f"xbufb{stage} sb{stage} b{following} vdd vss dbuf",
+                  f"cswa{stage} sa{stage} vss 0.5f", f"cswb{stage} sb{stage} vss 0.5f",
+                  f"cwa{stage} a{following} vss 1.0f", f"cwb{stage} b{following} vss 1.0f"]
+        # the select nets change between the transients, so they get no nodeset
+        levels += [(f"sa{stage}", vdd), (f"sb{stage}", vdd), (f"a{following}", vdd), (f"b{following}", vdd),
+                   (f"xbufa{stage}.mid", 0.0), (f"xbufb{stage}.mid", 0.0)]
+    end = stages
+    lines += [f"xload a{end} b{end} la lb vss vdd vss tgswitch", "xloada la na vdd vss dbuf",
+              "xloadb lb nb vdd vss dbuf", "cla la vss 0.5f", "clb lb vss 0.5f", "cna na vss 1.0f",
+              "cnb nb vss 1.0f", ".ends stagechain"]
+    levels += [("la", vdd), ("lb", vdd), ("na", vdd), ("nb", vdd), ("xloada.mid", 0.0), ("xloadb.mid", 0.0)]
+    levels += switch_levels("xload", False, vdd)
+    return "\n".join(lines) + "\n", levels
+
+
+def temperature_tag(temperature):
+    return f"{temperature:g}".replace("-", "m")
+
+
+def element_control(vectors, stop, name, select, temperatures, vddd):
+    """Transients at each temperature, first with the select low and then high, in one session.
+
+    The circuit is read once, so every copy keeps its mismatch at every temperature.
+    """
+    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"save {' '.join(vectors)}"]
+    for temperature in temperatures:
+        tag = temperature_tag(temperature)
+        lines += [f"option temp={temperature:g}", f"alter {select} dc=0", f"tran {MC_STEP:.6g} {stop:.6g}",
+                  f"wrdata {name}_straight_{tag}.txt {' '.join(vectors)}", "destroy all",
+                  f"alter {select} dc={vddd:g}", f"tran {MC_STEP:.6g} {stop:.6g}",
+                  f"wrdata {name}_crossed_{tag}.txt {' '.join(vectors)}", "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_deck(runner, header, temperatures):
+    vdd = runner.setting.vdd
+    half = half_period(runner.setting, CHAIN_STAGES)
+    fall, rise = 0.1e-9, 0.1e-9 + half
+    chain_text, chain_levels = stage_chain(CHAIN_STAGES, vdd)
+    body = [".option noopiter", chain_text, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
+            f"vsrc src vss pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + RAMP:.6g} 0 {rise:.6g} 0 "
+            f"{rise + RAMP:.6g} {{vdd}})",
+            "vsel sel vss 0"]
+    levels = []
+    for copy in range(STAGE_CHAINS):
+        body.append(f"x{copy} src sel vdd vddd vss stagechain")
+        levels += [(f"x{copy}.{node}", level) for node, level in chain_levels]
+    body.append(nodesets(levels))
+    vectors = [f"v(x{copy}.{node})" for copy in range(STAGE_CHAINS)
+               for node in [f"{side}{stage}" for stage in range(CHAIN_STAGES + 1) for side in "ab"]
+               + [f"xswitch{stage}.sel_{side}" for stage in range(CHAIN_STAGES) for side in "ab"]]
+    control = element_control(vectors, rise + half, "stage", "vsel", temperatures, runner.setting.vddd)
+    return runner.deck("stage Monte Carlo", header, "\n".join(body), control)
+
+
+def stage_delays(folder, tag, vdd, half):
+    """Eight delays (ps) of every stage under test, in the model's column order."""
+    straight = read_table(folder / f"stage_straight_{tag}.txt")
+    crossed = read_table(folder / f"stage_crossed_{tag}.txt")
+    rows = []
+    for copy in range(STAGE_CHAINS):
+        for stage in range(CHAIN_STAGES):
+            prefix = f"x{copy}"
+            row = {}
+            for table, selected, routes in ((straight, False, (("straight_a", "a", "a"), ("straight_b", "b", "b"))),
+                                            (crossed, True, (("crossed_ab", "a", "b"), ("crossed_ba", "b", "a")))):
+                for net in ("sel_a", "sel_b"):
+                    check_level(table, f"{prefix}.xswitch{stage}.{net}", vdd if selected else 0.0, vdd)
+                for name, source, sink in routes:
+                    start = node_times(table, f"{prefix}.{source}{stage}", vdd / 2, ("fall", "rise"))
+                    end = node_times(table, f"{prefix}.{sink}{stage + 1}", vdd / 2, ("fall", "rise"))
+                    delay = (end - start) * 1e12
+                    if not np.all((delay > 0) & (delay < half * 0.5e12)):
+                        raise BenchError(f"chain {copy} stage {stage}: {name} delays {delay} ps lie outside "
+                                         "their window")
+                    row[f"{name}_fall"], row[f"{name}_rise"] = delay
+            rows.append([row[column] for column in COLUMNS])
+    return np.array(rows)
+
+
+# 2. Return element Monte Carlo
+
+RETURN_COPY = """\
+.subckt returncopy src launch_source par_source vdd vddd vss
+* last array buffers, driven like a switch output
+rla src la 2k
+rlb src lb 2k
+cla la vss 0.5f
+clb lb vss 0.5f
+xlasta la outa vdd vss dbuf
+xlastb lb outb vdd vss dbuf
+* array output loads: the arbiter's own buffers and the controller's oscillator buffers
+xisolatea outa arbitera vdd vss dbuf
+xisolateb outb arbiterb vdd vss dbuf
+xosca osca outa vddd vss sg13g2_buf_1
+xoscb oscb outb vddd vss sg13g2_buf_1
+* parity switch, its select from a kit buffer
+xpardrive par par_source vddd vss sg13g2_buf_2
+xparity outa outb fba fbb par vdd vss tgswitch
+cfba fba vss 5f
+cfbb fbb vss 5f
+* launch net held by one strong kit buffer, as at the controller boundary
+rlaunch launch_source launch_in 200
+xlaunch launch launch_in vddd vss sg13g2_buf_8
+xgate fba fbb launch launch ina inb vdd vss loopgate
+* first array stage as the load
+xfirst ina inb fsa fsb vss vdd vss tgswitch
+xfirsta fsa fa vdd vss dbuf
+xfirstb fsb fb vdd vss dbuf
+cfsa fsa vss 0.5f
+cfsb fsb vss 0.5f
+cfa fa vss 1.0f
+cfb fb vss 1.0f
+.ends returncopy
+"""
+
+
+def return_deck(runner, header, temperatures):
+    vdd = runner.setting.vdd
+    half = half_period(runner.setting, 2)
+    launch, fall = 0.1e-9, 0.1e-9 + half
+    rise = fall + half
+    body = [".option noopiter", RETURN_COPY, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
+            f"vsrc src vss pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + RAMP:.6g} 0 {rise:.6g} 0 "
+            f"{rise + RAMP:.6g} {{vdd}})",
+            f"vlaunch launch_source vss pwl(0 0 {launch:.6g} 0 {launch + RAMP:.6g} {{vddd}})",
+            "vpar par_source vss 0"]
+    levels = []
+    for copy in range(RETURN_COPIES):
+        body.append(f"x{copy} src launch_source par_source vdd vddd vss returncopy")
+        prefix = f"x{copy}"
+        levels += [(f"{prefix}.{node}", vdd) for node in "la lb outa outb arbitera arbiterb fba fbb fa fb".split()]
+        levels += [(f"{prefix}.{node}", 0.0) for node in
+                   "xlasta.mid xlastb.mid xisolatea.mid xisolateb.mid launch xlaunch.net1 ina inb fsa fsb".split()]
+        levels += [(f"{prefix}.{node}", vdd) for node in "xfirsta.mid xfirstb.mid".split()]
+        levels += switch_levels(f"{prefix}.xfirst", False, vdd)
+    body.append(nodesets(levels))
+    vectors = [f"v(x{copy}.{node})" for copy in range(RETURN_COPIES)
+               for node in ("ina", "inb", "outa", "outb", "launch", "xparity.sel_a", "xparity.sel_b")]
+    control = element_control(vectors, rise + half, "return", "vpar", temperatures, runner.setting.vddd)
+    return runner.deck("return element Monte Carlo", header, "\n".join(body), control)
+
+
+def return_delays(folder, tag, vdd, half):
+    """Eight return delays (ps) and the launch offset s (ps) at both parities of every copy.
+
+    s is phi(1) - dosc, the launch input's skew from launch to the route's start less the
+    skew that the return adds for a rising array edge, because launch stands in for that one
+    return. At par = 0 route A starts at ina, at par = 1 at inb.
+    """
+    straight = read_table(folder / f"return_straight_{tag}.txt")
+    crossed = read_table(folder / f"return_crossed_{tag}.txt")
+    rows, offsets = [], []
+    for copy in range(RETURN_COPIES):
+        prefix = f"x{copy}"
+        row, launch_skew = {}, {}
+        for table, selected, routes in ((straight, False, (("straight_a", "outa", "a"), ("straight_b", "outb", "b"))),
+                                        (crossed, True, (("crossed_ab", "outa", "b"), ("crossed_ba", "outb", "a")))):
+            for net in ("sel_a", "sel_b"):
+                check_level(table, f"{prefix}.xparity.{net}", vdd if selected else 0.0, vdd)
+            gate = {side: node_times(table, f"{prefix}.in{side}", vdd / 2, ("fall", "rise", "fall")) for side in "ab"}
+            node_times(table, f"{prefix}.launch", vdd / 2, ("rise",))
+            launch_skew[selected] = (gate["a"][0] - gate["b"][0]) * 1e12
+            for name, source, sink in routes:
+                start = node_times(table, f"{prefix}.{source}", vdd / 2, ("fall", "rise"))
+                delay = (gate[sink][1:] - start) * 1e12
+                if not np.all((delay > 0) & (delay < half * 0.5e12)):
+                    raise BenchError(f"return copy {copy}: {name} delays {delay} ps lie outside their window")
+                row[f"{name}_fall"], row[f"{name}_rise"] = delay
+        rows.append([row[column] for column in COLUMNS])
+        offsets.append((launch_skew[False] - (row["straight_a_rise"] - row["straight_b_rise"]),
+                        -launch_skew[True] - (row["crossed_ab_rise"] - row["crossed_ba_rise"])))
+    return np.array(rows), np.array(offsets)
+
+
+# 3. Skew gain and the element edges of the jitter estimate
+
+def gain_copy(bits, vdd):
+    """One chain: two skewed sources, len(bits) stages, the array output loads and the return."""
+    stages = len(bits)
+    lines = [".subckt gaincopy srca srcb high low launch_source vdd vddd vss",
+             "rsa srca pa 2k", "rsb srcb pb 2k", "cpa pa vss 0.5f", "cpb pb vss 0.5f",
+             "xshapea pa a0 vdd vss dbuf", "xshapeb pb b0 vdd vss dbuf", "cwa a0 vss 1.0f", "cwb b0 vss 1.0f"]
+    levels = [("pa", vdd), ("pb", vdd), ("a0", vdd), ("b0", vdd), ("xshapea.mid", 0.0), ("xshapeb.mid", 0.0)]
+    for stage, bit in enumerate(bits):
+        following = stage + 1
+        lines += [f"xsel{stage} c{stage} {'high' if bit else 'low'} vddd vss sg13g2_buf_2",
+                  f"xswitch{stage} a{stage} b{stage} sa{stage} sb{stage} c{stage} vdd vss tgswitch",
+                  f"xbufa{stage} sa{stage} a{following} vdd vss dbuf",
+                  f"xbufb{stage} sb{stage} b{following} vdd vss dbuf",
+                  f"cswa{stage} sa{stage} vss 0.5f", f"cswb{stage} sb{stage} vss 0.5f",
+                  f"cwa{stage} a{following} vss 1.0f", f"cwb{stage} b{following} vss 1.0f"]
+        levels += [(f"sa{stage}", vdd), (f"sb{stage}", vdd), (f"a{following}", vdd), (f"b{following}", vdd),
+                   (f"xbufa{stage}.mid", 0.0), (f"xbufb{stage}.mid", 0.0), (f"c{stage}", vdd * bit),
+                   (f"xsel{stage}.net1", vdd * bit)]
+        levels += switch_levels(f"xswitch{stage}", bit, vdd)
+    parity = sum(bits) % 2
+    end = stages
+    lines += [f"xisolatea a{end} arbitera vdd vss dbuf", f"xisolateb b{end} arbiterb vdd vss dbuf",
+              f"xosca osca a{end} vddd vss sg13g2_buf_1", f"xoscb oscb b{end} vddd vss sg13g2_buf_1",
+              f"xpardrive par {'high' if parity else 'low'} vddd vss sg13g2_buf_2",
+              f"xparity a{end} b{end} fba fbb par vdd vss tgswitch", "cfba fba vss 5f", "cfbb fbb vss 5f",
+              "rlaunch launch_source launch_in 200", "xlaunch launch launch_in vddd vss sg13g2_buf_8",
+              "xgate fba fbb launch launch ina inb vdd vss loopgate",
+              "xfirst ina inb fsa fsb low vdd vss tgswitch", "xfirsta fsa fa vdd vss dbuf",
+              "xfirstb fsb fb vdd vss dbuf", "cfsa fsa vss 0.5f", "cfsb fsb vss 0.5f", "cfa fa vss 1.0f",
+              "cfb fb vss 1.0f", ".ends gaincopy"]
+    levels += [("fba", vdd), ("fbb", vdd), ("ina", 0.0), ("inb", 0.0), ("launch", vdd), ("fsa", 0.0),
+               ("fsb", 0.0), ("xfirsta.mid", vdd), ("xfirstb.mid", vdd), ("par", vdd * parity)]
+    levels += switch_levels("xparity", parity, vdd) + switch_levels("xfirst", False, vdd)
+    return "\n".join(lines) + "\n", levels
+
+
+# element nodes of each side, each with the node that drives it
+def element_nodes(side):
+    other = "b" if side == "a" else "a"
+    stage = NOISE_STAGE
+    parity_input = f"{other}{len(GAIN_BITS)}" if sum(GAIN_BITS) % 2 else f"{side}{len(GAIN_BITS)}"
+    return {
+        "gate": (f"in{side}", f"fb{side}"),
+        "switch": (f"s{side}{stage}", f"{side}{stage}"),
+        "first": (f"xbuf{side}{stage}.mid", f"s{side}{stage}"),
+        "second": (f"{side}{stage + 1}", f"xbuf{side}{stage}.mid"),
+        "parity": (f"fb{side}", parity_input),
+    }
+
+
+def gain_deck(runner, header, half_period):
+    vdd = runner.setting.vdd
+    copy_text, copy_levels = gain_copy(GAIN_BITS, vdd)
+    fall, rise = 0.1e-9, 0.1e-9 + half_period
+    body = [copy_text, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
+            "vhigh high vss {vddd}", "vlow low vss 0",
+            "vlaunch launch_source vss {vddd}",
+            f"vsrca srca vss pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + RAMP:.6g} 0 {rise:.6g} 0 "
+            f"{rise + RAMP:.6g} {{vdd}})"]
+    levels = []
+    for copy, skew_ps in enumerate(GAIN_SKEWS_PS):
+        shift = skew_ps * 1e-12
+        body.append(f"vsrcb{copy} srcb{copy} vss pwl(0 {{vdd}} {fall + shift:.6g} {{vdd}} "
+                    f"{fall + shift + RAMP:.6g} 0 {rise + shift:.6g} 0 {rise + shift + RAMP:.6g} {{vdd}})")
+        body.append(f"x{copy} srca srcb{copy} high low launch_source vdd vddd vss gaincopy")
+        levels += [(f"x{copy}.{node}", level) for node, level in copy_levels]
+    body.append(nodesets(levels))
+    end = len(GAIN_BITS)
+    nodes = {f"x{copy}.{node}" for copy in range(len(GAIN_SKEWS_PS))
+             for node in ("a0", "b0", f"a{end}", f"b{end}", "ina", "inb")}
+    nodes |= {f"x{NOISE_COPY}.{node}" for side in "ab" for pair in element_nodes(side).values() for node in pair}
+    control = transient_control([f"v({node})" for node in sorted(nodes)], rise + half_period, GAIN_STEP, "gain.txt")
+    return runner.deck("skew gain chain, nominal", header, "\n".join(body), control)
+
+
+def skew_gains(table, vdd):
+    """Gain per pass at each skew size and edge, from the chain's stages and its return.
+
+    The gain is taken between the copies of opposite skew, so an offset common to both drops
+    out. A pass is 32 stages and one return.
+    """
+    half = vdd / 2
+    end = len(GAIN_BITS)
+    crossed = sum(GAIN_BITS) % 2
+    skews = []
+    for copy in range(len(GAIN_SKEWS_PS)):
+        prefix = f"x{copy}"
+        start = {side: node_times(table, f"{prefix}.{side}0", half, ("fall", "rise")) for side in "ab"}
+        out = {side: node_times(table, f"{prefix}.{side}{end}", half, ("fall", "rise")) for side in "ab"}
+        back = {side: node_times(table, f"{prefix}.in{side}", half, ("rise", "fall")) for side in "ab"}
+        # skew of the route launched on rail a against the one on rail b
+        route_a, route_b = ("b", "a") if crossed else ("a", "b")
+        skews.append(((start["a"] - start["b"]) * 1e12, (out[route_a] - out[route_b]) * 1e12,
+                      (back["a"] - back["b"]) * 1e12))
+    skews = np.array(skews)
+    result = {}
+    for size in sorted({abs(value) for value in GAIN_SKEWS_PS}):
+        plus, minus = GAIN_SKEWS_PS.index(size), GAIN_SKEWS_PS.index(-size)
+        span = skews[plus] - skews[minus]
+        for edge, name in enumerate(("fall", "rise")):
+            chain_gain = span[1][edge] / span[0][edge]
+            return_gain = span[2][edge] / span[1][edge]
+            if chain_gain <= 0 or return_gain <= 0:
+                raise BenchError(f"the chain turns a {size:g} ps skew round ({name}): gains {chain_gain:g}, "
+                                 f"{return_gain:g}")
+            stage_gain = chain_gain ** (1 / end)
+            result[name, size] = (stage_gain, return_gain, stage_gain ** puf.STAGES * return_gain)
+    return result
+
+
+def element_edges(table, vdd, instants):
+    """Transition of every element node and the input and node voltages at each instant.
+
+    Pass 2 rises at the array and pass 3 falls. The chain's falling edge is the pass 3 edge of
+    the stages and, through the return, the pass 2 edge of the parity switch and the loop gate.
+    """
+    half = vdd / 2
+    crossing = {"switch": {3: 0, 2: 1}, "first": {3: 0, 2: 1}, "second": {3: 0, 2: 1},
+                "parity": {2: 0, 3: 1}, "gate": {2: 0, 3: 1}}
+    edges = {f"instant_{index}": value for index, value in enumerate(instants)}
+    samples = {}
+    times = table["time"]
+    for side in "ab":
+        for element, (node, driver) in element_nodes(side).items():
+            name = f"x{NOISE_COPY}.{node}"
+            voltage = table[f"v({name})"]
+            found = chain.crossings(list(times), list(voltage), half)
+            if len(found) != 2:
+                raise BenchError(f"{name} crosses half the supply {len(found)} times, not twice")
+            for pass_number in (2, 3):
+                middle = found[crossing[element][pass_number]]
+                try:
+                    transition = chain.transition(list(times), list(voltage), vdd, middle)
+                except chain.ChainError as error:
+                    raise BenchError(f"{name}: {error}") from None
+                edges[f"transition_{element}_{side}_{pass_number}"] = transition
+                at = middle + np.array(instants) * transition
+                if at[0] < times[0] or at[-1] > times[-1]:
+                    raise BenchError(f"the instants of {name} run past the transient")
+                samples[element, side, pass_number] = (
+                    np.interp(at, times, table[f"v(x{NOISE_COPY}.{driver})"]), np.interp(at, times, voltage))
+    return edges, samples
+
+
+# 4. Arbiter dead zone
+
+ARBITER_COPY = """\
+.subckt arbitercopy plus minus vdd vddd vss
+* sources of a and b, b late by v(plus) ps on the first rising edge and v(minus) ps on the second
+bsrca srca vss v = {{vdd}} * ({ramp_a})
+bsrcb srcb vss v = {{vdd}} * ({ramp_b})
+rsrca srca sa 2k
+rsrcb srcb sb 2k
+csa sa vss 0.5f
+csb sb vss 0.5f
+* last array stage buffers and the arbiter's own buffers
+xbufa sa outa vdd vss dbuf
+xbufb sb outb vdd vss dbuf
+xisolatea outa a vdd vss dbuf
+xisolateb outb b vdd vss dbuf
+xdut a b q1 q2 vdd vss arbiter
+* controller buffers on the array outputs and the arbiter outputs
+xosca osca outa vddd vss sg13g2_buf_1
+xoscb oscb outb vddd vss sg13g2_buf_1
+xreada read1 q1 vddd vss sg13g2_buf_1
+xreadb read2 q2 vddd vss sg13g2_buf_1
+.ends arbitercopy
+"""
+
+
+def ramp(at, width):
+    return f"min(max((time - ({at})) / {width:.6g}, 0), 1)"
+
+
+def arbiter_deck(runner, header, copies, brackets, rounds, scale):
+    """Edges of every copy by bisection, both edges in one transient.
+
+    The first rising edge of a transient is aimed at e_plus (q1) and the second at e_minus (q2);
+    a and b fall together between them. Each copy's skews are DC sources, so that a new trial
+    needs no reload and every copy keeps its mismatch. Round 0 tries the outer ends of both
+    brackets, which the dead-zone extractor needs on both sides of each edge.
+    """
+    vdd = runner.setting.vdd
+    # a q that rises takes 0.6 ns from the inputs at tt, more near an edge
+    first = 0.15e-9
+    settle = 1.1e-9 * scale
+    down = first + settle + 0.1e-9 * scale
+    second = down + 0.6e-9 * scale
+    stop = second + settle + 0.05e-9
+    ramp_a = f"{ramp(first, RAMP)} - {ramp(down, RAMP)} + {ramp(second, RAMP)}"
+    ramp_b = (f"{ramp(f'{first:.6g} + v(plus) * 1e-12', RAMP)} - {ramp(down, RAMP)} + "
+              f"{ramp(f'{second:.6g} + v(minus) * 1e-12', RAMP)}")
+    body = [ARBITER_COPY.format(ramp_a=ramp_a, ramp_b=ramp_b), "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}",
+            "vgnd vss 0 0"]
+    (low1, high1), (low2, high2) = brackets
+    for copy in range(copies):
+        body += [f"vplus{copy} plus{copy} vss {high1:.6g}", f"vminus{copy} minus{copy} vss {low2:.6g}",
+                 f"x{copy} plus{copy} minus{copy} vdd vddd vss arbitercopy"]
+    # Both outputs start high, a pair that no decision leaves, so an unwritten slave shows.
+    body.append(".ic " + " ".join(f"v(x{copy}.q1)={{vdd}} v(x{copy}.q2)={{vdd}}" for copy in range(copies)))
+
+    half, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    reads = ((first + settle - 0.25e-9 * scale, first + settle), (second + settle - 0.25e-9 * scale, second + settle))
+    lines = ["set num_threads=1",
+             "save " + " ".join(f"v(x{copy}.{node})" for copy in range(copies) for node in ("outa", "outb", "q1", "q2"))]
+    for copy in range(copies):
+        lines += [f"let lo1_{copy} = {low1:.6g}", f"let hi1_{copy} = {high1:.6g}",
+                  f"let lo2_{copy} = {low2:.6g}", f"let hi2_{copy} = {high2:.6g}",
+                  f"echo \"skew_ps,q1_v,q2_v,supply_v\" > arbiter_trials_{copy}.csv",
+                  f"echo \"applied_ps,measured_ps\" > arbiter_applied_{copy}.csv"]
+    lines += ["let round = 0", f"while round < {rounds + 1}"]
+    for copy in range(copies):
+        lines += ["  if round = 0",
+                  f"    let try1_{copy} = hi1_{copy}", f"    let try2_{copy} = lo2_{copy}",
+                  "  else",
+                  f"    let try1_{copy} = (lo1_{copy} + hi1_{copy}) / 2",
+                  f"    let try2_{copy} = (lo2_{copy} + hi2_{copy}) / 2",
+                  "  end",
+                  f"  alter vplus{copy} dc = $&try1_{copy}", f"  alter vminus{copy} dc = $&try2_{copy}"]
+    lines.append(f"  tran {ARBITER_STEP:.6g} {stop:.6g}")
+    for copy in range(copies):
+        prefix = f"x{copy}"
+        for trial, (early, late) in enumerate(reads, 1):
+            names = [f"ta{trial}", f"tb{trial}", f"early1_{trial}", f"late1_{trial}", f"early2_{trial}",
+                     f"late2_{trial}"]
+            lines += [f"  let {name} = -1" for name in names]
+            lines += [f"  meas tran ta{trial} when v({prefix}.outa)={half:.6g} rise={trial}",
+                      f"  meas tran tb{trial} when v({prefix}.outb)={half:.6g} rise={trial}",
+                      f"  meas tran early1_{trial} find v({prefix}.q1) at={early:.6g}",
+                      f"  meas tran late1_{trial} find v({prefix}.q1) at={late:.6g}",
+                      f"  meas tran early2_{trial} find v({prefix}.q2) at={early:.6g}",
+                      f"  meas tran late2_{trial} find v({prefix}.q2) at={late:.6g}"]
+            for name in names:
+                lines += [f"  if {name} < -0.5", f"    echo \"Error: {name} of arbiter copy {copy} was not read\"",
+                          "    quit", "  end"]
+            settled = (f"(abs(late1_{trial} - early1_{trial}) < {low:.6g}) & (abs(late2_{trial} - early2_{trial}) "
+                       f"< {low:.6g}) & ((late1_{trial} < {low:.6g}) | (late1_{trial} > {high:.6g})) & "
+                       f"((late2_{trial} < {low:.6g}) | (late2_{trial} > {high:.6g}))")
+            bracket_low, bracket_high = (f"lo1_{copy}", f"hi1_{copy}") if trial == 1 else (f"lo2_{copy}", f"hi2_{copy}")
+            output = f"late{trial}_{trial}"
+            tried = f"try{trial}_{copy}"
+            # q1 is high above e_plus, q2 below e_minus
+            above, below = (bracket_high, bracket_low) if trial == 1 else (bracket_low, bracket_high)
+            # A q still moving at the read is near its edge and steers the bracket by its late
+            # level, but only settled trials go to the dead-zone extractor.
+            lines += [f"  let skew = (tb{trial} - ta{trial}) * 1e12",
+                      f"  if {settled}",
+                      f"    echo \"$&skew,$&late1_{trial},$&late2_{trial},{vdd:g}\" >> arbiter_trials_{copy}.csv",
+                      f"    echo \"$&{tried},$&skew\" >> arbiter_applied_{copy}.csv",
+                      "  else",
+                      "    if round = 0",
+                      f"      echo \"Error: arbiter copy {copy} did not settle at the end of its bracket\"",
+                      "      quit",
+                      "    end",
+                      "  end",
+                      f"  if (round = 0) & ({output} < {half:.6g})",
+                      f"    echo \"Error: arbiter copy {copy} reads no q{trial} at the outer end of its bracket\"",
+                      "    quit",
+                      "  end",
+                      f"  if {output} > {half:.6g}",
+                      f"    let {above} = {tried}",
+                      "  else",
+                      f"    let {below} = {tried}",
+                      "  end"]
+    lines += ["  destroy $curplot", "  let round = round + 1", "end"]
+    for copy in range(copies):
+        lines.append(f"echo \"bracket_{copy} = $&lo1_{copy} $&hi1_{copy} $&lo2_{copy} $&hi2_{copy}\"")
+    control = "\n".join(lines) + "\n"
+    return runner.deck("arbiter dead zone", header, "\n".join(body), control)
+
+
+def arbiter_zones(folder, copies):
+    """Dead zone of every copy from its trials, refused unless both edges were bracketed by trials.
+
+    The skew measured at outa and outb carries about 0.2 ps of timestep noise, which can turn
+    two trials near an edge round. A trial's skew is therefore its applied skew plus the copy's
+    mean offset between measured and applied skew.
+    """
+    zones = []
+    for copy in range(copies):
+        path = folder / f"arbiter_trials_{copy}.csv"
+        try:
+            skew, q1, q2, supply = deadzone.read_sweep(path)
+            applied = np.loadtxt(folder / f"arbiter_applied_{copy}.csv", delimiter=",", skiprows=1, ndmin=2)
+            if applied.shape != (len(skew), 2) or not np.allclose(applied[:, 1], skew, atol=1e-3):
+                raise BenchError(f"arbiter copy {copy}: its applied skews do not match its trials")
+            skew = applied[:, 0] + np.mean(applied[:, 1] - applied[:, 0])
+            zones.append(deadzone.dead_zone(skew, q1, q2, supply))
+        except deadzone.DeadZoneError as error:
+            raise BenchError(f"arbiter copy {copy}: {error}") from None
+    return zones
+
+
+def rounds_for(width):
+    return max(1, math.ceil(math.log2(width / RESOLUTION_PS)))
+
+
+# 5. Jitter
+
+NOISE_COPIES = """\
+* loop gate with launch high, driven on its feedback input
+vnzgatea nzgate_fba vss 0
+vnzgateb nzgate_fbb vss 0
+xnzgatea nzgate_fba vss vdd vdd nzgate_a nzgate_idlea vdd vss loopgate
+xnzgateb vss nzgate_fbb vdd vdd nzgate_idleb nzgate_b vdd vss loopgate
+vsgatea nzgate_a vss 0
+vsgateb nzgate_b vss 0
+hsgatea nzsense_gatea vss vsgatea 1
+hsgateb nzsense_gateb vss vsgateb 1
+* stage switch, straight
+vnzswitcha nzswitch_ina vss 0
+vnzswitchb nzswitch_inb vss 0
+xnzswitcha nzswitch_ina vss nzswitch_a nzswitch_idlea vss vdd vss tgswitch
+xnzswitchb vss nzswitch_inb nzswitch_idleb nzswitch_b vss vdd vss tgswitch
+vsswitcha nzswitch_a vss 0
+vsswitchb nzswitch_b vss 0
+hsswitcha nzsense_switcha vss vsswitcha 1
+hsswitchb nzsense_switchb vss vsswitchb 1
+* parity switch
+vnzparitya nzparity_ina vss 0
+vnzparityb nzparity_inb vss 0
+xnzparitya nzparity_ina vss nzparity_a nzparity_idlea vss vdd vss tgswitch
+xnzparityb vss nzparity_inb nzparity_idleb nzparity_b vss vdd vss tgswitch
+vsparitya nzparity_a vss 0
+vsparityb nzparity_b vss 0
+hsparitya nzsense_paritya vss vsparitya 1
+hsparityb nzsense_parityb vss vsparityb 1
+* first buffer inverter, sensed at the middle node by its name in dbuf
+vnzfirsta nzfirst_ina vss 0
+vnzfirstb nzfirst_inb vss 0
+xnzfirsta nzfirst_ina nzfirst_outa vdd vss dbuf
+xnzfirstb nzfirst_inb nzfirst_outb vdd vss dbuf
+vsfirsta xnzfirsta.mid vss 0
+vsfirstb xnzfirstb.mid vss 0
+hsfirsta nzsense_firsta vss vsfirsta 1
+hsfirstb nzsense_firstb vss vsfirstb 1
+* second buffer inverter, driven on the middle node
+xnzseconda vss nzsecond_a vdd vss dbuf
+xnzsecondb vss nzsecond_b vdd vss dbuf
+vnzseconda xnzseconda.mid vss 0
+vnzsecondb xnzsecondb.mid vss 0
+vsseconda nzsecond_a vss 0
+vssecondb nzsecond_b vss 0
+hsseconda nzsense_seconda vss vsseconda 1
+hssecondb nzsense_secondb vss vssecondb 1
+"""
+
+
+def noise_deck(runner, header, samples, count):
+    """.noise at the quasi-static points of every element's edge; each density goes to noise_densities.txt."""
+    body = "vsup vdd 0 {vdd}\nvgnd vss 0 0\n* .noise refers its input to a source with an AC value\n" \
+           "vref ref vss 0 ac 1\n" + NOISE_COPIES
+    lines = ["set num_threads=1", "echo \"# .noise densities of the element copies, A^2/Hz\" > noise_densities.txt"]
+    for pass_number in (2, 3):
+        for index in range(count):
+            for (element, side, number), (driven, held) in samples.items():
+                if number == pass_number:
+                    lines += [f"alter vnz{element}{side} dc = {driven[index]:.6g}",
+                              f"alter vs{element}{side} dc = {held[index]:.6g}"]
+            for element in jitter.EDGES_PER_PASS:
+                for side in jitter.SIDES:
+                    lines += [f"noise v(nzsense_{element}{side}) vref lin 2 1e9 2e9",
+                              "let density = onoise_total^2 / 1e9",
+                              f"echo \"density_{element}_{side}_{pass_number}_{index} = $&density\" >> "
+                              "noise_densities.txt",
+                              "destroy all"]
+    return runner.deck("element noise at the edge instants", header, body, "\n".join(lines) + "\n")
+
+
+def sensitivity_table(setting, corner):
+    """The committed impulse-sensitivity table of a corner, and a note when its cells differ."""
+    source = ROOT / "benches" / f"chain_{corner}.txt"
+    try:
+        table = jitter.parse_table(source.read_text())
+        cells = chain.digest(setting.netlist.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {source}: {error.strerror}") from None
+    except (jitter.EdgeError, chain.ChainError) as error:
+        raise BenchError(f"{source.name}: {error}") from None
+    if table.get("corner") != corner:
+        raise BenchError(f"{source.name} was made at {table.get('corner')}, not at {corner}")
+    notes = []
+    # The gain must still reach the rates when a cell changes, so a table of other cells is
+    # used with a note rather than stopping the bench.
+    if table.get("cells") != cells:
+        notes.append(f"{source.name} was made for cells {table.get('cells')} and these are {cells}, so the "
+                     f"jitter uses sensitivities of other cells; run python3 benches/chain.py {corner}")
+    return table, source.name, notes
+
+
+# Model
+
+def parameter_file(path, corner, temperature, stage, ret, offsets, gain, jitter_ps, zone, source):
+    data = {
+        "corner": corner, "temperature_c": temperature, "columns": list(COLUMNS),
+        "stage": stage.round(4).tolist(), "return": ret.round(4).tolist(),
+        "launch_offset_ps": offsets.round(4).tolist(),
+        "skew_gain": gain, "jitter_ps": jitter_ps,
+        "dead_zone_ps": zone["dead_zone_ps"], "decision_point_ps": zone["decision_point_ps"],
+        "decision_point_sigma_ps": zone["decision_point_sigma_ps"], "source": source,
+    }
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    try:
+        return puf.load_parameters(path)
+    except puf.ParameterError as error:
+        raise BenchError(str(error)) from None
+
+
+def dosc_sigma(parameters, seed):
+    rng = np.random.default_rng(seed)
+    instances = puf.draw_instances(parameters, INSTANCES, rng)
+    challenges = puf.draw_challenges(CHALLENGES, rng)
+    return float(np.std(puf.dosc_table(instances.stage, instances.ret, challenges)))
+
+
+# Bench
+
+def element_runs(runner, temperatures):
+    """Steps 1 and 2 with the corner's mismatch, at each temperature; the first is the corner's own."""
+    header = header_for(runner.header, mismatch=True, seed=runner.setting.seed)
+    folder = runner.setting.folder
+    runner.run("stage", "stage", stage_deck(runner, header, temperatures))
+    runner.run("return", "return", return_deck(runner, header, temperatures))
+    results = {}
+    for temperature in temperatures:
+        tag = temperature_tag(temperature)
+        stage = stage_delays(folder, tag, runner.setting.vdd, half_period(runner.setting, CHAIN_STAGES))
+        ret, offsets = return_delays(folder, tag, runner.setting.vdd, half_period(runner.setting, 2))
+        results[temperature] = (stage, ret, offsets)
+    return results
+
+
+def bench(setting):
+    runner = Runner(setting)
+    figures = {}
+    notes = []
+    nominal = header_for(runner.header)
+
+    # 1 and 2: element Monte Carlo, at tt also at both ends of the temperature range
+    temperatures = [setting.temp] + ([COLD, HOT] if setting.corner == "tt" else [])
+    elements = element_runs(runner, temperatures)
+    stage, ret, offsets = elements[setting.temp]
+    stage_delay = float(stage.mean())
+    scale = max(1.0, stage_delay / 100.0)
+    figures["stage_delay_ps"] = stage_delay
+    figures["stage_sigma_ps"] = float(stage.std(axis=0, ddof=1).mean())
+    figures["stage_difference_sigma_ps"] = float(np.std(stage[:, 0] - stage[:, 2], ddof=1))
+    figures["return_delay_ps"] = float(ret.mean())
+    figures["return_sigma_ps"] = float(ret.std(axis=0, ddof=1).mean())
+    figures["launch_offset_sigma_ps"] = float(np.std(offsets[:, 0], ddof=1))
+    figures["launch_offset_par1_sigma_ps"] = float(np.std(offsets[:, 1], ddof=1))
+
+    # 3: skew gain, nominal
+    runner.run("gain", "gain", gain_deck(runner, nominal, scale * (len(GAIN_BITS) + 4) * 0.1e-9 + 0.3e-9))
+    table = read_table(setting.folder / "gain.txt")
+    gains = skew_gains(table, setting.vdd)
+    per_pass = np.array([value[2] for value in gains.values()])
+    gain = float(np.exp(np.log(per_pass).mean()))
+    figures["skew_gain"] = gain
+    figures["skew_gain_min"] = float(per_pass.min())
+    figures["skew_gain_max"] = float(per_pass.max())
+    figures["stage_gain"] = float(np.exp(np.mean([np.log(value[0]) for value in gains.values()])))
+    figures["return_gain"] = float(np.exp(np.mean([np.log(value[1]) for value in gains.values()])))
+
+    # 4: arbiter, nominal search and then the Monte Carlo around its edges
+    runner.run("arbiter", "arbiter_nominal",
+               arbiter_deck(runner, nominal, 1, (NOMINAL_BRACKET, NOMINAL_BRACKET),
+                            rounds_for(NOMINAL_BRACKET[1] - NOMINAL_BRACKET[0]), scale))
+    center = arbiter_zones(setting.folder, 1)[0]
+    for copy_file in setting.folder.glob("arbiter_trials_*.csv"):
+        copy_file.rename(copy_file.with_name(copy_file.name.replace("trials_", "nominal_trials_")))
+    brackets = ((center.e_plus - MC_HALF_BRACKET, center.e_plus + MC_HALF_BRACKET),
+                (center.e_minus - MC_HALF_BRACKET, center.e_minus + MC_HALF_BRACKET))
+    runner.run("arbiter", "arbiter_mc",
+               arbiter_deck(runner, header_for(runner.header, mismatch=True, seed=setting.seed), ARBITER_COPIES,
+                            brackets, rounds_for(2 * MC_HALF_BRACKET), scale))
+    zones = arbiter_zones(setting.folder, ARBITER_COPIES)
+    # The arbiter bench takes skew as b behind a, and phi is a behind b, so the point changes sign.
+    zone = {"dead_zone_ps": center.half_width, "decision_point_ps": -center.decision_point,
+            "decision_point_sigma_ps": float(np.std([each.decision_point for each in zones], ddof=1))}
+    figures.update(zone)
+    figures["dead_zone_mc_mean_ps"] = float(np.mean([each.half_width for each in zones]))
+
+    # 5: jitter, .noise weighted by the committed sensitivities
+    sensitivities, table_name, table_notes = sensitivity_table(setting, setting.corner)
+    notes += table_notes
+    instants = jitter.instants(sensitivities, "the sensitivity table")
+    edges, samples = element_edges(table, setting.vdd, instants)
+    runner.run("jitter", "noise", noise_deck(runner, nominal, samples, len(instants)))
+    try:
+        edges.update(jitter.parse((setting.folder / "noise_densities.txt").read_text()))
+        pass_rise, _ = jitter.pass_jitter(edges, sensitivities, 2)
+        pass_fall, _ = jitter.pass_jitter(edges, sensitivities, 3)
+    except jitter.EdgeError as error:
+        raise BenchError(f"jitter: {error}") from None
+    jitter_ps = math.sqrt((pass_rise**2 + pass_fall**2) / 2) * 1e12
+    notes.append(f"the jitter is a .noise estimate weighted by the impulse sensitivities of {table_name}")
+    figures["jitter_estimate_rise_ps"] = pass_rise * 1e12
+    figures["jitter_estimate_fall_ps"] = pass_fall * 1e12
+    figures["jitter_estimate_ps"] = jitter_ps
+
+    # population at the corner
+    start = time.process_time()
+    source = (f"benches/model.py at {setting.corner}, seed {setting.seed}: {STAGE_CHAINS * CHAIN_STAGES} stages "
+              f"in chains of {CHAIN_STAGES} and {RETURN_COPIES} return-element mismatch copies (launch offsets at par 0 and 1), nominal "
+              f"{len(GAIN_BITS)}-stage gain chain, arbiter bisection nominal and {ARBITER_COPIES} mismatch copies, "
+              f".noise jitter estimate on {table_name}")
+    both = np.concatenate([offsets[:, 0], offsets[:, 1]])
+    parameters = parameter_file(setting.folder / f"model_{setting.corner}.json", setting.corner, setting.temp,
+                                stage, ret, both, gain, jitter_ps, zone, source)
+    references, readouts = puf.population(parameters, INSTANCES, CHALLENGES, DRAWS, setting.seed)
+    try:
+        figures["ber"] = rates.bit_error_rate(references, readouts)
+        figures["flag_rate"] = rates.flag_rate(readouts)
+        figures["reference_flag_rate"] = rates.flag_rate(references[..., None])
+    except rates.RateError as error:
+        raise BenchError(str(error)) from None
+    figures["dosc_sigma_ps"] = dosc_sigma(parameters, setting.seed)
+    runner.times["population"] = [time.process_time() - start, time.process_time() - start]
+
+    # temperature pair at tt and 1.2 V, the same copies in the same session
+    if setting.corner == "tt":
+        files = {}
+        for temperature in (COLD, HOT):
+            tag = temperature_tag(temperature)
+            other_stage, other_ret, other_offsets = elements[temperature]
+            files[temperature] = parameter_file(
+                setting.folder / f"model_{setting.corner}_{tag}.json", setting.corner, temperature, other_stage,
+                other_ret, np.concatenate([other_offsets[:, 0], other_offsets[:, 1]]), gain, jitter_ps, zone,
+                source.replace(f"at {setting.corner}", f"at {setting.corner} and {temperature:g} C"))
+            figures[f"stage_delay_{tag}c_ps"] = float(other_stage.mean())
+            figures[f"stage_mismatch_correlation_{tag}c"] = float(
+                np.corrcoef(stage[:, 0] - stage[:, 2], other_stage[:, 0] - other_stage[:, 2])[0, 1])
+        notes.append(f"the {COLD} C and {HOT} C files carry the skew gain, dead zone and jitter of "
+                     f"{setting.temp:g} C, because the committed sensitivity tables hold only the sign-off corners")
+        start = time.process_time()
+        cold, hot = puf.pair_references(files[COLD], files[HOT], INSTANCES, CHALLENGES, setting.seed)
+        try:
+            figures["temperature_flips"] = rates.temperature_flips(cold, hot)
+        except rates.RateError as error:
+            raise BenchError(str(error)) from None
+        spent = time.process_time() - start
+        runner.times["population"] = [value + spent for value in runner.times["population"]]
+    return figures, notes, runner.times
+
+
+def main():
+    try:
+        setting = environment(os.environ)
+        setting.folder.mkdir(parents=True, exist_ok=True)
+        figures, notes, times = bench(setting)
+    except (BenchError, puf.ParameterError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}")
+    for step, (cpu, wall) in times.items():
+        print(f"cpu_{step}_s = {cpu:.1f}")
+        print(f"wall_{step}_s = {wall:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -80,8 +80,30 @@ their extracted layouts (capacitance only).
 | Flow, setup slack | at least 0 ns | 0.374 ns (slow), 0.974 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
 | Flow, hold slack | at least 0 ns | 0.116 ns (slow), 0.164 ns (fast) | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
-| Model agreement | excess at most 0 passes | 6.85 passes on one sample, no late case on the other | `make agreement`, tt, outside CI | missed, pending |
-| Bit-error rate, flag rate, temperature flips | | not built | | pending |
+| Bit-error rate (model) | at most 1 % | 5.1e-5 (tt), 6.5e-4 (ss_cold), 0 (ff_hot) | 256 instances by 256 challenges, 8 noise draws | met |
+| Flag rate (model) | at most 10 % | 2.39 % (tt), 1.20 % (ss_cold), 3.40 % (ff_hot) | same population | met |
+| Bit-error rate, stretch (model) | at most 0.1 % | 6.5e-4 at ss_cold | same population | met |
+| Temperature flips, stretch (model) | at most 5 % | 1.92 % | tt, the same instances at -40 C and 85 C | met |
+| Model agreement | excess at most 0 passes | 0 on both samples, 3 of 4 cases after N_min | `make agreement`, tt, outside CI (second attempt) | met outside CI, pending |
+
+The model rows come from `signoff sim signoff/atrloopkey.toml model --corner C` at each corner on
+the present code. The model bench (`benches/model.py`) simulates 25 chains of four stages and 40
+return elements with the kit's mismatch sections, an eight-stage nominal gain chain, the arbiter
+(nominal and eight mismatch copies, found by bisection) and the .noise jitter of every element,
+writes the parameters to `model_C.json` and draws the population with `model/atrloopkey`. It
+takes 8.5 CPU-minutes at tt, where the element runs repeat at -40 C and 85 C, and about 6 at the
+other corners. `make population` runs eight instances by sixteen random challenges at ss_cold
+through the calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the
+datasheet.
+
+Four planted faults are patches that the sign-off applies to a copy. Each must fail its row.
+
+| Patch | Kind | Fault | Row that catches it |
+|---|---|---|---|
+| tests/faults/arbiter_race_pulldown_narrow.patch | circuit, drawn arbiter | race-latch clock pull-down drawn 1.3 um narrow | dead_zone (signoff/arbiter.toml) |
+| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, 13.8 % at ff_hot through a skew gain of 0.82 |
+| tests/faults/loopgate_no_substrate_tie.patch | layout | substrate tie of the loop gate left out | LU.b of the rule script (signoff/loopgate.toml) |
+| tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at N_min | logic_bench |
 
 The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
@@ -111,20 +133,21 @@ make loop       # builds everything and runs the whole loop at typical on two mi
 bash .ci/run    # installs the Python packages, builds, runs pytest, the rule script and the sign-off
 ```
 
-`make loop` took 9 minutes of wall time (17 CPU-minutes) on a fresh clone. For each sample it
+`make loop` took 11.3 minutes of wall time (22 CPU-minutes) on a fresh clone. For each sample it
 prints, per challenge, the step dosc and the launch offset s in ps, the count, the passes, the
 response, the flag and the energy, and then the failures, the mean energy and the largest
 distance of the latches from a rail at launch. It ends with the verdict of each loop row on the
 two samples: loop_typical, loop_corners, energy_per_bit and loop_start are met, and
 model_agreement has no figure until the model is built, so make reports an error at the end.
 
-`make agreement` runs the whole loop with its calibration: four single passes (all straight, all
-crossed, and both with stage 0 flipped) time every element, shots at chosen challenges bracket
-the arbiter's edges, and two challenges picked to decide after N_min are then run to done and
-compared with the passes that the additive model (`model/atrloopkey/puf.py`) predicts. One sample
-takes about 30 minutes at tt, which is why it is not part of CI.
+`make agreement` runs the whole loop with its calibration: six single passes (all straight, all
+crossed, both with stage 0 flipped, and both alternating words) time every element, shots at
+chosen challenges bracket the arbiter's edges, and two challenges picked to decide after N_min
+are then run to done and compared with the passes that the additive model
+(`model/atrloopkey/puf.py`) predicts. Its second run took 38 minutes on 2 cores (51
+CPU-minutes) for two samples at tt, which is why it is not part of CI.
 
-Other targets run outside CI: `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
+Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
 pictures` (the layout plots in `doc/`).
 
@@ -139,5 +162,5 @@ pictures` (the layout plots in `doc/`).
 | benches/ | ngspice decks and scripts that signoff runs, and their generators |
 | model/ | Python package: dead-zone extractor, jitter arithmetic, the additive delay and phase model, error and flag rates |
 | tests/ | pytest tests, logic benches (tests/rtl), inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings), locked limits and the pending list |
-| doc/ | design review, design failures, crossings, jitter check and layout plots |
+| signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings, agreement, population), locked limits and the pending list |
+| doc/ | datasheet and its plots (plots.py), design review, design failures, population run, crossings, jitter check |
