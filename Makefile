@@ -12,7 +12,7 @@ COSIM := build/cosim/puf_ctrl_cosim.so
 LAYOUTS := loopgate arbiter
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all cells cosim rtl flow test loop agreement population clean layout rules crossings pictures
+.PHONY: all cells cosim rtl flow test loop agreement population plots clean layout rules crossings pictures
 
 all: cells layout cosim spice/sor.spice benches/harness.spice benches/idle_mixed.spice
 
@@ -79,6 +79,19 @@ loop: all
 # model against the whole loop, two mismatch samples at typical, about 35 minutes on 2 cores
 agreement: all
 	signoff sim signoff/agreement.toml agreement --corner tt --samples 2 -j 2 --out build/agreement
+
+# the datasheet's curves from their own runs, about 45 CPU-minutes. The loop run misses the
+# agreement row and the model runs at ss_cold and ff_hot print no temperature flips, so signoff
+# sim ends in an error there, and plots.py refuses a run whose files are missing.
+plots: all
+	signoff sim signoff/atrloopkey.toml arbiter --corner tt --samples 0 --out build/plots/arbiter
+	-signoff sim signoff/atrloopkey.toml loop --corner tt --samples 3 -j 3 --out build/plots/loop
+	-for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/atrloopkey.toml model --corner $$corner --out build/plots/model_$$corner; \
+	done
+	python3 doc/plots.py --arbiter build/plots/arbiter/spec/arbiter/tt --loop build/plots/loop/spec/loop \
+	  --model build/plots/model_tt/spec/model/tt build/plots/model_ss_cold/spec/model/ss_cold \
+	  build/plots/model_ff_hot/spec/model/ff_hot
 
 # eight instances by sixteen challenges at ss_cold against the model, about 1.5 hours on 8
 # cores, types out doc/population.rst

@@ -149,25 +149,27 @@ Curves
 
 .. figure:: dead_zone.png
 
-   Arbiter outputs against the skew of b behind a, extracted arbiter, tt (the arbiter bench's
-   trials of the CI sign-off run).
+   Arbiter outputs against the skew of b behind a, extracted arbiter, tt (trials of the arbiter
+   bench, ``make plots``).
 
 .. figure:: loop_phase.png
 
-   Phase of outa behind outb at every rising arrival of the loop's cases, schematic array, tt,
-   three samples by two challenges (loop bench).
+   Phase of outa behind outb at each oscillation up to the decision, schematic array with the
+   extracted arbiter and loop gate, tt, three samples by two challenges (loop bench, ``make
+   plots``).
 
 .. figure:: rates_nmax.png
 
-   Bit-error and flag rates of the model against N_max, with N_min = 4, at each corner.
+   Bit-error and flag rates of the model against N_max, with N_min = 4, at each corner (model
+   bench parameters, ``make plots``). Rates of 0 are drawn at 1e-5.
 
 .. figure:: arbiter_layout.png
 
-   Drawn arbiter, 536 um2, mirrored about its vertical axis.
+   Drawn arbiter, 536 um2, with the a and b halves mirrored about one axis (``make pictures``).
 
 .. figure:: loopgate_layout.png
 
-   Drawn loop gate, 15.8 um2.
+   Drawn loop gate, 15.8 um2 (``make pictures``).
 
 What the port changes
 ---------------------

@@ -51,14 +51,16 @@ def phases(folders, target):
         for case in sorted(folder.glob("phase_case*.txt")):
             rise_a = rising_times(case, 1)
             rise_b = rising_times(case, 2)
-            n = min(len(rise_a), len(rise_b))
-            if n == 0:
+            # the arrival after the decision comes from the emptying loop
+            n = min(len(rise_a), len(rise_b)) - 1
+            if n < 1:
                 continue
             axes.plot(np.arange(1, n + 1), (rise_a[:n] - rise_b[:n]) * 1e12, ".-", linewidth=0.8)
             count += 1
     if not count:
         raise SystemExit("no loop case waveforms found")
     axes.axvline(puf.N_MIN, color="grey", linestyle=":")
+    axes.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     axes.set_xlabel("oscillation")
     axes.set_ylabel("phase, outa behind outb (ps)")
     axes.grid(alpha=0.3)
@@ -90,14 +92,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--arbiter", type=Path, required=True, help="run folder of the arbiter bench at tt")
     parser.add_argument("--loop", type=Path, required=True, help="bench folder of the loop runs")
-    parser.add_argument("--model", type=Path, required=True, help="bench folder of the model runs")
+    parser.add_argument("--model", type=Path, nargs="+", required=True, help="run folders of the model bench, named by corner")
     arguments = parser.parse_args()
     dead_zone(arguments.arbiter / "arbiter_trials.csv", ROOT / "doc" / "dead_zone.png")
     phases(sorted(path for path in arguments.loop.iterdir() if path.is_dir()), ROOT / "doc" / "loop_phase.png")
-    files = sorted(arguments.model.glob("*/model_*.json"))
-    files = [path for path in files if path.stem == f"model_{path.parent.name}"]
-    if not files:
-        raise SystemExit("no model parameter files found")
+    files = [folder / f"model_{folder.name}.json" for folder in arguments.model]
+    for path in files:
+        if not path.exists():
+            raise SystemExit(f"no {path}")
     rates_against_nmax(files, ROOT / "doc" / "rates_nmax.png")
 
 

@@ -147,7 +147,7 @@ are then run to done and compared with the passes that the additive model
 (`model/atrloopkey/puf.py`) predicts. Its second run took 38 minutes on 2 cores (51
 CPU-minutes) for two samples at tt, which is why it is not part of CI.
 
-Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
+Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 45 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
 pictures` (the layout plots in `doc/`).
 
