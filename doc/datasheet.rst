@@ -142,7 +142,10 @@ with the rest of the challenge. The bench therefore picks late cases that cross 
 edge on the far side from s, where the dosc is largest. On two tt samples the excess was 0
 passes and three of four cases decided after N_min. The bench takes about 25 CPU-minutes a
 sample and runs outside CI, so the row stays in ``signoff/pending``. ``make population``
-compares eight instances by sixteen random challenges at ss_cold in ``doc/population.rst``.
+compares instances by sixteen random challenges at ss_cold in ``doc/population.rst``. There all
+112 cases of seven instances came to done, one decision followed s against a small dosc, and
+six cases missed the model's passes, because the model's dosc misses by up to 5.9 ps at
+ss_cold.
 
 Curves
 ------

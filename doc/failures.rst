@@ -243,3 +243,16 @@ two trials 0.2 ps apart near an edge came out in the other order of measured ske
 dead-zone extractor refused the copy. The measured skew carries about 0.2 ps of time-step
 noise, while the applied skew is exact. Each trial is now placed at its applied skew plus the
 copy's mean difference between measured and applied skew.
+
+Population run at ss_cold
+-------------------------
+
+``make population`` ran eight instances by sixteen random challenges at ss_cold
+(``doc/population.rst``). All 112 cases of the seven instances that finished came to done. One
+decision of instance 4 went against the sign of its dosc (-1.26 ps, with s at 4.65 ps), which
+is the launch offset deciding a bit whose dosc is small, as the missed launch_offset_sigma row
+allows. The model's dosc missed the loop's by up to 5.9 ps at ss_cold, against 0.5 to 1 ps at
+tt, so five outcomes and six pass counts differ from the model. The eighth instance's ngspice
+was ended by the kernel's out-of-memory killer during its calibration (2.5 GB each, with
+thirteen simulations running on the machine at the time), and that instance is run again
+alone.

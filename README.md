@@ -84,7 +84,7 @@ their extracted layouts (capacitance only).
 | Flag rate (model) | at most 10 % | 2.39 % (tt), 1.20 % (ss_cold), 3.40 % (ff_hot) | same population | met |
 | Bit-error rate, stretch (model) | at most 0.1 % | 6.5e-4 at ss_cold | same population | met |
 | Temperature flips, stretch (model) | at most 5 % | 1.92 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | 0 on both samples, 3 of 4 cases after N_min | `make agreement`, tt, outside CI (second attempt) | met outside CI, pending |
+| Model agreement | excess at most 0 passes | 0 on both samples, 3 of 4 cases after N_min (tt); 6 of 112 cases outside, excess up to 10 passes (ss_cold) | `make agreement` at tt (second attempt) and `make population` at ss_cold, outside CI | missed, pending |
 
 The model rows come from `signoff sim signoff/atrloopkey.toml model --corner C` at each corner on
 the present code. The model bench (`benches/model.py`) simulates 25 chains of four stages and 40
