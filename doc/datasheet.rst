@@ -89,31 +89,30 @@ Results
 Sources are the schematic array (switches and buffers from their xschem schematics, the
 controller boundary in SPICE, the controller through d_cosim) with the arbiter and the loop gate
 from their extracted layouts (capacitance only), or the statistical model fed by those
-simulations. The runs are named in the last column. The CI sign-off run of commit ca97bb0 used
-a 5 ps single-pass step, which is now 10 ps (two samples at tt moved by under 1 %).
+simulations. The runs are named in the last column.
 
 =============================  ==============  ==============================  ==========  ============================
 Row                            Limit           Figure                          Source      Run
 =============================  ==============  ==============================  ==========  ============================
-Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   CI sign-off of ca97bb0, tt,
+Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   CI sign-off of 0f11c59, tt,
                                                                                            ss_cold, ff_hot
-Decision-point sigma           1.5 ps          1.23 ps, 30 samples             extracted   CI sign-off of ca97bb0, tt
-Mismatch over jitter           at least 6      9.97 (tt), 10.36 (ss_cold),     schematic   CI sign-off of ca97bb0,
-                                               11.45 (ff_hot)                              40 samples a corner
-Bit-error rate                 1 %             5.1e-5 (tt), 6.5e-4 (ss_cold),  model       ``signoff sim ... model``
-                                               0 (ff_hot)                                  at each corner
-Flag rate                      10 %            2.39 % (tt), 1.20 % (ss_cold),  model       ``signoff sim ... model``
-                                               3.40 % (ff_hot)                             at each corner
+Decision-point sigma           1.5 ps          1.23 ps, 30 samples             extracted   CI sign-off of 0f11c59, tt
+Mismatch over jitter           at least 6      10.08 (tt), 10.33               schematic   CI sign-off of 0f11c59,
+                                               (ss_cold), 9.64 (ff_hot)                    40 samples a corner
+Bit-error rate                 1 %             5.1e-5 (tt), 6.5e-4 (ss_cold),  model       CI sign-off of 0f11c59,
+                                               0 (ff_hot)                                  every corner
+Flag rate                      10 %            2.39 % (tt), 1.20 % (ss_cold),  model       CI sign-off of 0f11c59,
+                                               3.40 % (ff_hot)                             every corner
 Bit-error rate (stretch)       0.1 %           6.5e-4 at ss_cold               model       as above
-Temperature flips (stretch)    5 %             1.92 %, -40 C against 85 C      model       ``signoff sim ... model``, tt
-Energy per bit                 100 pJ          13.3 pJ                         schematic   CI sign-off of ca97bb0, tt,
+Temperature flips (stretch)    5 %             1.92 %, -40 C against 85 C      model       CI sign-off of 0f11c59, tt
+Energy per bit                 100 pJ          13.3 pJ                         schematic   CI sign-off of 0f11c59, tt,
                                                                                            3 samples
-Latency at N_max               150 ns          139.5 ns                        schematic   CI sign-off of ca97bb0,
+Latency at N_max               150 ns          139.5 ns                        schematic   CI sign-off of 0f11c59,
                                                                                            ss_cold
-Whole loop, every corner       0 failures      0 of 18 cases                   schematic   CI sign-off of ca97bb0
-Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   CI sign-off of ca97bb0
-Launch offset sigma (own)      2 ps            3.05 ps (tt), 5.20 ps           schematic   CI sign-off of ca97bb0,
-                                               (ss_cold), 1.98 ps (ff_hot)                 missed
+Whole loop, every corner       0 failures      0 of 18 cases                   schematic   CI sign-off of 0f11c59
+Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   CI sign-off of 0f11c59
+Launch offset sigma (own)      2 ps            3.09 ps (tt), 5.18 ps           schematic   CI sign-off of 0f11c59,
+                                               (ss_cold), 2.02 ps (ff_hot)                 missed
 Model agreement                0 passes over   0 on both samples, 3 of 4       model and   ``make agreement``, tt,
                                the larger of   cases after N_min               schematic   outside CI
                                15 % and 2

@@ -254,5 +254,6 @@ is the launch offset deciding a bit whose dosc is small, as the missed launch_of
 allows. The model's dosc missed the loop's by up to 5.9 ps at ss_cold, against 0.5 to 1 ps at
 tt, so five outcomes and six pass counts differ from the model. The eighth instance's ngspice
 was ended by the kernel's out-of-memory killer during its calibration (2.5 GB each, with
-thirteen simulations running on the machine at the time), and that instance is run again
-alone.
+thirteen simulations running on the machine at the time). Its rerun alone was stopped after six
+cases to free the machine. Five of them agreed with the model, and one decided 0 at 13 passes
+where the model decided 1 at 21, so the eighth instance is still open.

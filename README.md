@@ -53,27 +53,25 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The transistor and logic figures below are from the sign-off run of the CI job on commit ca97bb0
-(`signoff run` of the three configurations on a clean clone, 8 cores). The single-pass deck has
-since moved from a 5 ps to a 10 ps time step (two samples at tt moved by less than 1 % in the
-ratio and by 0.3 ps in the launch offset) and the loop benches launch 10 ns earlier. The flow rows
-are from `signoff sim signoff/atrloopkey.toml flow` on the present code. The switch array, the buffers and the
+The figures below are from the sign-off run of the CI job on commit 0f11c59 (`signoff run` of
+the three configurations on a clean clone, 8 cores). The switch array, the buffers and the
 controller boundary are simulated from their schematics, and the arbiter and the loop gate from
-their extracted layouts (capacitance only).
+their extracted layouts (capacitance only). The model rows are the model bench's figures in the
+same run.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Dead-zone half-width | 4 to 12 ps | 8.08 to 8.51 ps (8.08 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter | met |
 | Decision-point sigma | at most 1.5 ps | 1.23 ps | tt, 30 samples | met |
-| Single-pass mismatch over jitter | at least 6 | 9.97 (tt), 10.36 (ss_cold), 11.45 (ff_hot) | 40 samples a corner | met |
+| Single-pass mismatch over jitter | at least 6 | 10.08 (tt), 10.33 (ss_cold), 9.64 (ff_hot) | 40 samples a corner | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 challenges | met |
 | Whole loop, every corner | 0 failures | 0 | 3 samples by 2 challenges at each corner | met |
 | Energy per bit | at most 100 pJ | 13.3 pJ | tt, mean of 3 samples | met |
 | Latency at the maximum count | at most 150 ns | 139.5 ns | ss_cold, no mismatch | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
 | Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
-| Launch offset sigma (own row) | at most 2 ps | 3.05 ps (tt), 5.20 ps (ss_cold), 1.98 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
-| Latches at rail at launch (own row) | at most 10 mV | 0.025 to 0.033 mV | every loop case | met |
+| Launch offset sigma (own row) | at most 2 ps | 3.09 ps (tt), 5.18 ps (ss_cold), 2.02 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
+| Latches at rail at launch (own row) | at most 10 mV | 0.048 to 0.051 mV | every loop case | met |
 | Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
@@ -86,8 +84,8 @@ their extracted layouts (capacitance only).
 | Temperature flips, stretch (model) | at most 5 % | 1.92 % | tt, the same instances at -40 C and 85 C | met |
 | Model agreement | excess at most 0 passes | 0 on both samples, 3 of 4 cases after N_min (tt); 6 of 112 cases outside, excess up to 10 passes (ss_cold) | `make agreement` at tt (second attempt) and `make population` at ss_cold, outside CI | missed, pending |
 
-The model rows come from `signoff sim signoff/atrloopkey.toml model --corner C` at each corner on
-the present code. The model bench (`benches/model.py`) simulates 25 chains of four stages and 40
+The model rows read the same in `signoff sim signoff/atrloopkey.toml model --corner C`. The model
+bench (`benches/model.py`) simulates 25 chains of four stages and 40
 return elements with the kit's mismatch sections, an eight-stage nominal gain chain, the arbiter
 (nominal and eight mismatch copies, found by bisection) and the .noise jitter of every element,
 writes the parameters to `model_C.json` and draws the population with `model/atrloopkey`. It
@@ -101,7 +99,7 @@ Four planted faults are patches that the sign-off applies to a copy. Each must f
 | Patch | Kind | Fault | Row that catches it |
 |---|---|---|---|
 | tests/faults/arbiter_race_pulldown_narrow.patch | circuit, drawn arbiter | race-latch clock pull-down drawn 1.3 um narrow | dead_zone (signoff/arbiter.toml) |
-| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, 13.8 % at ff_hot through a skew gain of 0.82 |
+| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, 13.9 to 22.3 % at every corner |
 | tests/faults/loopgate_no_substrate_tie.patch | layout | substrate tie of the loop gate left out | LU.b of the rule script (signoff/loopgate.toml) |
 | tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at N_min | logic_bench |
 
@@ -113,9 +111,12 @@ on the final one. The corner crossings are in `doc/crossings.rst`, the design fa
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job took 43.8 minutes of wall time and 277 CPU-minutes on 8 cores, over the 35 minutes
-and 240 CPU-minutes aimed at. The 120 single-pass runs take about 75 s each and are the largest
-part. One pass of the whole loop took about 23 s of one thread at tt with the first switch and
+The CI job on 0f11c59 took 61.1 minutes of wall time and 325 CPU-minutes on 8 cores, far over
+the 35 minutes and 240 CPU-minutes aimed at, so a 2-core machine would not finish it within two
+hours. For its first 45 minutes one more loop simulation of our own shared the machine. The
+sign-off's spec check took 49 minutes and its faults 9.4 minutes. The model bench adds about 20
+CPU-minutes over the three corners and its fault as much again, and the 120 single-pass runs
+remain the largest part. One pass of the whole loop took about 23 s of one thread at tt with the first switch and
 takes about 27 s with the isolated switch (a loop case of 9 passes took 261 s, with the 20 ns
 before launch), and 25 s at ss_cold (the latency run, 21 passes in 517 s).
 
@@ -138,7 +139,8 @@ prints, per challenge, the step dosc and the launch offset s in ps, the count, t
 response, the flag and the energy, and then the failures, the mean energy and the largest
 distance of the latches from a rail at launch. It ends with the verdict of each loop row on the
 two samples: loop_typical, loop_corners, energy_per_bit and loop_start are met, and
-model_agreement has no figure until the model is built, so make reports an error at the end.
+model_agreement has no figure, because only the calibrated bench of `make agreement` prints
+one, so make reports an error at the end.
 
 `make agreement` runs the whole loop with its calibration: six single passes (all straight, all
 crossed, both with stage 0 flipped, and both alternating words) time every element, shots at
