@@ -12,7 +12,7 @@ COSIM := build/cosim/puf_ctrl_cosim.so
 LAYOUTS := loopgate arbiter
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all cells cosim rtl flow test loop agreement population plots clean layout rules crossings pictures
+.PHONY: all cells cosim rtl flow test loop population plots clean layout rules crossings pictures
 
 all: cells layout cosim spice/sor.spice benches/harness.spice benches/idle_mixed.spice
 
@@ -72,17 +72,13 @@ rtl:
 flow:
 	python3 benches/flow.py
 
-# whole loop at typical, two challenges on each of two mismatch samples
+# whole loop at typical on two mismatch samples, each calibrated and run on two challenges
 loop: all
 	signoff sim signoff/atrloopkey.toml loop --corner tt --samples 2 -j 2 --out build/loop
 
-# model against the whole loop, two mismatch samples at typical, about 35 minutes on 2 cores
-agreement: all
-	signoff sim signoff/agreement.toml agreement --corner tt --samples 2 -j 2 --out build/agreement
-
-# the datasheet's curves from their own runs, about 45 CPU-minutes. The loop run misses the
-# agreement row and the model runs at ss_cold and ff_hot print no temperature flips, so signoff
-# sim ends in an error there, and plots.py refuses a run whose files are missing.
+# the datasheet's curves from their own runs, about 100 CPU-minutes. The model runs at ss_cold
+# and ff_hot print no temperature flips, so signoff sim ends in an error there, and plots.py
+# refuses a run whose files are missing.
 plots: all
 	signoff sim signoff/atrloopkey.toml arbiter --corner tt --samples 0 --out build/plots/arbiter
 	-signoff sim signoff/atrloopkey.toml loop --corner tt --samples 3 -j 3 --out build/plots/loop

@@ -30,6 +30,9 @@ def main():
     outcome_miss = [row for row in rows if row["outcome"] != row["model_outcome"]]
     passes_miss = [row for row in rows if float(row["excess"]) > 0]
     late = [row for row in decided if int(row["passes"]) > 9]
+    miss = [float(row["model_dosc_ps"]) - float(row["dosc_ps"]) for row in rows]
+    rms_miss = (sum(value * value for value in miss) / len(miss)) ** 0.5
+    largest_miss = max(miss, key=abs)
 
     lines = [
         "Population run",
@@ -57,6 +60,9 @@ def main():
         f"outcome other than the model's          {len(outcome_miss)}",
         f"passes outside the agreement            {len(passes_miss)}",
         "======================================  =====",
+        "",
+        f"The model's dosc less the loop's is {rms_miss:.2f} ps rms over the {len(rows)} cases, and "
+        f"{largest_miss:+.2f} ps at most.",
         "",
     ]
     if missing:

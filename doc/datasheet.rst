@@ -133,18 +133,17 @@ mismatch and the whole parity switch, and it enters every challenge of an instan
 it moves bits only where dosc is small. The model carries it as measured, and the error and
 flag rates above include it.
 
-The model's passes to decision were compared with the whole loop by ``make agreement``. Each
-instance is timed element by element in six single passes, and the model predicts a case's dosc
-from that table, with only s and the arbiter's edges taken from the loop. The additive model
-misses a case's dosc by about 0.5 to 1 ps, because an element's delay moves by about 0.1 ps rms
-with the rest of the challenge. The bench therefore picks late cases that cross the dead-zone
-edge on the far side from s, where the dosc is largest. On two tt samples the excess was 0
-passes and three of four cases decided after N_min. The bench takes about 25 CPU-minutes a
-sample and runs outside CI, so the row stays in ``signoff/pending``. ``make population``
-compares instances by sixteen random challenges at ss_cold in ``doc/population.rst``. There all
-112 cases of seven instances came to done, one decision followed s against a small dosc, and
-six cases missed the model's passes, because the model's dosc misses by up to 5.9 ps at
-ss_cold.
+The model's passes to decision are compared with the whole loop by the loop bench in every
+sign-off run, on three instances at each corner. Each instance is timed element by element in
+four single passes, and the model predicts a case's dosc from that table, with only s and the
+arbiter's edges taken from the loop. Both cases of an instance are chosen from a fixed list so
+that the model expects them to decide near oscillation 6. The additive model misses a small
+dosc by about 0.4 to 2 ps, and in the loop the phase of a small dosc grows more slowly than
+dosc once past zero, most at ss_cold, where cases of 2.6 to 3.8 ps were flagged. Neither the
+arbiter nor the launch net causes that compression, which the gain bench on the nominal core
+does not show, so the model's flag rate at ss_cold is likely low, and the agreement row is
+missed (``doc/failures.rst``, ``signoff/pending``). ``make population`` compares eight
+instances by sixteen random challenges at ss_cold in ``doc/population.rst``.
 
 Curves
 ------

@@ -23,7 +23,7 @@ covers it now.
      - serious
      - No single-pass mode. dosc is the change in skew between the first two falling arrivals at
        outa and outb in the same run, and the single-pass difference is dosc / 2.
-     - ``benches/loop.sp`` prints dosc and s for every case (rows loop_typical, loop_corners).
+     - ``benches/loop.py`` prints dosc and s for every case (rows loop_typical, loop_corners).
    * - 2
      - The stop cleared its own result before done, or relaunched the loop.
      - serious
@@ -42,9 +42,10 @@ covers it now.
        phi(1).
      - minor
      - The arbiter's edges in the loop are read from the measured phi(1).
-     - One odd and one even challenge in ``benches/harness.py``. ``benches/loop.py`` searches
-       the edges inside the loop with shots at chosen phi(1) of both parities (row
-       model_agreement, outside CI and pending).
+     - One odd and one even challenge in ``benches/harness.py``. ``benches/loop.py`` reads the
+       edges inside the loop from phi(1) of its calibration runs and every read of its cases, of
+       both parities (row model_agreement at every corner in CI), and ``make population`` adds
+       shots at chosen phi(1).
    * - 5
      - The ratio row divided a rise and fall average by the jitter of one pass.
      - minor
@@ -60,7 +61,7 @@ covers it now.
      - The sign reference contained the launch offset s.
      - serious
      - As for 1. s = phi(1) - dosc is printed and kept apart.
-     - ``benches/loop.sp``.
+     - ``benches/loop.py``.
    * - 8
      - The latency budget left out bridge and capture delays.
      - minor
@@ -103,9 +104,10 @@ covers it now.
      - serious
      - The model must predict each case's dosc from that instance's stage delays measured under
        other challenges, and the bench must hold cases that decide well after N_min.
-     - ``benches/loop.py`` (``make agreement``) picks one case of each parity that the model puts
-       past N_min and fails when none decides late. It runs outside CI, and the row is missed
-       and pending (``doc/failures.rst``).
+     - ``benches/loop.py`` in the CI loop bench at every corner. Beside a fixed case it picks,
+       by a fixed rule from the calibration and the fixed case's reads, one case that the model
+       puts after N_min, and prints the share of late cases. Row loop_late fails at a corner
+       where fewer than a third of the cases decide late.
    * - R3
      - dosc / 2 over its jitter is not the single-pass ratio, and correlated rise and fall
        mismatch inflates it.
@@ -169,13 +171,13 @@ covers it now.
        crossed gates.
      - serious
      - Calibration challenges with stage 0 flipped as well.
-     - ``benches/loop.py`` times every element in single passes at all straight, all crossed,
-       both with stage 0 flipped and both alternating words (``make agreement`` and ``make
-       population``).
+     - ``benches/loop.py`` times every element on both rails, rising and falling, in single
+       passes at all straight, all crossed and both with stage 0 flipped, in the CI loop bench
+       at every corner (row model_agreement) and in ``make population``.
    * - 21
      - The isolated switch and the calibration break the CPU budget.
      - serious
      - The switch was timed in the whole loop first and each bench's minutes were set from it.
        Sensitivities are taken once a corner.
-     - The CI times in ``README.md``. The calibrated loop bench takes about 30 minutes a sample,
-       so it runs outside CI and the CI loop bench keeps its two fixed challenges.
+     - The CI times in ``README.md``. The calibrated loop bench runs in CI, its four calibration
+       words in one ngspice session.

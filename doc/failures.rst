@@ -235,6 +235,43 @@ read passes_excess 0 on both samples, with three of the four cases deciding afte
 measured dosc within -13 to +55 % of the model's. The row stays pending, because the bench
 takes about 25 CPU-minutes a sample at tt and runs outside CI.
 
+The third attempt moved the calibrated bench into the CI loop bench, on three samples at
+every corner. The calibration is back to the four words that time the parity switch's crossed
+gates (all straight, all crossed and both with stage 0 flipped), all in one ngspice session,
+because the alternating words had moved no element delay by more than 0.013 ps and cost about
+2.5 CPU-minutes a sample. Both bench cases are now chosen from a fixed list of 4096 words, each
+the one whose crossing of the dead-zone edge is predicted nearest oscillation 6, the second
+also seeing the first case's reads. The choice predicts with a compression of 0.87 an
+oscillation (below), and takes an edge that no read has bracketed to within 4 ps at 9.5 ps
+from zero, because the middle of the first brackets lay 4 to 5 ps inside the loop's edges and
+sent the choice to words that decided at once. Single-corner runs of the bench with three
+samples each (``signoff sim signoff/atrloopkey.toml loop --corner C --samples 3``, schematic
+array) read late shares of 0.5 on each ff_hot sample, and passes_excess of 0, 1.45 and 5.45
+there. The model's dosc still misses a small dosc by about 0.4 to 2 ps, as in the first two
+attempts, and a late case is one with a small dosc, so the row is missed at every corner. It
+stays pending after three attempts with the figures of the CI run (``signoff/pending``). The
+skew dependence of the element delays is the next lever.
+
+Phase compression in the loop
+-----------------------------
+
+In the loop bench the phase of a case with a dosc of a few ps grows by less than its dosc once
+it has passed about zero, and often stops short of the dead-zone edge. At ss_cold (sample 3,
+0x464d11ce, s = -7.0 ps) a case with a dosc of 2.8 ps read -4.20, -1.79, 0.71, 1.44, 2.26, 3.40,
+3.72, 4.85, 5.26 and 5.97 ps and was flagged. In two runs of three ss_cold samples four cases of
+2.6 to 3.8 ps were flagged and one of 3.2 ps decided at oscillation 7. At tt a case of 1.6 ps
+(sample 2, 0x071a5b16) stopped near 7.3 ps, while at ff_hot a case of 0.84 ps (sample 1,
+0x5b3bc937) grew by 0.9 to 1.2 ps an oscillation and decided at oscillation 8. Cases of 10 ps and more grow by their dosc within 1 to 3 ps. The gain bench, on the
+nominal core, reads 0.975 to 1.025 a pass at 5 and 20 ps of launch skew, so it does not see
+this. The same ss_cold case was run again with the arbiter's inputs tied low and with the two
+loop-gate launch inputs on separate nets (one an ideal copy of the other): the phases read
+-3.77 to 5.61 ps and -4.40 to 6.34 ps, the same shape. So neither the arbiter's kick nor the
+shared launch net causes it, and it lies in the array, where each element's delay depends on
+the skew that it carries (the -0.26 ps per ps regression of the population's misses). The model
+bench carries the corner's gain from the nominal core, so its flag rate at ss_cold is likely
+low. This is open. The model must take the element gains under mismatch from the loop's
+calibration before its flag rate can be trusted, and it is listed in ``signoff/pending``.
+
 Arbiter trials in the model bench
 ---------------------------------
 
@@ -251,9 +288,9 @@ Population run at ss_cold
 (``doc/population.rst``). All 112 cases of the seven instances that finished came to done. One
 decision of instance 4 went against the sign of its dosc (-1.26 ps, with s at 4.65 ps), which
 is the launch offset deciding a bit whose dosc is small, as the missed launch_offset_sigma row
-allows. The model's dosc missed the loop's by up to 5.9 ps at ss_cold, against 0.5 to 1 ps at
-tt, so five outcomes and six pass counts differ from the model. The eighth instance's ngspice
-was ended by the kernel's out-of-memory killer during its calibration (2.5 GB each, with
+allows. The model's dosc missed the loop's by 3.53 ps rms and by up to 9.52 ps at ss_cold,
+against 0.5 to 1 ps at tt, so five outcomes and six pass counts differ from the model. The
+eighth instance's ngspice was ended by the kernel's out-of-memory killer during its calibration (2.5 GB each, with
 thirteen simulations running on the machine at the time). Its rerun alone was stopped after six
 cases to free the machine. Five of them agreed with the model, and one decided 0 at 13 passes
 where the model decided 1 at 21, so the eighth instance is still open.

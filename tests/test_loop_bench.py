@@ -1,0 +1,121 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+HALF = 0.6
+STEP = 1e-12
+
+
+def square(time, edges, start_high=True):
+    """A 0 to 1.2 V wave with 20 ps linear ramps centred on the given edge times."""
+    level = np.full_like(time, 1.2 if start_high else 0.0)
+    high = start_high
+    for edge in edges:
+        ramp = np.clip((time - edge) / 20e-12 + 0.5, 0, 1)
+        level = np.where(time >= edge - 10e-12, 1.2 * (1 - ramp) if high else 1.2 * ramp, level)
+        high = not high
+    return level
+
+
+def waves_for(phases, reads, period=1e-9):
+    """outa and outb of a loop whose rising arrival k is phases[k - 1] ps apart, and q1, q2 after each."""
+    time = np.arange(0, period * (2 * len(phases) + 3), STEP)
+    edges_a, edges_b = [], []
+    for k in range(len(phases) + 2):
+        fall = 0.2e-9 + 2 * k * period
+        rise = fall + period
+        edges_a += [fall, rise]
+        shift = -phases[k] * 1e-12 if k < len(phases) else 0.0
+        edges_b += [fall, rise + shift]
+    q1 = np.zeros_like(time)
+    q2 = np.zeros_like(time)
+    for k, (one, two) in enumerate(reads):
+        after = time >= edges_a[2 * k + 1] + 50e-12
+        q1 = np.where(after, 1.2 * one, q1)
+        q2 = np.where(after, 1.2 * two, q2)
+    return {"time": time, "outa": square(time, edges_a), "outb": square(time, edges_b), "q1": q1, "q2": q2}
+
+
+def test_reads_give_phase_and_latches():
+    phases = [2.0, 4.5, 7.0, 9.5]
+    latches = [(0, 0), (0, 0), (0, 0), (0, 1)]
+    reads = loop.oscillation_reads(waves_for(phases, latches), HALF, 4)
+    assert [(one, two) for _, one, two in reads] == latches
+    assert np.allclose([phase for phase, *_ in reads], phases, atol=0.05)
+
+
+def test_reads_sign_follows_outa_behind_outb():
+    # outb arrives first, so outa is behind and the phase is positive
+    reads = loop.oscillation_reads(waves_for([-3.0, 6.0], [(1, 0), (0, 1)]), HALF, 2)
+    assert reads[0][0] == pytest.approx(-3.0, abs=0.05)
+    assert reads[1][0] == pytest.approx(6.0, abs=0.05)
+    assert reads[0][1:] == (1, 0) and reads[1][1:] == (0, 1)
+
+
+def test_reads_stop_at_the_count():
+    reads = loop.oscillation_reads(waves_for([1.0, 2.0, 3.0], [(0, 0)] * 3), HALF, 2)
+    assert len(reads) == 2
+
+
+def test_reads_refuse_a_missing_arrival():
+    waves = waves_for([1.0, 2.0], [(0, 0)] * 2)
+    with pytest.raises(loop.LoopError):
+        loop.oscillation_reads(waves, HALF, 5)
+
+
+def test_crossing_oscillation_known_answers():
+    # s = 2, dosc = 1, upper edge 9: leaves at n = 7; negative dosc leaves through the lower edge
+    assert loop.crossing_oscillation(2.0, 1.0, -8.0, 9.0) == pytest.approx(7.0)
+    assert loop.crossing_oscillation(2.0, -2.5, -8.0, 9.0) == pytest.approx(4.0)
+    # s already outside
+    assert loop.crossing_oscillation(10.0, -1.0, -8.0, 9.0) == 0.0
+    assert loop.crossing_oscillation(0.0, 0.0, -8.0, 9.0) == np.inf
+
+
+def test_choice_takes_the_middle_in_either_order():
+    offsets = {0: 1.0, 1: -1.0}
+    # parity 0 words; crossings at (9 - 1) / dosc
+    words = [0x3, 0x5, 0x6]
+    doscs = np.array([8.0 / 7.0, 8.0 / 3.0, 8.0 / 9.5])
+    assert loop.choose_case(words, doscs, offsets, -9.0, 9.0) == 0x3
+    assert loop.choose_case(words[::-1], doscs[::-1], offsets, -9.0, 9.0) == 0x3
+
+
+def test_choice_uses_the_offset_of_its_parity():
+    # the same dosc crosses at 7 with s = 1 (even word) and at 8.75 with s = -1 (odd word)
+    offsets = {0: 1.0, 1: -1.0}
+    words = [0x1, 0x3]
+    doscs = np.array([8.0 / 7.0, 8.0 / 7.0])
+    assert loop.choose_case(words, doscs, offsets, -9.0, 9.0) == 0x3
+    assert loop.choose_case(words[::-1], doscs[::-1], offsets, -9.0, 9.0) == 0x3
+
+
+def test_crossing_with_gain_lands_on_the_edge():
+    # the model's own phase at the predicted crossing is the edge, from either side
+    for offset, dosc, edge in ((1.0, 2.0, 9.0), (-2.0, -1.8, -8.0), (3.0, -2.5, -8.0)):
+        n = float(loop.crossing_oscillation(offset, dosc, -8.0, 9.0, 0.922))
+        assert loop.puf.phase(n, offset, dosc, 0.922) == pytest.approx(edge, abs=1e-9)
+
+
+def test_crossing_with_gain_never_when_the_limit_stays_inside():
+    # phi_inf = 1 / (2 * 0.078) = 6.4 ps, inside the upper edge of 9 ps
+    assert loop.crossing_oscillation(0.0, 1.0, -8.0, 9.0, 0.922) == np.inf
+    assert loop.crossing_oscillation(0.0, 1.0, -8.0, 9.0) == pytest.approx(9.0)
+
+
+def test_edges_take_the_guess_until_a_bracket_closes():
+    edges = loop.Edges()
+    assert edges.estimate() == (-loop.EDGE_GUESS, loop.EDGE_GUESS)
+    # a decision at 8.9 ps caps the upper edge, a read inside at -10 pushes the lower one out
+    edges.add(8.9, 0, 1)
+    edges.add(-10.0, 0, 0)
+    assert edges.estimate() == (pytest.approx(-10.0), pytest.approx(8.9))
+    # inside at 7.0 and decided at 8.9 close the upper bracket to its middle
+    edges.add(7.0, 0, 0)
+    assert edges.estimate()[1] == pytest.approx(7.95)

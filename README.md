@@ -134,20 +134,17 @@ make loop       # builds everything and runs the whole loop at typical on two mi
 bash .ci/run    # installs the Python packages, builds, runs pytest, the rule script and the sign-off
 ```
 
-`make loop` took 11.3 minutes of wall time (22 CPU-minutes) on a fresh clone. For each sample it
-prints, per challenge, the step dosc and the launch offset s in ps, the count, the passes, the
-response, the flag and the energy, and then the failures, the mean energy and the largest
-distance of the latches from a rail at launch. It ends with the verdict of each loop row on the
-two samples: loop_typical, loop_corners, energy_per_bit and loop_start are met, and
-model_agreement has no figure, because only the calibrated bench of `make agreement` prints
-one, so make reports an error at the end.
-
-`make agreement` runs the whole loop with its calibration: six single passes (all straight, all
-crossed, both with stage 0 flipped, and both alternating words) time every element, shots at
-chosen challenges bracket the arbiter's edges, and two challenges picked to decide after N_min
-are then run to done and compared with the passes that the additive model
-(`model/atrloopkey/puf.py`) predicts. Its second run took 38 minutes on 2 cores (51
-CPU-minutes) for two samples at tt, which is why it is not part of CI.
+`make loop` runs the loop bench (`benches/loop.py`) at tt on two mismatch samples. For each
+sample it first times every element of the array and the return, on both rails, rising and
+falling, in single passes at four calibration challenges (all straight, all crossed, and both
+with stage 0 flipped), all in one ngspice session. It then picks two challenges from a fixed list
+of 4096, each the one that the calibrated additive model (`model/atrloopkey/puf.py`) expects to
+leave the dead zone nearest oscillation 6, and runs each from the start pulse to done. It prints,
+per case, the step dosc and the launch offset s in ps, the model's dosc, the loop's and the
+model's passes to decision and the energy, and then the failures, the mean energy, the largest
+distance of the latches from a rail at launch, the share of cases that decide after N_min and the
+largest excess of the passes over the agreement. It ends with the verdict of each loop row on the
+two samples. The same bench runs in CI on three samples at every corner.
 
 Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 45 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
@@ -164,5 +161,5 @@ pictures` (the layout plots in `doc/`).
 | benches/ | ngspice decks and scripts that signoff runs, and their generators |
 | model/ | Python package: dead-zone extractor, jitter arithmetic, the additive delay and phase model, error and flag rates |
 | tests/ | pytest tests, logic benches (tests/rtl), inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings, agreement, population), locked limits and the pending list |
+| signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings, population), locked limits and the pending list |
 | doc/ | datasheet and its plots (plots.py), design review, design failures, population run, crossings, jitter check |
