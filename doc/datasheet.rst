@@ -94,28 +94,30 @@ simulations. The runs are named in the last column.
 =============================  ==============  ==============================  ==========  ============================
 Row                            Limit           Figure                          Source      Run
 =============================  ==============  ==============================  ==========  ============================
-Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   CI sign-off of 0f11c59, tt,
+Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   CI sign-off of 1da5a63, tt,
                                                                                            ss_cold, ff_hot
-Decision-point sigma           1.5 ps          1.23 ps, 30 samples             extracted   CI sign-off of 0f11c59, tt
-Mismatch over jitter           at least 6      10.08 (tt), 10.33               schematic   CI sign-off of 0f11c59,
+Decision-point sigma           1.5 ps          1.23 ps, 30 samples             extracted   CI sign-off of 1da5a63, tt
+Mismatch over jitter           at least 6      10.08 (tt), 10.33               schematic   CI sign-off of 1da5a63,
                                                (ss_cold), 9.64 (ff_hot)                    40 samples a corner
-Bit-error rate                 1 %             5.1e-5 (tt), 6.5e-4 (ss_cold),  model       CI sign-off of 0f11c59,
+Bit-error rate                 1 %             5.1e-5 (tt), 6.5e-4 (ss_cold),  model       CI sign-off of 1da5a63,
                                                0 (ff_hot)                                  every corner
-Flag rate                      10 %            2.39 % (tt), 1.20 % (ss_cold),  model       CI sign-off of 0f11c59,
+Flag rate                      10 %            2.39 % (tt), 1.20 % (ss_cold),  model       CI sign-off of 1da5a63,
                                                3.40 % (ff_hot)                             every corner
 Bit-error rate (stretch)       0.1 %           6.5e-4 at ss_cold               model       as above
-Temperature flips (stretch)    5 %             1.92 %, -40 C against 85 C      model       CI sign-off of 0f11c59, tt
-Energy per bit                 100 pJ          13.3 pJ                         schematic   CI sign-off of 0f11c59, tt,
-                                                                                           3 samples
-Latency at N_max               150 ns          139.5 ns                        schematic   CI sign-off of 0f11c59,
+Temperature flips (stretch)    5 %             1.92 %, -40 C against 85 C      model       CI sign-off of 1da5a63, tt
+Energy per bit                 100 pJ          41.4 pJ from start to done,     schematic   CI sign-off of 1da5a63, tt,
+                                               21.3 pJ from launch                         3 samples
+Latency at N_max               150 ns          139.5 ns                        schematic   CI sign-off of 1da5a63,
                                                                                            ss_cold
-Whole loop, every corner       0 failures      0 of 18 cases                   schematic   CI sign-off of 0f11c59
-Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   CI sign-off of 0f11c59
-Launch offset sigma (own)      2 ps            3.09 ps (tt), 5.18 ps           schematic   CI sign-off of 0f11c59,
+Whole loop, every corner       0 failures      0 of 18 cases                   schematic   CI sign-off of 1da5a63
+Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   CI sign-off of 1da5a63
+Launch offset sigma (own)      2 ps            3.09 ps (tt), 5.18 ps           schematic   CI sign-off of 1da5a63,
                                                (ss_cold), 2.02 ps (ff_hot)                 missed
-Model agreement                0 passes over   0 on both samples, 3 of 4       model and   ``make agreement``, tt,
-                               the larger of   cases after N_min               schematic   outside CI
-                               15 % and 2
+Cases after N_min (own)        a third         0.50 (tt), 0.17 (ss_cold),      schematic   CI sign-off of 1da5a63,
+                                               0.50 (ff_hot)                               missed at ss_cold
+Model agreement                0 passes over   4.85 to 6.85 (tt), 4.85 to      model and   CI sign-off of 1da5a63,
+                               the larger of   6.85 (ss_cold), 0 to 8.85       schematic   3 samples by 2 cases a
+                               15 % and 2      (ff_hot)                                    corner, missed
 =============================  ==============  ==============================  ==========  ============================
 
 The model draws 256 instances by 256 challenges with 8 noise draws each from the corner's own
@@ -139,10 +141,11 @@ four single passes, and the model predicts a case's dosc from that table, with o
 arbiter's edges taken from the loop. Both cases of an instance are chosen from a fixed list so
 that the model expects them to decide near oscillation 6. The additive model misses a small
 dosc by about 0.4 to 2 ps, and in the loop the phase of a small dosc grows more slowly than
-dosc once past zero, most at ss_cold, where cases of 2.6 to 3.8 ps were flagged. Neither the
+dosc once past zero, most at ss_cold, where cases of 2.6 to 3.8 ps were flagged, and in one tt
+case of the CI run it stalled near 5 ps. Neither the
 arbiter nor the launch net causes that compression, which the gain bench on the nominal core
 does not show, so the model's flag rate at ss_cold is likely low, and the agreement row is
-missed (``doc/failures.rst``, ``signoff/pending``). ``make population`` compares eight
+missed (``doc/failures.rst``, ``signoff/pending``). ``make population`` compares seven of eight
 instances by sixteen random challenges at ss_cold in ``doc/population.rst``.
 
 Curves

@@ -252,6 +252,13 @@ attempts, and a late case is one with a small dosc, so the row is missed at ever
 stays pending after three attempts with the figures of the CI run (``signoff/pending``). The
 skew dependence of the element delays is the next lever.
 
+The CI run of 1da5a63 (sign-off loop bench, three samples a corner, schematic array) read
+passes_excess 4.85, 5.15 and 6.85 at tt, 4.85, 6.85 and 4.85 at ss_cold, and 0, 5.15 and 8.85
+at ff_hot. The late shares were 0.5 at tt and ff_hot and 0.17 at ss_cold, where loop_late is
+missed. Six of the 18 cases were flagged, one ss_cold case decided against the model's
+outcome, and none failed. Both ff_hot cases of sample 3 grew by about 0.5 ps an oscillation,
+where the model expected a decision near oscillation 6, so the model's dosc was too large there.
+
 Phase compression in the loop
 -----------------------------
 
@@ -261,8 +268,12 @@ it has passed about zero, and often stops short of the dead-zone edge. At ss_col
 3.72, 4.85, 5.26 and 5.97 ps and was flagged. In two runs of three ss_cold samples four cases of
 2.6 to 3.8 ps were flagged and one of 3.2 ps decided at oscillation 7. At tt a case of 1.6 ps
 (sample 2, 0x071a5b16) stopped near 7.3 ps, while at ff_hot a case of 0.84 ps (sample 1,
-0x5b3bc937) grew by 0.9 to 1.2 ps an oscillation and decided at oscillation 8. Cases of 10 ps and more grow by their dosc within 1 to 3 ps. The gain bench, on the
-nominal core, reads 0.975 to 1.025 a pass at 5 and 20 ps of launch skew, so it does not see
+0x5b3bc937) grew by 0.9 to 1.2 ps an oscillation and decided at oscillation 8. Cases of 10 ps
+and more grow by their dosc within 1 to 3 ps. The CI run of 1da5a63 showed it at tt as well
+(sample 3, 0x62dacda7): -0.97, 0.34, 1.49, 2.71, 3.95, 4.60, 4.81, 4.86, 5.11 and 5.26 ps,
+flagged, the step falling from 1.2 ps to 0.05 ps past 4 ps. At ss_cold (sample 2, 0x36ca11ea)
+a case stalled between 4.3 and 5.8 ps, and a falling case (sample 1, 0x0f13b980) slowed from
+1.8 to 0.2 ps a step past -3 ps, both flagged. The gain bench, on the nominal core, reads 0.975 to 1.025 a pass at 5 and 20 ps of launch skew, so it does not see
 this. The same ss_cold case was run again with the arbiter's inputs tied low and with the two
 loop-gate launch inputs on separate nets (one an ideal copy of the other): the phases read
 -3.77 to 5.61 ps and -4.40 to 6.34 ps, the same shape. So neither the arbiter's kick nor the
@@ -290,7 +301,8 @@ decision of instance 4 went against the sign of its dosc (-1.26 ps, with s at 4.
 is the launch offset deciding a bit whose dosc is small, as the missed launch_offset_sigma row
 allows. The model's dosc missed the loop's by 3.53 ps rms and by up to 9.52 ps at ss_cold,
 against 0.5 to 1 ps at tt, so five outcomes and six pass counts differ from the model. The
-eighth instance's ngspice was ended by the kernel's out-of-memory killer during its calibration (2.5 GB each, with
-thirteen simulations running on the machine at the time). Its rerun alone was stopped after six
-cases to free the machine. Five of them agreed with the model, and one decided 0 at 13 passes
-where the model decided 1 at 21, so the eighth instance is still open.
+eighth instance's ngspice was ended by the kernel's out-of-memory killer during its
+calibration (2.5 GB each, with thirteen simulations running on the machine at the time). Its
+rerun alone was stopped after six cases to free the machine. Five of them agreed with the
+model, and one decided 0 at 13 passes where the model decided 1 at 21, so the eighth instance
+is still open.

@@ -53,7 +53,7 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The figures below are from the sign-off run of the CI job on commit 0f11c59 (`signoff run` of
+The figures below are from the sign-off run of the CI job on commit 1da5a63 (`signoff run` of
 the three configurations on a clean clone, 8 cores). The switch array, the buffers and the
 controller boundary are simulated from their schematics, and the arbiter and the loop gate from
 their extracted layouts (capacitance only). The model rows are the model bench's figures in the
@@ -64,14 +64,15 @@ same run.
 | Dead-zone half-width | 4 to 12 ps | 8.08 to 8.51 ps (8.08 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter | met |
 | Decision-point sigma | at most 1.5 ps | 1.23 ps | tt, 30 samples | met |
 | Single-pass mismatch over jitter | at least 6 | 10.08 (tt), 10.33 (ss_cold), 9.64 (ff_hot) | 40 samples a corner | met |
-| Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 challenges | met |
+| Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
 | Whole loop, every corner | 0 failures | 0 | 3 samples by 2 challenges at each corner | met |
-| Energy per bit | at most 100 pJ | 13.3 pJ | tt, mean of 3 samples | met |
+| Energy per bit | at most 100 pJ | 41.4 pJ from the start pulse to done (21.3 pJ from launch) | tt, mean of 3 samples | met |
 | Latency at the maximum count | at most 150 ns | 139.5 ns | ss_cold, no mismatch | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
 | Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
 | Launch offset sigma (own row) | at most 2 ps | 3.09 ps (tt), 5.18 ps (ss_cold), 2.02 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
-| Latches at rail at launch (own row) | at most 10 mV | 0.048 to 0.051 mV | every loop case | met |
+| Latches at rail at launch (own row) | at most 10 mV | 0.080 to 0.087 mV | every loop case | met |
+| Cases after N_min (own row) | at least a third | 0.50 (tt), 0.17 (ss_cold), 0.50 (ff_hot) | mean of 3 samples by 2 cases | missed at ss_cold, pending |
 | Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
@@ -82,7 +83,7 @@ same run.
 | Flag rate (model) | at most 10 % | 2.39 % (tt), 1.20 % (ss_cold), 3.40 % (ff_hot) | same population | met |
 | Bit-error rate, stretch (model) | at most 0.1 % | 6.5e-4 at ss_cold | same population | met |
 | Temperature flips, stretch (model) | at most 5 % | 1.92 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | 0 on both samples, 3 of 4 cases after N_min (tt); 6 of 112 cases outside, excess up to 10 passes (ss_cold) | `make agreement` at tt (second attempt) and `make population` at ss_cold, outside CI | missed, pending |
+| Model agreement | excess at most 0 passes | 4.85 to 6.85 (tt), 4.85 to 6.85 (ss_cold), 0 to 8.85 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner (third attempt) | missed, pending after three attempts |
 
 The model rows read the same in `signoff sim signoff/atrloopkey.toml model --corner C`. The model
 bench (`benches/model.py`) simulates 25 chains of four stages and 40
@@ -111,14 +112,16 @@ on the final one. The corner crossings are in `doc/crossings.rst`, the design fa
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job on 0f11c59 took 61.1 minutes of wall time and 325 CPU-minutes on 8 cores, far over
-the 35 minutes and 240 CPU-minutes aimed at, so a 2-core machine would not finish it within two
-hours. For its first 45 minutes one more loop simulation of our own shared the machine. The
-sign-off's spec check took 49 minutes and its faults 9.4 minutes. The model bench adds about 20
-CPU-minutes over the three corners and its fault as much again, and the 120 single-pass runs
-remain the largest part. One pass of the whole loop took about 23 s of one thread at tt with the first switch and
-takes about 27 s with the isolated switch (a loop case of 9 passes took 261 s, with the 20 ns
-before launch), and 25 s at ss_cold (the latency run, 21 passes in 517 s).
+The CI job on 1da5a63 took 54.6 minutes of wall time and 330 CPU-minutes on 8 cores (GNU time
+of `.ci/run` on a clean clone, with nothing else on the machine). That is within 60 minutes but
+over the 35 minutes and 240 CPU-minutes aimed at, so a 2-core machine would need about 2.8 hours,
+more than CI's two. The sign-off's spec check took 44.6 minutes and its faults 7.4 minutes. The
+calibrated loop bench is the largest part, 152 CPU-minutes over its nine samples (13 to 21
+minutes of one thread each, of which the four calibration words take 4.6 to 6.1 minutes), then
+the 120 single-pass runs and the model bench, which adds about 20 CPU-minutes over the three
+corners and its fault as much again. One pass of the whole loop takes about 27 s of one thread
+at tt (a loop case of 9 passes took 261 s, with the 20 ns before launch) and 25 s at ss_cold
+(the latency run, 21 passes in 517 s).
 
 ## Set-up
 
@@ -146,7 +149,7 @@ distance of the latches from a rail at launch, the share of cases that decide af
 largest excess of the passes over the agreement. It ends with the verdict of each loop row on the
 two samples. The same bench runs in CI on three samples at every corner.
 
-Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 45 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
+Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
 pictures` (the layout plots in `doc/`).
 
