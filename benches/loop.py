@@ -333,7 +333,7 @@ def main(population=False):
     if population:
         population_shots(folder, edges, calibration, offset_by_parity, rng, half, started)
         cases = [int(word) for word in rng.integers(0, 2**32, size=POPULATION_CHALLENGES, dtype=np.uint64)]
-        results = [run_case(folder, index, word) for index, word in enumerate(cases)]
+        results = [run_case(folder, index, word, half) for index, word in enumerate(cases)]
         return report(folder, results, calibration, edges, started)
 
     # bench cases, each chosen with every read so far
@@ -346,7 +346,7 @@ def main(population=False):
         open_doscs = np.array([dosc for word, dosc in zip(CHOICE_LIST, doscs) if word not in used])
         word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, CASE_GAIN, CASE_CROSSING)
         print(f"note: case {index} chosen with edges {lower:.3g} and {upper:.3g} ps")
-        results.append(run_case(folder, index, word))
+        results.append(run_case(folder, index, word, half))
         for phase_k, q1, q2 in results[-1]["reads"]:
             edges.add(phase_k, q1, q2)
 
@@ -379,29 +379,10 @@ def population_shots(folder, edges, calibration, offset_by_parity, rng, half, st
     print(f"note: edges took {time.monotonic() - started:.0f} s in all")
 
 
-def crossing_oscillation(offset, dosc, lower, upper, gain=1.0):
-    """Oscillation (continuous) at which phi(n) leaves the dead zone, 0 when s lies outside.
-
-    phi(n) = phi_inf + g^2n (s - phi_inf) with phi_inf = dosc / (2 (1 - g)), and s + n dosc at
-    g = 1. A phase whose limit stays inside never leaves (inf).
-    """
-    offset, dosc = np.broadcast_arrays(np.asarray(offset, dtype=float), np.asarray(dosc, dtype=float))
-    inside = (offset > lower) & (offset < upper)
-    edge = np.where(dosc > 0, upper, lower)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        if gain == 1.0:
-            n = np.where(dosc != 0, (edge - offset) / dosc, np.inf)
-        else:
-            limit = dosc / (2 * (1 - gain))
-            ratio = (edge - limit) / (offset - limit)
-            n = np.where((ratio > 0) & (ratio < 1), np.log(ratio) / (2 * np.log(gain)), np.inf)
-    return np.where(inside, n, 0.0)
-
-
 def choose_case(words, doscs, offset_by_parity, lower, upper, gain=1.0, target=None):
     """The word of the list whose predicted crossing lies nearest the target, by default the middle of N_min and N_max."""
     offsets = np.array([offset_by_parity[parity(word)] for word in words])
-    n = crossing_oscillation(offsets, doscs, lower, upper, gain)
+    n = puf.crossing_oscillation(offsets, doscs, lower, upper, gain)
     if target is None:
         target = (puf.N_MIN + puf.N_MAX) / 2
     return words[int(np.argmin(np.abs(n - target)))]
@@ -493,13 +474,12 @@ def number(text, name):
     return float(found[-1])
 
 
-def run_case(folder, index, word):
+def run_case(folder, index, word, half):
     """One challenge from the start pulse to done, with the controller's reads of every oscillation."""
     control = CASE_CONTROL.replace("CASE_FILE", f"phase_case{index}.txt")
     text = simulate(folder, f"case{index}", challenge_lines(word) + [control])
     result = {name: number(text, name) for name in CASE_VALUES}
     result["word"] = word
-    half = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2"))) / 2
     count = int(result["count"]) if result["finished"] else puf.N_MAX
     result["reads"] = oscillation_reads(read_waves(folder / f"phase_case{index}.txt"), half, count)
     return result

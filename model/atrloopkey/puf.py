@@ -217,6 +217,25 @@ def phase(n, s, dosc, g):
     return np.where(g == 1, s + n * dosc, g**passes * s + dosc / 2 * series)
 
 
+def crossing_oscillation(s, dosc, lower, upper, g=1.0):
+    """Oscillation (continuous) at which phi(n) leaves the dead zone, 0 when s lies outside.
+
+    phi(n) = phi_inf + g^2n (s - phi_inf) with phi_inf = dosc / (2 (1 - g)), and s + n dosc at
+    g = 1. A phase whose limit stays inside never leaves (inf).
+    """
+    s, dosc = np.broadcast_arrays(np.asarray(s, dtype=float), np.asarray(dosc, dtype=float))
+    inside = (s > lower) & (s < upper)
+    edge = np.where(dosc > 0, upper, lower)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        if g == 1.0:
+            n = np.where(dosc != 0, (edge - s) / dosc, np.inf)
+        else:
+            limit = dosc / (2 * (1 - g))
+            ratio = (edge - limit) / (s - limit)
+            n = np.where((ratio > 0) & (ratio < 1), np.log(ratio) / (2 * np.log(g)), np.inf)
+    return np.where(inside, n, 0.0)
+
+
 def walk(shape, n_max, jitter, g, rng):
     """Jitter of the path difference at oscillations 1 to n_max, shape (*shape, n_max).
 
