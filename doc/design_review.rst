@@ -104,10 +104,11 @@ covers it now.
      - serious
      - The model must predict each case's dosc from that instance's stage delays measured under
        other challenges, and the bench must hold cases that decide well after N_min.
-     - ``benches/loop.py`` in the CI loop bench at every corner. Beside a fixed case it picks,
-       by a fixed rule from the calibration and the fixed case's reads, one case that the model
-       puts after N_min, and prints the share of late cases. Row loop_late fails at a corner
-       where fewer than a third of the cases decide late.
+     - ``benches/loop.py`` in the CI loop bench at every corner. It picks both cases of an
+       instance from a fixed list of 4096 words by a fixed rule, each the one whose crossing of
+       the dead-zone edge the model puts nearest oscillation 6, the second also using the first
+       case's reads, and prints the share of late cases. Row loop_late fails at a corner where
+       fewer than a third of the cases decide late.
    * - R3
      - dosc / 2 over its jitter is not the single-pass ratio, and correlated rise and fall
        mismatch inflates it.

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+from atrloopkey import puf  # noqa: E402
 
 HALF = 0.6
 STEP = 1e-12
@@ -71,11 +72,11 @@ def test_reads_refuse_a_missing_arrival():
 
 def test_crossing_oscillation_known_answers():
     # s = 2, dosc = 1, upper edge 9: leaves at n = 7; negative dosc leaves through the lower edge
-    assert loop.puf.crossing_oscillation(2.0, 1.0, -8.0, 9.0) == pytest.approx(7.0)
-    assert loop.puf.crossing_oscillation(2.0, -2.5, -8.0, 9.0) == pytest.approx(4.0)
+    assert puf.crossing_oscillation(2.0, 1.0, -8.0, 9.0) == pytest.approx(7.0)
+    assert puf.crossing_oscillation(2.0, -2.5, -8.0, 9.0) == pytest.approx(4.0)
     # s already outside
-    assert loop.puf.crossing_oscillation(10.0, -1.0, -8.0, 9.0) == 0.0
-    assert loop.puf.crossing_oscillation(0.0, 0.0, -8.0, 9.0) == np.inf
+    assert puf.crossing_oscillation(10.0, -1.0, -8.0, 9.0) == 0.0
+    assert puf.crossing_oscillation(0.0, 0.0, -8.0, 9.0) == np.inf
 
 
 def test_choice_takes_the_middle_in_either_order():
@@ -99,14 +100,14 @@ def test_choice_uses_the_offset_of_its_parity():
 def test_crossing_with_gain_lands_on_the_edge():
     # the model's own phase at the predicted crossing is the edge, from either side
     for offset, dosc, edge in ((1.0, 2.0, 9.0), (-2.0, -1.8, -8.0), (3.0, -2.5, -8.0)):
-        n = float(loop.puf.crossing_oscillation(offset, dosc, -8.0, 9.0, 0.922))
-        assert loop.puf.phase(n, offset, dosc, 0.922) == pytest.approx(edge, abs=1e-9)
+        n = float(puf.crossing_oscillation(offset, dosc, -8.0, 9.0, 0.922))
+        assert puf.phase(n, offset, dosc, 0.922) == pytest.approx(edge, abs=1e-9)
 
 
 def test_crossing_with_gain_never_when_the_limit_stays_inside():
     # phi_inf = 1 / (2 * 0.078) = 6.4 ps, inside the upper edge of 9 ps
-    assert loop.puf.crossing_oscillation(0.0, 1.0, -8.0, 9.0, 0.922) == np.inf
-    assert loop.puf.crossing_oscillation(0.0, 1.0, -8.0, 9.0) == pytest.approx(9.0)
+    assert puf.crossing_oscillation(0.0, 1.0, -8.0, 9.0, 0.922) == np.inf
+    assert puf.crossing_oscillation(0.0, 1.0, -8.0, 9.0) == pytest.approx(9.0)
 
 
 def test_edges_take_the_guess_until_a_bracket_closes():
