@@ -113,15 +113,16 @@ met on the way in `doc/failures.rst`, and every row and part that is not met or 
 `signoff/pending`.
 
 The CI job on 1da5a63 took 54.6 minutes of wall time and 330 CPU-minutes on 8 cores (GNU time
-of `.ci/run` on a clean clone, with nothing else on the machine). That is within 60 minutes but
-over the 35 minutes and 240 CPU-minutes aimed at, so a 2-core machine would need about 2.8 hours,
-more than CI's two. The sign-off's spec check took 44.6 minutes and its faults 7.4 minutes. The
-calibrated loop bench is the largest part, 152 CPU-minutes over its nine samples (13 to 21
-minutes of one thread each, of which the four calibration words take 4.6 to 6.1 minutes), then
-the 120 single-pass runs and the model bench, which adds about 20 CPU-minutes over the three
-corners and its fault as much again. One pass of the whole loop takes about 27 s of one thread
-at tt (a loop case of 9 passes took 261 s, with the 20 ns before launch) and 25 s at ss_cold
-(the latency run, 21 passes in 517 s).
+of `.ci/run` on a clean clone, with nothing else on the machine). A second clean-clone run on
+80d133d printed the same figures in 58.2 minutes and 361 CPU-minutes. Both are within 60
+minutes but over the 35 minutes and 240 CPU-minutes aimed at, so a 2-core machine would need
+about 3 hours, more than CI's two. In the first run the sign-off's spec check took 44.6 minutes
+and its faults 7.4 minutes. The calibrated loop bench is the largest part, 152 CPU-minutes
+over its nine samples (13 to 21 minutes of one thread each, of which the four calibration words
+take 4.6 to 6.1 minutes), then the 120 single-pass runs and the model bench, which adds about
+20 CPU-minutes over the three corners and its fault as much again. One pass of the whole loop
+takes about 27 s of one thread at tt (a loop case of 9 passes took 261 s, with the 20 ns before
+launch) and 25 s at ss_cold (the latency run, 21 passes in 517 s).
 
 ## Set-up
 
@@ -147,7 +148,10 @@ per case, the step dosc and the launch offset s in ps, the model's dosc, the loo
 model's passes to decision and the energy, and then the failures, the mean energy, the largest
 distance of the latches from a rail at launch, the share of cases that decide after N_min and the
 largest excess of the passes over the agreement. It ends with the verdict of each loop row on the
-two samples. The same bench runs in CI on three samples at every corner.
+two samples. The same bench runs in CI on three samples at every corner. On a clean clone of
+80d133d `make loop` took 16.6 minutes on 2 cores and met every loop row but model_agreement
+(4.85 and 5.15 passes over, listed in `signoff/pending`), so `signoff sim` and `make` end with
+an error there.
 
 Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
