@@ -6,7 +6,8 @@ vdig vddd 0 {vddd}
 vgnd vss 0 0
 
 * Edge times of the two sources. skew is the applied delay of b behind a; the figures use
-* the skew measured at the 50 % crossings of a and b.
+* the skew measured at the 50 % crossings of a and b. The same trials are also written with
+* the skew at outa and outb, the ends of the two paths, so that the isolation buffers show.
 .param skew=0 tstart=150p tedge=50p rsource=2k
 
 * sources, a 50 ps ramp through about the on-resistance of a stage switch
@@ -42,7 +43,7 @@ xreadb read2 q2 vddd vss sg13g2_buf_1
 
 .control
 set num_threads=1
-save a b q1 q2 vdd
+save outa outb a b q1 q2 vdd
 
 * search state, kept in the constant plot across runs
 let skew_applied = 0
@@ -51,6 +52,9 @@ let supply = 0
 let half = 0
 let ta = 0
 let tb = 0
+let touta = 0
+let toutb = 0
+let skew_ends_ps = 0
 let level1 = 0
 let level2 = 0
 let late1 = 0
@@ -80,6 +84,7 @@ let lo2 = -1000
 let hi2 = 1000
 
 echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials.csv
+echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials_ends.csv
 
 * Trials 0 and 1 sit at the bracket ends. Each later trial halves the wider of the two
 * brackets until both are below 0.1 ps. Its applied skew is interpolated from the applied
@@ -137,6 +142,8 @@ while trial < 40
   let supply = -1
   let ta = -1
   let tb = -1
+  let touta = -1
+  let toutb = -1
   let level1 = -1
   let level2 = -1
   let late1 = -1
@@ -149,6 +156,8 @@ while trial < 40
   let half = supply / 2
   meas tran ta when v(a)=$&half rise=1
   meas tran tb when v(b)=$&half rise=1
+  meas tran touta when v(outa)=$&half rise=1
+  meas tran toutb when v(outb)=$&half rise=1
   meas tran level1 find v(q1) at=2.7n
   meas tran level2 find v(q2) at=2.7n
   meas tran late1 find v(q1) at=2.9n
@@ -159,6 +168,14 @@ while trial < 40
   end
   if tb < 0
     echo "Error: b never crossed half the supply"
+    quit
+  end
+  if touta < 0
+    echo "Error: outa never crossed half the supply"
+    quit
+  end
+  if toutb < 0
+    echo "Error: outb never crossed half the supply"
     quit
   end
   if level1 < -0.5
@@ -182,6 +199,8 @@ while trial < 40
 
   let skew_ps = (tb - ta) * 1e12
   echo "$&skew_ps,$&late1,$&late2,$&supply" >> arbiter_trials.csv
+  let skew_ends_ps = (toutb - touta) * 1e12
+  echo "$&skew_ends_ps,$&late1,$&late2,$&supply" >> arbiter_trials_ends.csv
 
   * narrow the brackets that this trial falls inside
   if skew_ps > lo1

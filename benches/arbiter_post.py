@@ -10,13 +10,18 @@ from atrloopkey import deadzone  # noqa: E402
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        zone = deadzone.dead_zone(*deadzone.read_sweep(folder / "arbiter_trials.csv"))
-    except deadzone.DeadZoneError as error:
-        print(f"arbiter_post: {error}", file=sys.stderr)
-        return 1
-    figures = {"dead_zone_ps": zone.half_width, "decision_point_ps": zone.decision_point,
-               "edge_plus_ps": zone.e_plus, "edge_minus_ps": zone.e_minus}
+
+    # skew at a and b, then at outa and outb ahead of the isolation buffers
+    figures = {}
+    for trials, suffix in (("arbiter_trials.csv", ""), ("arbiter_trials_ends.csv", "_ends")):
+        try:
+            zone = deadzone.dead_zone(*deadzone.read_sweep(folder / trials))
+        except deadzone.DeadZoneError as error:
+            print(f"arbiter_post: {trials}: {error}", file=sys.stderr)
+            return 1
+        figures |= {f"dead_zone{suffix}_ps": zone.half_width, f"decision_point{suffix}_ps": zone.decision_point,
+                    f"edge_plus{suffix}_ps": zone.e_plus, f"edge_minus{suffix}_ps": zone.e_minus}
+
     for name, value in figures.items():
         # adding zero turns a rounded -0.0 into 0.0
         print(f"{name} = {round(value, 4) + 0.0:.4f}")

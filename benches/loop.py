@@ -37,14 +37,14 @@ SHOTS_PER_EDGE = 2
 # candidate words of a shot
 CANDIDATES = 200_000
 
-# Bench cases: two words from a fixed list, each the one whose crossing of the dead-zone edge
-# is predicted nearest CASE_CROSSING. The list is the same for every instance and corner. The
-# first choice sees the calibration, the second also the first case's reads, which bracket an
-# edge. In the loop small phases shrink by about 0.87 an oscillation, though the gain bench
-# reads 0.975 to 1.025 a pass, so the choice predicts with that compression.
+# Bench cases: two words from a fixed list, the same for every instance and corner. The first is
+# the one that the model at the corner's gain expects to leave the dead zone nearest the middle of
+# N_min and N_max, from the calibration alone. The second also sees the first case's reads, which
+# bracket an edge, and aims half an oscillation before N_max with the compression that the loop
+# shows on small phases (about 0.87 an oscillation, while the gain bench reads 0.975 to 1.025 a pass).
 CHOICE_LIST = [int(word) for word in np.random.default_rng(0x3C6EF372).integers(0, 2**32, size=4096, dtype=np.uint64)]
 CASE_GAIN = 0.933  # 0.87 an oscillation
-CASE_CROSSING = 6.0
+CASE_CROSSING = 5.5
 BENCH_CASES = 2
 
 # Population mode: challenges drawn at random for every instance
@@ -286,12 +286,22 @@ class Calibration:
         return puf.dosc_table(self.stage[None], self.ret[None], challenges)[0]
 
 
-def predicted_oscillations(offset, dosc, lower, upper):
-    """Oscillation of the read and the outcome from phi(n) = s + n dosc, the noise-free model at g = 1."""
-    n = np.arange(1, puf.N_MAX + 1)
-    phases = puf.phase(n, offset, dosc, 1.0)
+def corner_gain():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in puf.CORNER_SKEW_GAIN:
+        raise LoopError(f"no skew gain is known for corner {corner!r}")
+    return puf.CORNER_SKEW_GAIN[corner]
+
+
+def predicted_oscillations(phase1, dosc, lower, upper, gain):
+    """Outcome and oscillation of the read from the noise-free phi(n) at the corner's gain.
+
+    s comes from the case's own first phase, so that phi(1) is the loop's.
+    """
+    offset = puf.launch_offset(phase1, dosc, gain)
+    phases = puf.phase(np.arange(1, puf.N_MAX + 1), offset, dosc, gain)
     outcome, read = puf.decide(phases, lower, upper)
-    return outcome, read
+    return outcome, read, offset
 
 
 def choose(rng, score, parity_wanted):
@@ -344,7 +354,10 @@ def main(population=False):
         used = [result["word"] for result in results]
         open_words = [word for word in CHOICE_LIST if word not in used]
         open_doscs = np.array([dosc for word, dosc in zip(CHOICE_LIST, doscs) if word not in used])
-        word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, CASE_GAIN, CASE_CROSSING)
+        if index == 0:
+            word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, corner_gain())
+        else:
+            word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, CASE_GAIN, CASE_CROSSING)
         print(f"note: case {index} chosen with edges {lower:.3g} and {upper:.3g} ps")
         results.append(run_case(folder, index, word, half))
         for phase_k, q1, q2 in results[-1]["reads"]:
@@ -492,7 +505,9 @@ def report(folder, results, calibration, edges, started):
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     failures, late, off_rail = 0, 0, 0.0
     energies, launch_energies, excess = [], [], []
-    table = ["challenge,parity,dosc_ps,model_dosc_ps,s_ps,outcome,model_outcome,sign_ok,passes,model_passes,excess"]
+    gain = corner_gain()
+    table = ["challenge,parity,dosc_ps,model_dosc_ps,model_loop_dosc_ps,s_ps,outcome,model_outcome,sign_ok,passes,"
+             "model_passes,excess"]
     for index, values in enumerate(results):
         word = values["word"]
         for name in LATCH_NODES:
@@ -510,19 +525,22 @@ def report(folder, results, calibration, edges, started):
         late += int(decided and count > puf.N_MIN)
 
         model_dosc = calibration.dosc([word])[0]
-        outcome, read = predicted_oscillations(offset, model_dosc, lower, upper)
+        outcome, read, model_offset = predicted_oscillations(offset + dosc, model_dosc, lower, upper, gain)
+        model_loop_dosc = float(puf.loop_dosc(model_offset, model_dosc, gain))
         loop_passes = puf.passes_to_decision(count)
         model_passes = puf.passes_to_decision(read)
         allowed = max(AGREEMENT_SHARE * loop_passes, AGREEMENT_PASSES)
         excess.append(abs(loop_passes - model_passes) - allowed)
         model_outcome = "flag" if outcome == FLAG else str(outcome)
         loop_outcome = "flag" if unreliable else (str(int(response)) if finished else "none")
-        table.append(f"{word:#010x},{parity(word)},{dosc:.4f},{model_dosc:.4f},{offset:.4f},{loop_outcome},"
+        table.append(f"{word:#010x},{parity(word)},{dosc:.4f},{model_dosc:.4f},{model_loop_dosc:.4f},{offset:.4f},"
+                     f"{loop_outcome},"
                      f"{model_outcome},{int(not wrong) if decided else ''},{loop_passes},{model_passes},"
                      f"{excess[-1]:.2f}")
         print(f"note: case{index} challenge {word:#010x} parity {parity(word)}")
         print(f"dosc_ps_case{index} = {dosc:.4g}")
         print(f"model_dosc_ps_case{index} = {model_dosc:.4g}")
+        print(f"model_loop_dosc_ps_case{index} = {model_loop_dosc:.4g}")
         print(f"s_ps_case{index} = {offset:.4g}")
         print(f"passes_case{index} = {loop_passes}")
         print(f"model_passes_case{index} = {model_passes}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: element Monte Carlo, skew gain, dead zone and jitter at one corner, then the population rates."""
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from atrloopkey import deadzone, jitter, puf, rates  # noqa: E402
+from atrloopkey import deadzone, jitter, keystore, puf, rates  # noqa: E402
 import chain  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / chain.STDCELLS
@@ -23,10 +24,12 @@ COLUMNS = puf.COLUMNS
 
 # Monte Carlo sizes and the population
 RETURN_COPIES = 40
-ARBITER_COPIES = 8
+ARBITER_COPIES = 32
+ARBITER_CHUNK = 8
 INSTANCES = 256
 CHALLENGES = 256
 DRAWS = 8
+WORKERS = 8
 
 # Kit sections that have a mismatch twin
 MISMATCH_LIBS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
@@ -34,6 +37,9 @@ MISMATCH_LIBS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 # Temperatures of the flip comparison, at the typical process and supply
 COLD = -40
 HOT = 85
+
+# Enrolment of a key at every process, temperature and supply
+ENROLMENT = (27.0, 1.2)
 
 # Element transients stop at most 20 ps apart. Against 2 ps steps that moves each delay by
 # about 1 ps, but alike in every copy (0.06 ps rms between copies), so the spread is kept.
@@ -229,16 +235,13 @@ class Runner:
         return f"* {title}\n{header}{cells}{body}\n.control\n{control}.endc\n.end\n"
 
     def run(self, step, name, text):
-        start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        """One deck; its wall time adds to its step, since decks of a step may run side by side."""
         start_wall = time.monotonic()
         try:
             chain.run(self.setting.folder, name, text)
         except chain.ChainError as error:
             raise BenchError(str(error)) from None
-        end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
-        spent = self.times.setdefault(step, [0.0, 0.0])
-        spent[0] += cpu
+        spent = self.times.setdefault(step, [None, 0.0])
         spent[1] += time.monotonic() - start_wall
 
 
@@ -302,30 +305,52 @@ def temperature_tag(temperature):
     return f"{temperature:g}".replace("-", "m")
 
 
-def element_control(vectors, stop, name, select, temperatures, vddd):
-    """Transients at each temperature, first with the select low and then high, in one session.
+@dataclasses.dataclass(frozen=True)
+class Condition:
+    temperature: float
+    vdd: float
+    vddd: float
 
-    The circuit is read once, so every copy keeps its mismatch at every temperature.
+    @property
+    def tag(self):
+        return f"{temperature_tag(self.temperature)}_{self.vdd:g}".replace(".", "p")
+
+
+def conditions(setting):
+    """The corner's own condition first, then the others that the model reads with its mismatch."""
+    own = Condition(setting.temp, setting.vdd, setting.vddd)
+    if setting.corner == "tt":
+        return [own, Condition(COLD, setting.vdd, setting.vddd), Condition(HOT, setting.vdd, setting.vddd)]
+    return [own, Condition(ENROLMENT[0], ENROLMENT[1], ENROLMENT[1])]
+
+
+def element_control(vectors, stop, name, select, conditions):
+    """Transients at each condition, first with the select low and then high, in one session.
+
+    The circuit is read once, so every copy keeps its mismatch at every condition. The sources
+    follow the supplies, which alter sets.
     """
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
              f"save {' '.join(vectors)}"]
-    for temperature in temperatures:
-        tag = temperature_tag(temperature)
-        lines += [f"option temp={temperature:g}", f"alter {select} dc=0", f"tran {MC_STEP:.6g} {stop:.6g}",
+    for condition in conditions:
+        tag = condition.tag
+        lines += [f"option temp={condition.temperature:g}", f"alter vsup dc={condition.vdd:g}",
+                  f"alter vdig dc={condition.vddd:g}",
+                  f"alter {select} dc=0", f"tran {MC_STEP:.6g} {stop:.6g}",
                   f"wrdata {name}_straight_{tag}.txt {' '.join(vectors)}", "destroy all",
-                  f"alter {select} dc={vddd:g}", f"tran {MC_STEP:.6g} {stop:.6g}",
+                  f"alter {select} dc={condition.vddd:g}", f"tran {MC_STEP:.6g} {stop:.6g}",
                   f"wrdata {name}_crossed_{tag}.txt {' '.join(vectors)}", "destroy all"]
     return "\n".join(lines) + "\n"
 
 
-def stage_deck(runner, header, temperatures):
+def stage_deck(runner, header, conditions):
     vdd = runner.setting.vdd
     half = half_period(runner.setting, CHAIN_STAGES)
     fall, rise = 0.1e-9, 0.1e-9 + half
     chain_text, chain_levels = stage_chain(CHAIN_STAGES, vdd)
     body = [".option noopiter", chain_text, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
-            f"vsrc src vss pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + RAMP:.6g} 0 {rise:.6g} 0 "
-            f"{rise + RAMP:.6g} {{vdd}})",
+            f"vshape shape vss pwl(0 1 {fall:.6g} 1 {fall + RAMP:.6g} 0 {rise:.6g} 0 {rise + RAMP:.6g} 1)",
+            "bsrc src vss v = v(shape) * v(vdd)",
             "vsel sel vss 0"]
     levels = []
     for copy in range(STAGE_CHAINS):
@@ -335,7 +360,7 @@ def stage_deck(runner, header, temperatures):
     vectors = [f"v(x{copy}.{node})" for copy in range(STAGE_CHAINS)
                for node in [f"{side}{stage}" for stage in range(CHAIN_STAGES + 1) for side in "ab"]
                + [f"xswitch{stage}.sel_{side}" for stage in range(CHAIN_STAGES) for side in "ab"]]
-    control = element_control(vectors, rise + half, "stage", "vsel", temperatures, runner.setting.vddd)
+    control = element_control(vectors, rise + half, "stage", "vsel", conditions)
     return runner.deck("stage Monte Carlo", header, "\n".join(body), control)
 
 
@@ -401,15 +426,16 @@ cfb fb vss 1.0f
 """
 
 
-def return_deck(runner, header, temperatures):
+def return_deck(runner, header, conditions):
     vdd = runner.setting.vdd
     half = half_period(runner.setting, 2)
     launch, fall = 0.1e-9, 0.1e-9 + half
     rise = fall + half
     body = [".option noopiter", RETURN_COPY, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
-            f"vsrc src vss pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + RAMP:.6g} 0 {rise:.6g} 0 "
-            f"{rise + RAMP:.6g} {{vdd}})",
-            f"vlaunch launch_source vss pwl(0 0 {launch:.6g} 0 {launch + RAMP:.6g} {{vddd}})",
+            f"vshape shape vss pwl(0 1 {fall:.6g} 1 {fall + RAMP:.6g} 0 {rise:.6g} 0 {rise + RAMP:.6g} 1)",
+            "bsrc src vss v = v(shape) * v(vdd)",
+            f"vlaunchshape launch_shape vss pwl(0 0 {launch:.6g} 0 {launch + RAMP:.6g} 1)",
+            "blaunch launch_source vss v = v(launch_shape) * v(vddd)",
             "vpar par_source vss 0"]
     levels = []
     for copy in range(RETURN_COPIES):
@@ -423,7 +449,7 @@ def return_deck(runner, header, temperatures):
     body.append(nodesets(levels))
     vectors = [f"v(x{copy}.{node})" for copy in range(RETURN_COPIES)
                for node in ("ina", "inb", "outa", "outb", "launch", "xparity.sel_a", "xparity.sel_b")]
-    control = element_control(vectors, rise + half, "return", "vpar", temperatures, runner.setting.vddd)
+    control = element_control(vectors, rise + half, "return", "vpar", conditions)
     return runner.deck("return element Monte Carlo", header, "\n".join(body), control)
 
 
@@ -635,7 +661,7 @@ def ramp(at, width):
     return f"min(max((time - ({at})) / {width:.6g}, 0), 1)"
 
 
-def arbiter_deck(runner, header, copies, brackets, rounds, scale):
+def arbiter_deck(runner, header, copies, brackets, rounds, scale, first_copy=0):
     """Edges of every copy by bisection, both edges in one transient.
 
     The first rising edge of a transient is aimed at e_plus (q1) and the second at e_minus (q2);
@@ -669,8 +695,8 @@ def arbiter_deck(runner, header, copies, brackets, rounds, scale):
     for copy in range(copies):
         lines += [f"let lo1_{copy} = {low1:.6g}", f"let hi1_{copy} = {high1:.6g}",
                   f"let lo2_{copy} = {low2:.6g}", f"let hi2_{copy} = {high2:.6g}",
-                  f"echo \"skew_ps,q1_v,q2_v,supply_v\" > arbiter_trials_{copy}.csv",
-                  f"echo \"applied_ps,measured_ps\" > arbiter_applied_{copy}.csv"]
+                  f"echo \"skew_ps,q1_v,q2_v,supply_v\" > arbiter_trials_{first_copy + copy}.csv",
+                  f"echo \"applied_ps,measured_ps\" > arbiter_applied_{first_copy + copy}.csv"]
     lines += ["let round = 0", f"while round < {rounds + 1}"]
     for copy in range(copies):
         lines += ["  if round = 0",
@@ -708,8 +734,8 @@ def arbiter_deck(runner, header, copies, brackets, rounds, scale):
             # level, but only settled trials go to the dead-zone extractor.
             lines += [f"  let skew = (tb{trial} - ta{trial}) * 1e12",
                       f"  if {settled}",
-                      f"    echo \"$&skew,$&late1_{trial},$&late2_{trial},{vdd:g}\" >> arbiter_trials_{copy}.csv",
-                      f"    echo \"$&{tried},$&skew\" >> arbiter_applied_{copy}.csv",
+                      f"    echo \"$&skew,$&late1_{trial},$&late2_{trial},{vdd:g}\" >> arbiter_trials_{first_copy + copy}.csv",
+                      f"    echo \"$&{tried},$&skew\" >> arbiter_applied_{first_copy + copy}.csv",
                       "  else",
                       "    if round = 0",
                       f"      echo \"Error: arbiter copy {copy} did not settle at the end of its bracket\"",
@@ -809,17 +835,26 @@ hssecondb nzsense_secondb vss vssecondb 1
 """
 
 
+def noise_body():
+    return ("vsup vdd 0 {vdd}\nvgnd vss 0 0\n* .noise refers its input to a source with an AC value\n"
+            "vref ref vss 0 ac 1\n" + NOISE_COPIES)
+
+
+def noise_alters(samples, pass_number, index):
+    lines = []
+    for (element, side, number), (driven, held) in samples.items():
+        if number == pass_number:
+            lines += [f"alter vnz{element}{side} dc = {driven[index]:.6g}",
+                      f"alter vs{element}{side} dc = {held[index]:.6g}"]
+    return lines
+
+
 def noise_deck(runner, header, samples, count):
     """.noise at the quasi-static points of every element's edge; each density goes to noise_densities.txt."""
-    body = "vsup vdd 0 {vdd}\nvgnd vss 0 0\n* .noise refers its input to a source with an AC value\n" \
-           "vref ref vss 0 ac 1\n" + NOISE_COPIES
     lines = ["set num_threads=1", "echo \"# .noise densities of the element copies, A^2/Hz\" > noise_densities.txt"]
     for pass_number in (2, 3):
         for index in range(count):
-            for (element, side, number), (driven, held) in samples.items():
-                if number == pass_number:
-                    lines += [f"alter vnz{element}{side} dc = {driven[index]:.6g}",
-                              f"alter vs{element}{side} dc = {held[index]:.6g}"]
+            lines += noise_alters(samples, pass_number, index)
             for element in jitter.EDGES_PER_PASS:
                 for side in jitter.SIDES:
                     lines += [f"noise v(nzsense_{element}{side}) vref lin 2 1e9 2e9",
@@ -827,7 +862,101 @@ def noise_deck(runner, header, samples, count):
                               f"echo \"density_{element}_{side}_{pass_number}_{index} = $&density\" >> "
                               "noise_densities.txt",
                               "destroy all"]
-    return runner.deck("element noise at the edge instants", header, body, "\n".join(lines) + "\n")
+    return runner.deck("element noise at the edge instants", header, noise_body(), "\n".join(lines) + "\n")
+
+
+# Static noise: each device's density from the inverse of ten years up, at the same instants
+STATIC_LOW_HZ = 1 / (10 * 365.25 * 24 * 3600)
+STATIC_SWEEP = (1e-9, 1e9, 4)  # first and last frequency, points a decade
+
+
+def device_listing_deck(runner, header):
+    control = ("set num_threads=1\nnoise v(nzsense_switcha) vref dec 1 1e6 1e7 1\nsetplot noise1\ndisplay\n")
+    return runner.deck("device noise vectors", header, noise_body(), control)
+
+
+def device_vectors(log_text):
+    """The device-total noise vectors of every element copy, {(element, side): [names]}."""
+    names = set(re.findall(r"^\s*(onoise_[^\s:]+)\s*:", log_text, re.M))
+    vectors = {}
+    for element in jitter.EDGES_PER_PASS:
+        for side in jitter.SIDES:
+            own = sorted(name for name in names if f".xnz{element}{side}." in name)
+            # a source of a device is named after the device's total
+            totals = [name for name in own if not any(name != other and name.startswith(other + "_") for other in own)]
+            if not totals:
+                raise BenchError(f"no device noise vectors of the {element} {side} copy in the .noise listing")
+            vectors[element, side] = totals
+    return vectors
+
+
+def static_deck(runner, header, samples, count, vectors):
+    start, stop, points = STATIC_SWEEP
+    lines = ["set num_threads=1", "set appendwrite"]
+    for pass_number in jitter.PASSES:
+        for index in range(count):
+            lines += noise_alters(samples, pass_number, index)
+            for element in jitter.EDGES_PER_PASS:
+                for side in jitter.SIDES:
+                    names = " ".join(f'"{name}"' for name in vectors[element, side])
+                    lines += [f"noise v(nzsense_{element}{side}) vref dec {points} {start:g} {stop:g} 1",
+                              "setplot noise1",
+                              f"wrdata static_{element}_{side}_{pass_number}.txt {names}",
+                              "destroy all"]
+    return runner.deck("device noise spectra at the edge instants", header, noise_body(), "\n".join(lines) + "\n")
+
+
+def static_spectra(folder, vectors, count):
+    """Frequencies and {(element, side, pass): {device: [instant][frequency]}} in A^2/Hz."""
+    start, stop, points = STATIC_SWEEP
+    length = round(math.log10(stop / start) * points) + 1
+    frequencies = None
+    spectra = {}
+    for (element, side), names in vectors.items():
+        for pass_number in jitter.PASSES:
+            path = folder / f"static_{element}_{side}_{pass_number}.txt"
+            try:
+                data = np.loadtxt(path, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise BenchError(f"cannot read {path.name}: {error}") from None
+            if data.shape != (count * length, 2 * len(names)):
+                raise BenchError(f"{path.name} has shape {data.shape}, not {(count * length, 2 * len(names))}")
+            here = data[:length, 0]
+            if frequencies is None:
+                frequencies = here
+            if not np.allclose(data[:, 0::2], np.tile(frequencies, count)[:, None], rtol=1e-6):
+                raise BenchError(f"{path.name} holds another frequency grid")
+            spectra[element, side, pass_number] = {
+                name: (data[:, 2 * column + 1].reshape(count, length) ** 2).tolist()
+                for column, name in enumerate(names)}
+    return frequencies.tolist(), spectra
+
+
+def static_covariances(sensitivities, frequencies, spectra, high):
+    """Model covariances (ps^2) of each element's rising and falling column offsets, and of each pass."""
+    raw = {}
+    for element in jitter.EDGES_PER_PASS:
+        for side in jitter.SIDES:
+            by_pass = {number: spectra[element, side, number] for number in jitter.PASSES}
+            try:
+                raw[element, side] = np.array(jitter.static_covariance(
+                    sensitivities, frequencies, by_pass, element, STATIC_LOW_HZ, high)) * 1e24
+            except jitter.EdgeError as error:
+                raise BenchError(f"static noise: {error}") from None
+    # the return's rising column carries the parity switch's rising and the gate's falling edge,
+    # which are the pass 3 edges of the estimate
+    swap = np.array([[0, 1], [1, 0]])
+    flicker = {
+        "switch": {side: raw["switch", side] for side in jitter.SIDES},
+        "buffer": {side: raw["first", side] + raw["second", side] for side in jitter.SIDES},
+        "parity": {side: swap @ raw["parity", side] @ swap for side in jitter.SIDES},
+        "gate": {side: swap @ raw["gate", side] @ swap for side in jitter.SIDES},
+    }
+    per_pass = {number: math.sqrt(sum(jitter.EDGES_PER_PASS[element] * raw[element, side][index, index]
+                                      for element in jitter.EDGES_PER_PASS for side in jitter.SIDES))
+                for index, number in enumerate(jitter.PASSES)}
+    return {element: {side: matrix.tolist() for side, matrix in sides.items()} for element, sides in flicker.items()}, \
+        per_pass
 
 
 def sensitivity_table(setting, corner):
@@ -853,7 +982,7 @@ def sensitivity_table(setting, corner):
 
 # Model
 
-def parameter_file(path, corner, temperature, stage, ret, offsets, gain, jitter_ps, zone, source):
+def parameter_file(path, corner, temperature, stage, ret, offsets, gain, jitter_ps, zone, source, flicker=None):
     data = {
         "corner": corner, "temperature_c": temperature, "columns": list(COLUMNS),
         "stage": stage.round(4).tolist(), "return": ret.round(4).tolist(),
@@ -862,6 +991,8 @@ def parameter_file(path, corner, temperature, stage, ret, offsets, gain, jitter_
         "dead_zone_ps": zone["dead_zone_ps"], "decision_point_ps": zone["decision_point_ps"],
         "decision_point_sigma_ps": zone["decision_point_sigma_ps"], "source": source,
     }
+    if flicker is not None:
+        data["flicker_ps"] = flicker
     path.write_text(json.dumps(data, indent=1) + "\n")
     try:
         return puf.load_parameters(path)
@@ -878,43 +1009,74 @@ def dosc_sigma(parameters, seed):
 
 # Bench
 
-def element_runs(runner, temperatures):
-    """Steps 1 and 2 with the corner's mismatch, at each temperature; the first is the corner's own."""
-    header = header_for(runner.header, mismatch=True, seed=runner.setting.seed)
-    folder = runner.setting.folder
-    runner.run("stage", "stage", stage_deck(runner, header, temperatures))
-    runner.run("return", "return", return_deck(runner, header, temperatures))
+class Parallel:
+    """Decks of one corner run side by side, one ngspice thread each."""
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+
+    def start(self, step, name, text):
+        return self.pool.submit(self.runner.run, step, name, text)
+
+    @staticmethod
+    def wait(*futures):
+        for future in futures:
+            future.result()
+
+
+def element_results(setting, conditions):
+    folder = setting.folder
     results = {}
-    for temperature in temperatures:
-        tag = temperature_tag(temperature)
-        stage = stage_delays(folder, tag, runner.setting.vdd, half_period(runner.setting, CHAIN_STAGES))
-        ret, offsets = return_delays(folder, tag, runner.setting.vdd, half_period(runner.setting, 2))
-        results[temperature] = (stage, ret, offsets)
+    for condition in conditions:
+        tag = condition.tag
+        scaled = dataclasses.replace(setting, vdd=condition.vdd)
+        stage = stage_delays(folder, tag, condition.vdd, half_period(scaled, CHAIN_STAGES))
+        ret, offsets = return_delays(folder, tag, condition.vdd, half_period(scaled, 2))
+        results[condition] = (stage, ret, offsets)
     return results
 
 
 def bench(setting):
     runner = Runner(setting)
+    parallel = Parallel(runner)
     figures = {}
     notes = []
     nominal = header_for(runner.header)
+    mismatch = header_for(runner.header, mismatch=True, seed=setting.seed)
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall_start = time.monotonic()
 
-    # 1 and 2: element Monte Carlo, at tt also at both ends of the temperature range
-    temperatures = [setting.temp] + ([COLD, HOT] if setting.corner == "tt" else [])
-    elements = element_runs(runner, temperatures)
-    stage, ret, offsets = elements[setting.temp]
-    stage_delay = float(stage.mean())
-    scale = max(1.0, stage_delay / 100.0)
-    figures["stage_delay_ps"] = stage_delay
-    figures["stage_sigma_ps"] = float(stage.std(axis=0, ddof=1).mean())
-    figures["stage_difference_sigma_ps"] = float(np.std(stage[:, 0] - stage[:, 2], ddof=1))
-    figures["return_delay_ps"] = float(ret.mean())
-    figures["return_sigma_ps"] = float(ret.std(axis=0, ddof=1).mean())
-    figures["launch_offset_sigma_ps"] = float(np.std(offsets[:, 0], ddof=1))
-    figures["launch_offset_par1_sigma_ps"] = float(np.std(offsets[:, 1], ddof=1))
+    # 1 to 4 side by side: element Monte Carlo at every condition, gain, arbiter, device listing
+    own_conditions = conditions(setting)
+    elements_run = [parallel.start("stage", "stage", stage_deck(runner, mismatch, own_conditions)),
+                    parallel.start("return", "return", return_deck(runner, mismatch, own_conditions))]
+    # Stage delay over 100 ps sets the time scale of the other decks. They run beside the element
+    # Monte Carlo, so the scale comes from the process, a little above the stage delays of 104 and 169 ps.
+    scale = {"ss": 1.75}.get(setting.process, 1.05)
+    gain_run = parallel.start("gain", "gain",
+                              gain_deck(runner, nominal, scale * (len(GAIN_BITS) + 4) * 0.1e-9 + 0.3e-9))
+    arbiter_run = parallel.start("arbiter", "arbiter_nominal",
+                                 arbiter_deck(runner, nominal, 1, (NOMINAL_BRACKET, NOMINAL_BRACKET),
+                                              rounds_for(NOMINAL_BRACKET[1] - NOMINAL_BRACKET[0]), scale))
+    listing_run = parallel.start("noise", "noise_devices", device_listing_deck(runner, nominal))
 
-    # 3: skew gain, nominal
-    runner.run("gain", "gain", gain_deck(runner, nominal, scale * (len(GAIN_BITS) + 4) * 0.1e-9 + 0.3e-9))
+    # 4: arbiter Monte Carlo around the nominal edges, in chunks with their own seeds
+    Parallel.wait(arbiter_run)
+    center = arbiter_zones(setting.folder, 1)[0]
+    for copy_file in setting.folder.glob("arbiter_trials_*.csv"):
+        copy_file.rename(copy_file.with_name(copy_file.name.replace("trials_", "nominal_trials_")))
+    brackets = ((center.e_plus - MC_HALF_BRACKET, center.e_plus + MC_HALF_BRACKET),
+                (center.e_minus - MC_HALF_BRACKET, center.e_minus + MC_HALF_BRACKET))
+    chunks = []
+    for first in range(0, ARBITER_COPIES, ARBITER_CHUNK):
+        seeded = header_for(runner.header, mismatch=True, seed=setting.seed + 7919 * (first // ARBITER_CHUNK))
+        chunks.append(parallel.start("arbiter", f"arbiter_mc{first // ARBITER_CHUNK}",
+                                     arbiter_deck(runner, seeded, ARBITER_CHUNK, brackets,
+                                                  rounds_for(2 * MC_HALF_BRACKET), scale, first)))
+
+    # 5: jitter and static noise at the element edges of the gain chain
+    Parallel.wait(gain_run, listing_run)
     table = read_table(setting.folder / "gain.txt")
     gains = skew_gains(table, setting.vdd)
     per_pass = np.array([value[2] for value in gains.values()])
@@ -925,31 +1087,29 @@ def bench(setting):
     figures["stage_gain"] = float(np.exp(np.mean([np.log(value[0]) for value in gains.values()])))
     figures["return_gain"] = float(np.exp(np.mean([np.log(value[1]) for value in gains.values()])))
 
-    # 4: arbiter, nominal search and then the Monte Carlo around its edges
-    runner.run("arbiter", "arbiter_nominal",
-               arbiter_deck(runner, nominal, 1, (NOMINAL_BRACKET, NOMINAL_BRACKET),
-                            rounds_for(NOMINAL_BRACKET[1] - NOMINAL_BRACKET[0]), scale))
-    center = arbiter_zones(setting.folder, 1)[0]
-    for copy_file in setting.folder.glob("arbiter_trials_*.csv"):
-        copy_file.rename(copy_file.with_name(copy_file.name.replace("trials_", "nominal_trials_")))
-    brackets = ((center.e_plus - MC_HALF_BRACKET, center.e_plus + MC_HALF_BRACKET),
-                (center.e_minus - MC_HALF_BRACKET, center.e_minus + MC_HALF_BRACKET))
-    runner.run("arbiter", "arbiter_mc",
-               arbiter_deck(runner, header_for(runner.header, mismatch=True, seed=setting.seed), ARBITER_COPIES,
-                            brackets, rounds_for(2 * MC_HALF_BRACKET), scale))
-    zones = arbiter_zones(setting.folder, ARBITER_COPIES)
-    # The arbiter bench takes skew as b behind a, and phi is a behind b, so the point changes sign.
-    zone = {"dead_zone_ps": center.half_width, "decision_point_ps": -center.decision_point,
-            "decision_point_sigma_ps": float(np.std([each.decision_point for each in zones], ddof=1))}
-    figures.update(zone)
-    figures["dead_zone_mc_mean_ps"] = float(np.mean([each.half_width for each in zones]))
-
-    # 5: jitter, .noise weighted by the committed sensitivities
     sensitivities, table_name, table_notes = sensitivity_table(setting, setting.corner)
     notes += table_notes
     instants = jitter.instants(sensitivities, "the sensitivity table")
     edges, samples = element_edges(table, setting.vdd, instants)
-    runner.run("jitter", "noise", noise_deck(runner, nominal, samples, len(instants)))
+    vectors = device_vectors((setting.folder / "noise_devices.log").read_text())
+    for stale in setting.folder.glob("static_*.txt"):
+        stale.unlink()
+    noise_runs = [parallel.start("noise", "noise", noise_deck(runner, nominal, samples, len(instants))),
+                  parallel.start("noise", "static", static_deck(runner, nominal, samples, len(instants), vectors))]
+
+    Parallel.wait(*elements_run)
+    elements = element_results(setting, own_conditions)
+    stage, ret, offsets = elements[own_conditions[0]]
+    figures["stage_delay_ps"] = float(stage.mean())
+    figures["stage_sigma_ps"] = float(stage.std(axis=0, ddof=1).mean())
+    figures["stage_difference_sigma_ps"] = float(np.std(stage[:, 0] - stage[:, 2], ddof=1))
+    figures["return_delay_ps"] = float(ret.mean())
+    figures["return_sigma_ps"] = float(ret.std(axis=0, ddof=1).mean())
+    figures["launch_offset_sigma_ps"] = float(np.std(offsets[:, 0], ddof=1))
+    figures["launch_offset_par1_sigma_ps"] = float(np.std(offsets[:, 1], ddof=1))
+    pass_ns = (puf.STAGES * stage.mean() + ret.mean()) / 1000
+
+    Parallel.wait(*noise_runs)
     try:
         edges.update(jitter.parse((setting.folder / "noise_densities.txt").read_text()))
         pass_rise, _ = jitter.pass_jitter(edges, sensitivities, 2)
@@ -962,49 +1122,182 @@ def bench(setting):
     figures["jitter_estimate_fall_ps"] = pass_fall * 1e12
     figures["jitter_estimate_ps"] = jitter_ps
 
-    # population at the corner
-    start = time.process_time()
-    source = (f"benches/model.py at {setting.corner}, seed {setting.seed}: {STAGE_CHAINS * CHAIN_STAGES} stages "
-              f"in chains of {CHAIN_STAGES} and {RETURN_COPIES} return-element mismatch copies (launch offsets at par 0 and 1), nominal "
-              f"{len(GAIN_BITS)}-stage gain chain, arbiter bisection nominal and {ARBITER_COPIES} mismatch copies, "
-              f".noise jitter estimate on {table_name}")
-    both = np.concatenate([offsets[:, 0], offsets[:, 1]])
-    parameters = parameter_file(setting.folder / f"model_{setting.corner}.json", setting.corner, setting.temp,
-                                stage, ret, both, gain, jitter_ps, zone, source)
-    references, readouts = puf.population(parameters, INSTANCES, CHALLENGES, DRAWS, setting.seed)
-    try:
-        figures["ber"] = rates.bit_error_rate(references, readouts)
-        figures["flag_rate"] = rates.flag_rate(readouts)
-        figures["reference_flag_rate"] = rates.flag_rate(references[..., None])
-    except rates.RateError as error:
-        raise BenchError(str(error)) from None
-    figures["dosc_sigma_ps"] = dosc_sigma(parameters, setting.seed)
-    runner.times["population"] = [time.process_time() - start, time.process_time() - start]
+    # static noise up to the inverse of the shortest readout, N_min oscillations
+    readout_ns = puf.passes_to_decision(puf.N_MIN) * pass_ns
+    frequencies, spectra = static_spectra(setting.folder, vectors, len(instants))
+    flicker, static_pass = static_covariances(sensitivities, frequencies, spectra, 1e9 / readout_ns)
+    static_ps = math.sqrt((static_pass[2] ** 2 + static_pass[3] ** 2) / 2)
+    figures["static_band_high_mhz"] = 1e3 / readout_ns
+    figures["static_pass_ps"] = static_ps
+    notes.append(f"static noise is each device's .noise density from {STATIC_LOW_HZ:.3g} Hz (ten years) to "
+                 f"{1e3 / readout_ns:.3g} MHz, the inverse of a readout to N_min, with amplitudes added over the "
+                 "instants of an edge and the rising and falling edges of a device taken as moving together")
 
-    # temperature pair at tt and 1.2 V, the same copies in the same session
+    Parallel.wait(*chunks)
+    zones = arbiter_zones(setting.folder, ARBITER_COPIES)
+    # The arbiter bench takes skew as b behind a, and phi is a behind b, so the point changes sign.
+    zone = {"dead_zone_ps": center.half_width, "decision_point_ps": -center.decision_point,
+            "decision_point_sigma_ps": float(np.std([each.decision_point for each in zones], ddof=1))}
+    figures.update(zone)
+    figures["dead_zone_mc_mean_ps"] = float(np.mean([each.half_width for each in zones]))
+    parallel.pool.shutdown()
+    cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.times["simulation"] = [(cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime),
+                                  time.monotonic() - wall_start]
+
+    # model files of every condition, each with the corner's gain, dead zone, jitter and static noise
+    source = (f"benches/model.py at {setting.corner}, seed {setting.seed}: {STAGE_CHAINS * CHAIN_STAGES} stages "
+              f"in chains of {CHAIN_STAGES} and {RETURN_COPIES} return-element mismatch copies (launch offsets at "
+              f"par 0 and 1), nominal {len(GAIN_BITS)}-stage gain chain, arbiter bisection nominal and "
+              f"{ARBITER_COPIES} mismatch copies at outa and outb, .noise jitter and static noise on {table_name}")
+    files = {}
+    for condition in own_conditions:
+        other_stage, other_ret, other_offsets = elements[condition]
+        name = f"model_{setting.corner}.json" if condition == own_conditions[0] else \
+            f"model_{setting.corner}_{condition.tag}.json"
+        files[condition] = parameter_file(
+            setting.folder / name, setting.corner, condition.temperature,
+            other_stage, other_ret, np.concatenate([other_offsets[:, 0], other_offsets[:, 1]]), gain, jitter_ps,
+            zone, f"{source}, elements at {condition.temperature:g} C and {condition.vdd:g} V", flicker)
+    if len(own_conditions) > 1:
+        notes.append("the files of the other conditions carry the skew gain, dead zone, jitter and static noise "
+                     f"of {setting.temp:g} C and {setting.vdd:g} V, because those decks run at the corner only")
+    start = time.process_time()
+    figures.update(rates_at_corner(files[own_conditions[0]], setting.seed))
+    figures["mismatch_to_jitter_model"] = figures["dosc_sigma_ps"] / 2 / jitter_ps
+    figures["mismatch_to_jitter_static"] = figures["dosc_sigma_ps"] / 2 / math.hypot(jitter_ps, static_ps)
+
     if setting.corner == "tt":
-        files = {}
-        for temperature in (COLD, HOT):
-            tag = temperature_tag(temperature)
-            other_stage, other_ret, other_offsets = elements[temperature]
-            files[temperature] = parameter_file(
-                setting.folder / f"model_{setting.corner}_{tag}.json", setting.corner, temperature, other_stage,
-                other_ret, np.concatenate([other_offsets[:, 0], other_offsets[:, 1]]), gain, jitter_ps, zone,
-                source.replace(f"at {setting.corner}", f"at {setting.corner} and {temperature:g} C"))
+        for condition in own_conditions[1:]:
+            tag = temperature_tag(condition.temperature)
+            other_stage = elements[condition][0]
             figures[f"stage_delay_{tag}c_ps"] = float(other_stage.mean())
             figures[f"stage_mismatch_correlation_{tag}c"] = float(
                 np.corrcoef(stage[:, 0] - stage[:, 2], other_stage[:, 0] - other_stage[:, 2])[0, 1])
-        notes.append(f"the {COLD} C and {HOT} C files carry the skew gain, dead zone and jitter of "
-                     f"{setting.temp:g} C, because the committed sensitivity tables hold only the sign-off corners")
-        start = time.process_time()
-        cold, hot = puf.pair_references(files[COLD], files[HOT], INSTANCES, CHALLENGES, setting.seed)
+        cold, hot = puf.pair_references(files[own_conditions[1]], files[own_conditions[2]], INSTANCES, CHALLENGES,
+                                        setting.seed)
         try:
             figures["temperature_flips"] = rates.temperature_flips(cold, hot)
         except rates.RateError as error:
             raise BenchError(str(error)) from None
-        spent = time.process_time() - start
-        runner.times["population"] = [value + spent for value in runner.times["population"]]
+        readouts = [(files[own_conditions[0]], files[condition], condition) for condition in own_conditions[1:]]
+    else:
+        readouts = [(files[own_conditions[1]], files[own_conditions[0]], own_conditions[0])]
+    key_figures, key_notes = key_store_figures(readouts, elements, setting.seed)
+    figures.update(key_figures)
+    notes += key_notes
+    runner.times["population"] = [time.process_time() - start, time.process_time() - start]
     return figures, notes, runner.times
+
+
+# Rates and the key store
+
+RATE_STATES = 8      # static draws, each a key readout
+RATE_DRAWS = 8       # white-noise readouts in each
+KEY_BITS = 128
+KEY_TARGET = 1e-9
+KEY_INSTANCES = 32
+KEY_CHALLENGES = 2048
+KEY_STATES = 8
+KEY_DRAWS = 64
+# start to launch and stop to done at most, five clock cycles of 5 ns
+CLOCKING_NS = 25.0
+
+# The product's code: of the codes with a repetition stage, the one of fewest response bits
+# that met 1e-9 at every readout condition of the model bench at tt, ss_cold and ff_hot (ff_hot
+# binds, with 6.3 % of its readouts flagged). A plain BCH(511,76,83) needs 1022 bits, but a
+# decoder for 83 errors costs far more than one for 13.
+KEY_CODE = keystore.Code(3, keystore.BCHCode(7, 13), 3)
+
+
+def rates_at_corner(parameters, seed):
+    """Rates against one noisy enrolment at the corner, with and without static noise, and against the noise-free outcome."""
+    figures = {}
+    try:
+        for label, flicker in (("", True), ("_no_static", False)):
+            enrolled, readouts, _ = puf.key_store(parameters, parameters, INSTANCES, CHALLENGES, RATE_STATES,
+                                                  RATE_DRAWS, seed, flicker)
+            errors, decided, flags, every = rates.enrolment_counts(enrolled, readouts)
+            figures[f"ber{label}"] = errors.sum() / decided.sum()
+            figures[f"flag_rate{label}"] = flags.sum() / every.sum()
+            if flicker:
+                figures["ber_events"] = int(errors.sum())
+                figures["ber_readouts"] = int(decided.sum())
+                figures["ber_upper95"] = rates.bootstrap_upper(errors, decided, seed)
+                figures["flag_events"] = int(flags.sum())
+                figures["flag_readouts"] = int(every.sum())
+                figures["flag_rate_upper95"] = rates.bootstrap_upper(flags, every, seed)
+                figures["enrolment_flag_rate"] = float(np.mean(enrolled == rates.FLAG))
+                figures["uniformity"], figures["uniformity_sigma"] = rates.uniformity(enrolled)
+                figures["uniqueness"], figures["uniqueness_sigma"] = rates.uniqueness(enrolled)
+        references, noisy = puf.population(parameters, INSTANCES, CHALLENGES, DRAWS, seed)
+        figures["ber_noise_free_reference"] = rates.bit_error_rate(references, noisy)
+        figures["flag_rate_noise_free_reference"] = rates.flag_rate(noisy)
+        figures["reference_flag_rate"] = rates.flag_rate(references[..., None])
+    except (rates.RateError, puf.ParameterError) as error:
+        raise BenchError(str(error)) from None
+    figures["dosc_sigma_ps"] = dosc_sigma(parameters, seed)
+    rng = np.random.default_rng(seed)
+    figures["static_dosc_sigma_ps"] = float(np.mean([puf.static_sigma(parameters.flicker_ps, challenge)
+                                                     for challenge in puf.draw_challenges(64, rng)]))
+    return figures
+
+
+def key_store_figures(pairs, elements, seed):
+    """The key store's code at this corner's readout conditions, enrolled at 27 C and 1.2 V.
+
+    The bench sizes its own code on every readout condition of the corner at once and prints
+    the product code's failure beside it. A bit never seen wrong in its readouts has an estimate
+    of zero, so the failure is also printed with every bit at least 0.5 / (draws + 1).
+    """
+    figures, notes, keys, timing = {}, [], [], []
+    for enrolment, readout, condition in pairs:
+        instances = puf.draw_pair(enrolment, readout, KEY_INSTANCES, np.random.default_rng(seed))
+        enrolled, readouts, oscillation = puf.key_store(enrolment, readout, instances, KEY_CHALLENGES, KEY_STATES,
+                                                        KEY_DRAWS, seed)
+        try:
+            probability = rates.bit_failure_probabilities(enrolled, readouts)
+        except rates.RateError as error:
+            raise BenchError(str(error)) from None
+        keys.append(probability.reshape(-1, probability.shape[-1]))
+        stage, ret, _ = elements[condition]
+        pass_ns = (puf.STAGES * stage.mean() + ret.mean()) / 1000
+        timing.append((condition, float(np.mean(enrolled == rates.FLAG)),
+                       CLOCKING_NS + float(puf.passes_to_decision(oscillation)) * pass_ns))
+
+    # every condition must meet the target, so their mean must meet target / conditions
+    bits = min(each.shape[-1] for each in keys)
+    # A corner with poor bits may have no code within the bits drawn, which is a result, not an error.
+    try:
+        code, _ = keystore.size_code(np.stack([each[:, :bits] for each in keys]), KEY_BITS, KEY_TARGET / len(keys))
+        figures["key_sized_repetition"] = code.repetition
+        figures["key_sized_bch_n"] = code.bch.n
+        figures["key_sized_bch_k"] = code.bch.k
+        figures["key_sized_bch_t"] = code.bch.t
+        figures["key_sized_bch_blocks"] = code.blocks
+        figures["key_sized_response_bits"] = code.response_bits
+        sized = code.name
+    except keystore.KeyStoreError as error:
+        code, sized = None, f"none ({error})"
+    figures["key_response_bits"] = KEY_CODE.response_bits
+    floor = 0.5 / (KEY_DRAWS + 1)
+    for probability, (condition, masked, readout_ns) in zip(keys, timing):
+        tag = condition.tag
+        failure = keystore.key_failure(KEY_CODE, probability)
+        challenges = math.ceil(KEY_CODE.response_bits / (1 - masked))
+        figures[f"key_failure_{tag}"] = float(failure.mean())
+        figures[f"key_failure_worst_{tag}"] = float(failure.max())
+        figures[f"key_failure_floor_{tag}"] = float(keystore.key_failure(KEY_CODE, np.maximum(probability, floor)).mean())
+        if code is not None:
+            figures[f"key_sized_failure_{tag}"] = float(keystore.key_failure(code, probability).mean())
+        figures[f"bit_failure_{tag}"] = float(probability[:, :KEY_CODE.response_bits].mean())
+        figures[f"key_challenges_{tag}"] = challenges
+        figures[f"key_readout_us_{tag}"] = challenges * readout_ns / 1000
+    notes.append(f"key store: {KEY_CODE.name} for {KEY_BITS} bits, this corner's own sizing {sized}, on "
+                 f"{KEY_INSTANCES} instances by {KEY_STATES} static states, each bit's probability of a wrong or "
+                 f"flagged readout from {KEY_DRAWS} white-noise readouts, enrolled once with noise at "
+                 f"{ENROLMENT[0]:g} C and {ENROLMENT[1]:g} V")
+    return figures, notes
 
 
 def main():
@@ -1018,7 +1311,8 @@ def main():
     for note in notes:
         print(f"note: {note}")
     for step, (cpu, wall) in times.items():
-        print(f"cpu_{step}_s = {cpu:.1f}")
+        if cpu is not None:
+            print(f"cpu_{step}_s = {cpu:.1f}")
         print(f"wall_{step}_s = {wall:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

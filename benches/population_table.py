@@ -30,9 +30,12 @@ def main():
     outcome_miss = [row for row in rows if row["outcome"] != row["model_outcome"]]
     passes_miss = [row for row in rows if float(row["excess"]) > 0]
     late = [row for row in decided if int(row["passes"]) > 9]
-    miss = [float(row["model_dosc_ps"]) - float(row["dosc_ps"]) for row in rows]
-    rms_miss = (sum(value * value for value in miss) / len(miss)) ** 0.5
-    largest_miss = max(miss, key=abs)
+    def spread(column):
+        miss = [float(row[column]) - float(row["dosc_ps"]) for row in rows]
+        return (sum(value * value for value in miss) / len(miss)) ** 0.5, max(miss, key=abs)
+
+    rms_table, largest_table = spread("model_dosc_ps")
+    rms_gain, largest_gain = spread("model_loop_dosc_ps")
 
     lines = [
         "Population run",
@@ -43,7 +46,8 @@ def main():
             f"{len(folders)} mismatch samples of the schematic array with the extracted arbiter and loop gate, "
             f"{len(rows)} cases). Every instance is calibrated by its own single passes, and its challenges "
             "are drawn at random. The model's passes use the calibrated element delays, the case's launch "
-            "offset s and the arbiter edges of the instance's shots, at g = 1 and without noise. A sign "
+            "offset s and the arbiter edges of the instance's shots, at the corner's skew gain and "
+            "without noise. A sign "
             "is right when the decision follows the single-pass delay difference (dosc) measured in the "
             "case, and the passes agree when they differ by at most the larger of 15 % and two passes.",
             width=96),
@@ -61,18 +65,23 @@ def main():
         f"passes outside the agreement            {len(passes_miss)}",
         "======================================  =====",
         "",
-        f"The model's dosc less the loop's is {rms_miss:.2f} ps rms over the {len(rows)} cases, and "
-        f"{largest_miss:+.2f} ps at most.",
+        *textwrap.wrap(
+            f"The sum of the calibrated element delays (model dosc) less the loop's dosc is {rms_table:.2f} ps "
+            f"rms over the {len(rows)} cases and {largest_table:+.2f} ps at most. Carried through the "
+            f"corner's skew gain into what the loop reads from its first two falling arrivals (model loop "
+            f"dosc), the miss is {rms_gain:.2f} ps rms and {largest_gain:+.2f} ps at most.", width=96),
         "",
     ]
     if missing:
         lines += [f"Samples without a case table (their runs failed): {', '.join(missing)}.", ""]
-    header = ("Sample", "Challenge", "dosc (ps)", "Model dosc (ps)", "s (ps)", "Outcome", "Model",
+    header = ("Sample", "Challenge", "dosc (ps)", "Model dosc (ps)", "Model loop dosc (ps)", "s (ps)", "Outcome",
+              "Model",
               "Sign", "Passes", "Model passes", "Excess")
     table = [header]
     for row in rows:
         sign = {"1": "right", "0": "wrong", "": ""}[row["sign_ok"]]
-        table.append((row["sample"], row["challenge"], row["dosc_ps"], row["model_dosc_ps"], row["s_ps"],
+        table.append((row["sample"], row["challenge"], row["dosc_ps"], row["model_dosc_ps"],
+                      row["model_loop_dosc_ps"], row["s_ps"],
                       row["outcome"], row["model_outcome"], sign, row["passes"], row["model_passes"],
                       row["excess"]))
     widths = [max(len(str(line[column])) for line in table) for column in range(len(header))]

@@ -13,8 +13,8 @@ RTL = ROOT / "rtl" / "puf_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "puf_ctrl_cosim.sv"
 TESTS = ROOT / "tests" / "rtl"
 
-# NMAX may sit anywhere from 10 to 12, so the bench runs at both ends
-NMAX_VALUES = (12, 10)
+# NMAX may sit anywhere from 6 to 12, so the bench runs at both ends
+NMAX_VALUES = (12, 6)
 MIN_CHECKS = 900
 
 

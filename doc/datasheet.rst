@@ -7,8 +7,8 @@ crossed transmission-gate switches. The array is closed into a loop, so the phas
 that mismatch puts between the two routes grows by one step (dosc) on every oscillation, while
 the noise grows only as its square root. A dead-zone arbiter decides only once the phase has
 left its dead zone, and the controller holds off a decision until oscillation N_min = 4 and
-flags the bit as unreliable if none has come by N_max = 10. The response and the flag feed a
-helper-data error correction that is not part of this block.
+flags the bit as unreliable if none has come by N_max = 6. The response and the flag feed a
+code-offset key store with a repetition code inside a BCH code (Key store, below).
 
 ::
 
@@ -49,7 +49,7 @@ start to launch                                   one clk cycle, the challenge s
                                                   4.1 ns at ss_cold
 shortest loop oscillation (osc period)            4.7 ns at ff_hot
 first read                                        after oscillation N_min = 4
-flag                                              no decision by oscillation N_max = 10
+flag                                              no decision by oscillation N_max = 6
 start to done at N_max                            139.5 ns at ss_cold (limit 150 ns)
 controller timing, stock flow, 5 % derate         setup slack 0.374 ns, hold slack 0.116 ns
                                                   (slow Liberty corner)

@@ -5,8 +5,11 @@ The plan was reviewed before any circuit was designed, by reading and by arithme
 Liberty tables and mismatch parameters. A second reading of the plan and the specification added
 three cases (R1 to R3). Nothing in either was simulated. A second round (13 to 21) read the
 first whole loop, whose sign-off run showed that the two rings lock, and the plan's change for
-it. The table keeps each failing case, the fix that the design carries, and the run or test that
-covers it now.
+it. A third round (22 to 35) read the built loop, its model and its figures, and then the plan
+that followed from it. The table keeps each failing case, the fix that the design carries, and
+the run or test that covers it now. Findings 26, 33 and 34 concern the drawn stage and the
+decision point at the path ends, which come with the next piece of work, so their fixes are not
+built yet and they stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +185,103 @@ covers it now.
        Sensitivities are taken once a corner.
      - The CI times in ``README.md``. The calibrated loop bench runs in CI, its four calibration
        words in one ngspice session.
+   * - 22
+     - The bit-error rate was taken against the noise-free outcome, so a bit whose reference
+       flags could never err, while a key store enrols each bit with one noisy readout.
+     - serious
+     - The reference is one noisy readout at the same corner with its flagged bits masked. The
+       rate counts later readouts of unmasked bits that decide against it, and the flag rate
+       counts flagged readouts. The noise-free figure, the event counts and a 95 % bootstrap
+       bound over instances are printed beside it.
+     - ``benches/model.py`` (rows bit_error_rate, flag_rate), ``tests/test_noisy_population.py``.
+   * - 23
+     - Flicker noise was left out, although the devices' 1/f corners of a few MHz lie far above
+       the inverse of a readout, so that noise is an offset of dosc for the whole readout.
+     - serious
+     - .noise at the same quasi-static points from the inverse of ten years to the inverse of a
+       readout to N_min, per device, enters as a static offset of every element's rising and
+       falling delay, drawn once for the enrolment and once for each key readout. The rates are
+       printed with and without it.
+     - ``benches/model.py`` (static_pass_ps, ber_no_static), ``tests/test_static_noise.py``.
+   * - 24
+     - The energy row left out loading the challenge into the gate-net capacitors.
+     - serious
+     - Energy is integrated from the start pulse to done, with the launch-to-done part printed
+       beside it.
+     - ``benches/loop.py`` (row energy_per_bit).
+   * - 25
+     - The decision point was measured behind the isolation buffers, where their mismatch does
+       not show.
+     - serious
+     - The arbiter bench prints the decision point and half-width at outa and outb beside its
+       row, and the model's arbiter copies (32 of them) are read there. The row moves to outa
+       and outb together with buffers sized to meet it there.
+     - ``benches/arbiter.sp`` (decision_point_ends_ps), ``benches/model.py``
+       (decision_point_sigma_ps), and ``signoff/pending`` for the move.
+   * - 26
+     - The wire load of sor.py does not fit a stage that carries four 17 um capacitors.
+     - serious
+     - The stage is drawn and its extraction replaces the wire loads.
+     - Not built yet (``signoff/pending``).
+   * - 27
+     - The agreement predicted at g = 1 and the documents understated its dosc miss.
+     - serious
+     - The prediction goes through ``model/atrloopkey`` at the corner's skew gain, with s taken
+       from the case's own first phase. The miss of the calibrated dosc and of the dosc that the
+       loop reads at that gain are both given for the population's cases.
+     - ``benches/loop.py`` (row model_agreement), ``doc/population.rst``,
+       ``tests/test_loop_bench.py``.
+   * - 28
+     - model_agreement was never judged in CI, and no population case decided after N_min.
+     - serious
+     - The calibration words run inside the CI loop bench at every corner. The first case of
+       each instance is the one of a fixed list of 4096 that the model expects to leave the
+       dead zone nearest the middle of N_min and N_max, and the second aims half an oscillation
+       before N_max with the compression that the loop shows.
+     - ``benches/loop.py`` (rows model_agreement, loop_late).
+   * - 29
+     - The model's tests did not pin the random walk or a population rate.
+     - minor
+     - A test of the walk's covariance, which independent draws of the same spread fail, and
+       known-answer population tests against the normal tail.
+     - ``tests/test_noisy_population.py``.
+   * - 30
+     - Nothing sized the error correction.
+     - serious
+     - ``model/atrloopkey/keystore.py``: code-offset helper data for a 128-bit key with a
+       repetition code inside a BCH code, sized for one failure in a billion keys.
+     - ``benches/model.py`` (key_* figures), ``tests/test_keystore.py``.
+   * - 31
+     - The calibrated agreement bench did not fit the CI budget as built.
+     - serious
+     - The calibration words share one ngspice session, each stops at its passes, and the model
+       bench runs its decks side by side. The CI time is recorded.
+     - The CI times in ``README.md``.
+   * - 32
+     - The error correction would have been sized on the bit-error rate alone, at one
+       condition, with independent bits.
+     - serious
+     - The code is sized on the probability that a bit decided at enrolment comes back wrong or
+       flagged, a flag counting as a whole error. Enrolment is at 27 C and 1.2 V, readout at the
+       process's extremes with noise, and the key failure is averaged over drawn static states
+       with an exact Poisson-binomial tail over the bits given each state.
+     - ``benches/model.py`` (key_* figures), ``tests/test_keystore.py``.
+   * - 33
+     - A straight column of drawn stages leaves a long return wire behind the parity switch.
+     - serious
+     - Two folded half-columns of sixteen, with the return loads from the drawn pitch.
+     - Not built yet (``signoff/pending``).
+   * - 34
+     - Moving the decision point before the buffers are resized would leave a met row unmet.
+     - serious
+     - The row keeps its reference at a and b until the buffers meet it at outa and outb, and
+       the figure at outa and outb is printed beside it meanwhile.
+     - ``benches/arbiter.sp`` (decision_point_ends_ps), ``signoff/pending``.
+   * - 35
+     - The static offset could be summed in power over the instants of an edge and still pass
+       its tests.
+     - serious
+     - For each device G(f) is the sum over instants of gamma_i sqrt(S_i(f)) w_i, the variance
+       is the integral of G squared, and devices add in power. A DC current on the node must
+       shift the crossing by I times the sum of gamma_i w_i.
+     - ``tests/test_static_noise.py``.

@@ -306,3 +306,45 @@ calibration (2.5 GB each, with thirteen simulations running on the machine at th
 rerun alone was stopped after six cases to free the machine. Five of them agreed with the
 model, and one decided 0 at 13 passes where the model decided 1 at 21, so the eighth instance
 is still open.
+
+Bit errors against a noisy enrolment with static noise
+------------------------------------------------------
+
+Scored as a key store scores them, the model's bit-error rate missed its 1 % row. The model now
+enrols every bit with one noisy readout and masks the bits that flag then, and it adds the
+devices' noise below the inverse of a readout's time (flicker, integrated from the inverse of ten
+years) as a static offset of every element's delay, drawn afresh for each key readout. With
+N_max = 10 the model bench (256 instances by 256 challenges, eight static states of eight
+readouts each) read:
+
+========  ==================  =============  ====================  ==========================
+Corner    Bit-error rate      Flag rate      Without static noise  Against noise-free outcome
+========  ==================  =============  ====================  ==========================
+tt        1.08 %              2.45 %         5.4e-4                3.6e-5
+ss_cold   1.38 %              1.23 %         2.5e-3                5.7e-4
+ff_hot    0.63 %              3.45 %         3.2e-5                0
+========  ==================  =============  ====================  ==========================
+
+The static part of dosc reads 1.43 ps at tt and 2.22 ps at ss_cold under a random challenge, of
+the size of the white walk over a few oscillations, and it grows with n like mismatch, so no
+count of oscillations averages it out. A bit whose dosc lies within about 2 ps of zero reads
+either way from one readout to the next. The cure is to flag such bits rather than decide
+them, which a lower N_max does, since a bit then needs a larger dosc to leave the dead zone in
+time. The attempts ran the model on the bench's parameter files (128 instances by 256
+challenges, same static states and readouts), and the last one through the whole bench:
+
+======================================  ========================  ===========================
+Attempt                                 Bit-error rate            Flag rate
+                                        (tt, ss_cold, ff_hot)     (tt, ss_cold, ff_hot)
+======================================  ========================  ===========================
+1. N_max = 8                            0.77, 1.06, 0.36 %        3.20, 1.72, 4.59 %
+   dead zone 12 ps at N_max = 10        0.58, 0.98 % (tt, ss)     3.57, 1.89 %
+   static variance halved, N_max = 10   0.57, 0.92 % (tt, ss)     2.42, 1.21 %
+2. N_max = 6, model bench               0.47, 0.78, 0.13 %        4.51, 2.57, 6.33 %
+======================================  ========================  ===========================
+
+N_max = 6 meets both rows at every corner, with the flag rate well under its 10 % and the
+latency shorter (13 passes at most in place of 21). A wider dead zone would need a redrawn
+arbiter and a halved static variance about twice the device area, and neither alone meets the
+row at ss_cold. The controller's NMAX, the model's N_MAX and the logic bench now use 6. The
+stretch row (0.1 %) is missed at tt and ss_cold and stays printed.

@@ -69,15 +69,18 @@ def phases(folders, target):
 
 
 def rates_against_nmax(files, target):
+    # against one noisy enrolment with static noise, as the model bench scores them, on half its
+    # instances to keep the plot quick
     figure, axes = plt.subplots(figsize=SIZE)
-    limits = range(6, 17)
+    limits = range(puf.N_MIN, 13)
     for path in files:
         parameters = puf.load_parameters(path)
         ber, flags = [], []
         for n_max in limits:
-            references, readouts = puf.population(parameters, n_max=n_max)
-            ber.append(rates.bit_error_rate(references, readouts))
-            flags.append(rates.flag_rate(readouts))
+            enrolled, readouts, _ = puf.key_store(parameters, parameters, 128, 256, 8, 8, 1, n_max=n_max)
+            errors, decided, flagged, every = rates.enrolment_counts(enrolled, readouts)
+            ber.append(errors.sum() / decided.sum())
+            flags.append(flagged.sum() / every.sum())
         line, = axes.semilogy(limits, np.maximum(flags, 1e-5), "-", label=f"flag {parameters.corner}")
         axes.semilogy(limits, np.maximum(ber, 1e-5), "--", color=line.get_color(), label=f"error {parameters.corner}")
     axes.set_xlabel("N_max")
@@ -90,17 +93,22 @@ def rates_against_nmax(files, target):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--arbiter", type=Path, required=True, help="run folder of the arbiter bench at tt")
-    parser.add_argument("--loop", type=Path, required=True, help="bench folder of the loop runs")
-    parser.add_argument("--model", type=Path, nargs="+", required=True, help="run folders of the model bench, named by corner")
+    parser.add_argument("--arbiter", type=Path, help="run folder of the arbiter bench at tt")
+    parser.add_argument("--loop", type=Path, help="bench folder of the loop runs")
+    parser.add_argument("--model", type=Path, nargs="+", help="run folders of the model bench, named by corner")
     arguments = parser.parse_args()
-    dead_zone(arguments.arbiter / "arbiter_trials.csv", ROOT / "doc" / "dead_zone.png")
-    phases(sorted(path for path in arguments.loop.iterdir() if path.is_dir()), ROOT / "doc" / "loop_phase.png")
-    files = [folder / f"model_{folder.name}.json" for folder in arguments.model]
-    for path in files:
-        if not path.exists():
-            raise SystemExit(f"no {path}")
-    rates_against_nmax(files, ROOT / "doc" / "rates_nmax.png")
+    if not (arguments.arbiter or arguments.loop or arguments.model):
+        raise SystemExit("nothing to plot: give --arbiter, --loop or --model")
+    if arguments.arbiter:
+        dead_zone(arguments.arbiter / "arbiter_trials.csv", ROOT / "doc" / "dead_zone.png")
+    if arguments.loop:
+        phases(sorted(path for path in arguments.loop.iterdir() if path.is_dir()), ROOT / "doc" / "loop_phase.png")
+    if arguments.model:
+        files = [folder / f"model_{folder.name}.json" for folder in arguments.model]
+        for path in files:
+            if not path.exists():
+                raise SystemExit(f"no {path}")
+        rates_against_nmax(files, ROOT / "doc" / "rates_nmax.png")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@
 
 module puf_ctrl #(
     parameter int NMIN = 4,
-    parameter int NMAX = 10
+    parameter int NMAX = 6
 ) (
     input  logic        clk,
     input  logic        rst_n,

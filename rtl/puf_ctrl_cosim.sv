@@ -9,7 +9,7 @@
 
 module puf_ctrl_cosim #(
     parameter int NMIN = 4,
-    parameter int NMAX = 10
+    parameter int NMAX = 6
 ) (
     input  logic [5:0]  control,    // clk rst_n start osc q1 q2
     input  logic [31:0] challenge,

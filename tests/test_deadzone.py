@@ -94,8 +94,10 @@ def test_voltage_beyond_supply_refused():
         deadzone.dead_zone([-10.0, 0.0, 10.0], [0.0, 0.0, 1.2], [1.2, 0.0, 0.0], supply=0.9)
 
 
-def run_post(tmp_path, case):
+def run_post(tmp_path, case, ends=None):
     (tmp_path / "arbiter_trials.csv").write_text((CASES / case).read_text())
+    if ends is not False:
+        (tmp_path / "arbiter_trials_ends.csv").write_text((CASES / (ends or case)).read_text())
     return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
 
@@ -112,3 +114,9 @@ def test_post_fails_on_garbled_trials(tmp_path):
     done = run_post(tmp_path, "deadzone_garbled.csv")
     assert done.returncode != 0
     assert "dead_zone_ps" not in done.stdout
+
+
+def test_post_needs_the_trials_at_the_path_ends(tmp_path):
+    done = run_post(tmp_path, "deadzone_volts.csv", ends=False)
+    assert done.returncode == 1
+    assert "arbiter_trials_ends.csv" in done.stderr

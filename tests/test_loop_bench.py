@@ -81,18 +81,18 @@ def test_crossing_oscillation_known_answers():
 
 def test_choice_takes_the_middle_in_either_order():
     offsets = {0: 1.0, 1: -1.0}
-    # parity 0 words; crossings at (9 - 1) / dosc
+    # parity 0 words; crossings at (9 - 1) / dosc, the middle of N_min and N_max is 5
     words = [0x3, 0x5, 0x6]
-    doscs = np.array([8.0 / 7.0, 8.0 / 3.0, 8.0 / 9.5])
+    doscs = np.array([8.0 / 5.0, 8.0 / 2.0, 8.0 / 9.5])
     assert loop.choose_case(words, doscs, offsets, -9.0, 9.0) == 0x3
     assert loop.choose_case(words[::-1], doscs[::-1], offsets, -9.0, 9.0) == 0x3
 
 
 def test_choice_uses_the_offset_of_its_parity():
-    # the same dosc crosses at 7 with s = 1 (even word) and at 8.75 with s = -1 (odd word)
+    # the same dosc crosses at 5 with s = 1 (even word) and at 6.25 with s = -1 (odd word)
     offsets = {0: 1.0, 1: -1.0}
     words = [0x1, 0x3]
-    doscs = np.array([8.0 / 7.0, 8.0 / 7.0])
+    doscs = np.array([8.0 / 5.0, 8.0 / 5.0])
     assert loop.choose_case(words, doscs, offsets, -9.0, 9.0) == 0x3
     assert loop.choose_case(words[::-1], doscs[::-1], offsets, -9.0, 9.0) == 0x3
 
@@ -120,3 +120,30 @@ def test_edges_take_the_guess_until_a_bracket_closes():
     # inside at 7.0 and decided at 8.9 close the upper bracket to its middle
     edges.add(7.0, 0, 0)
     assert edges.estimate()[1] == pytest.approx(7.95)
+
+
+# Prediction at the corner's gain
+
+@pytest.mark.parametrize("gain", [1.0, 0.9828, 1.0174])
+def test_launch_offset_gives_the_first_phase(gain):
+    offset = puf.launch_offset(5.3, -2.1, gain)
+    assert puf.phase(1, offset, -2.1, gain) == pytest.approx(5.3)
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.95, 1.03])
+def test_loop_dosc_follows_the_passes(gain):
+    # half of dosc a pass, each pass carrying the skew before it by the gain
+    s, dosc = 4.0, 6.0
+    fall1 = gain * s + dosc / 2
+    rise1 = gain * fall1 + dosc / 2
+    fall2 = gain * rise1 + dosc / 2
+    assert puf.loop_dosc(s, dosc, gain) == pytest.approx(fall2 - fall1)
+    assert puf.phase(1, s, dosc, gain) == pytest.approx(rise1)
+
+
+def test_prediction_needs_a_known_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    with pytest.raises(loop.LoopError):
+        loop.corner_gain()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert loop.corner_gain() == puf.CORNER_SKEW_GAIN["ss_cold"]

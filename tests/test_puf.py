@@ -148,12 +148,12 @@ def phases_with(reads):
     ({3: -20.0, 6: -8.0, 9: 8.0}, FLAG, 10),
 ])
 def test_decide(reads, outcome, n):
-    assert puf.decide(phases_with(reads), *EDGES) == (outcome, n)
+    assert puf.decide(phases_with(reads), *EDGES, n_max=10) == (outcome, n)
 
 
 def test_decide_vectorised():
     phases = np.stack([phases_with({5: 9.0}), phases_with({}), phases_with({10: -9.0})])
-    outcome, n = puf.decide(phases, np.full(3, -8.0), np.full(3, 8.0))
+    outcome, n = puf.decide(phases, np.full(3, -8.0), np.full(3, 8.0), n_max=10)
     assert outcome.tolist() == [0, FLAG, 1]
     assert n.tolist() == [5, 10, 10]
 
@@ -167,7 +167,15 @@ def test_decide_other_limits():
 
 def test_decide_refuses_short_phases():
     with pytest.raises(ValueError):
-        puf.decide(np.zeros(9), *EDGES)
+        puf.decide(np.zeros(puf.N_MAX - 1), *EDGES)
+    with pytest.raises(ValueError):
+        puf.decide(np.zeros(9), *EDGES, n_max=10)
+
+
+def test_decide_at_the_controller_limits():
+    assert (puf.N_MIN, puf.N_MAX) == (4, 6)
+    assert puf.decide(phases_with({6: 9.0}), *EDGES) == (0, 6)
+    assert puf.decide(phases_with({7: 9.0}), *EDGES) == (FLAG, 6)
 
 
 # Parameter files

@@ -123,3 +123,32 @@ def figures(edges, table):
         result[f"jitter_{element}_ps"] = math.sqrt(part) * 1e12
         result[f"jitter_share_{element}_pct"] = part / jitter2**2 * 100
     return result
+
+
+# Static noise: the part of each device's density below the inverse of a readout's time
+
+def static_amplitudes(table, spectra, element, pass_number):
+    """G(f) of every device of one element at one edge, from spectra {device: [instant][frequency]}."""
+    grid = instants(table, "the sensitivity table")
+    transition = need(table, f"transition_{element}_{pass_number}", "the sensitivity table")
+    gamma = [need(table, f"gamma_{element}_{pass_number}_{index}", "the sensitivity table") for index in range(len(grid))]
+    times = [value * transition for value in grid]
+    if not spectra:
+        raise EdgeError(f"{element} pass {pass_number} has no device spectra")
+    try:
+        return {device: isf.static_amplitude(times, rows, gamma) for device, rows in spectra.items()}
+    except isf.SensitivityError as error:
+        raise EdgeError(f"{element} pass {pass_number}: {error}") from None
+
+
+def static_covariance(table, frequencies, spectra, element, low, high):
+    """2 by 2 covariance (s^2) of one element's static offsets at its pass 2 and pass 3 edges.
+
+    spectra maps each pass to {device: [instant][frequency]} of the same element copy.
+    """
+    amplitudes = {number: static_amplitudes(table, spectra[number], element, number) for number in PASSES}
+    try:
+        return [[isf.static_covariance(frequencies, amplitudes[first], amplitudes[second], low, high)
+                 for second in PASSES] for first in PASSES]
+    except isf.SensitivityError as error:
+        raise EdgeError(f"{element}: {error}") from None

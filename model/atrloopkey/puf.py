@@ -19,8 +19,19 @@ KEYS = (
     "source",
 )
 MINIMUM_ROWS = 8
+
+# Static noise of the elements: a 2 by 2 covariance (ps^2) of each element's rising and
+# falling delay offsets, for the element on each output rail
+FLICKER_ELEMENTS = ("switch", "buffer", "parity", "gate")
+SIDES = ("a", "b")
+# output rail of each column pair, straight_a, straight_b, crossed_ab, crossed_ba
+COLUMN_SIDES = (0, 1, 1, 0)
 N_MIN = 4
-N_MAX = 10
+N_MAX = 6
+
+# Skew gain per pass of each sign-off corner, the model bench's figure in the CI sign-off run of
+# 1da5a63, for benches that predict a transistor case without running the gain deck
+CORNER_SKEW_GAIN = {"tt": 1.0028, "ss_cold": 0.9828, "ff_hot": 1.0174}
 
 # rows of route_delays: route A rising and falling, then route B
 ROUTES = ("a_rise", "a_fall", "b_rise", "b_fall")
@@ -74,6 +85,7 @@ class Parameters:
     decision_point_ps: float
     decision_point_sigma_ps: float
     source: str = ""
+    flicker_ps: dict = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -96,6 +108,31 @@ class Parameters:
         for name in ("jitter_ps", "dead_zone_ps", "decision_point_sigma_ps"):
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} is negative: {getattr(self, name):g}")
+        if self.flicker_ps is not None:
+            self.flicker_ps = _flicker(self.flicker_ps)
+
+
+def _flicker(data):
+    """Covariances of the static offsets, refused unless every element and rail has a valid one."""
+    if not isinstance(data, dict) or set(data) != set(FLICKER_ELEMENTS):
+        raise ParameterError(f"flicker_ps must hold exactly {', '.join(FLICKER_ELEMENTS)}")
+    result = {}
+    for element in FLICKER_ELEMENTS:
+        sides = data[element]
+        if not isinstance(sides, dict) or set(sides) != set(SIDES):
+            raise ParameterError(f"flicker_ps {element} must hold rails a and b")
+        result[element] = {}
+        for side in SIDES:
+            try:
+                matrix = np.asarray(sides[side], dtype=float)
+            except (TypeError, ValueError):
+                raise ParameterError(f"flicker_ps {element} {side} is not a table of numbers") from None
+            if matrix.shape != (2, 2) or not np.all(np.isfinite(matrix)):
+                raise ParameterError(f"flicker_ps {element} {side} is not a finite 2 by 2 covariance")
+            if not np.allclose(matrix, matrix.T) or np.linalg.eigvalsh(matrix).min() < -1e-12 * max(1.0, matrix.max()):
+                raise ParameterError(f"flicker_ps {element} {side} is not a covariance")
+            result[element][side] = matrix
+    return result
 
 
 def parameters_from(data, where="parameters"):
@@ -113,7 +150,8 @@ def parameters_from(data, where="parameters"):
             stage=data["stage"], ret=data["return"], launch_offset_ps=data["launch_offset_ps"],
             skew_gain=data["skew_gain"], jitter_ps=data["jitter_ps"], dead_zone_ps=data["dead_zone_ps"],
             decision_point_ps=data["decision_point_ps"],
-            decision_point_sigma_ps=data["decision_point_sigma_ps"], source=data["source"])
+            decision_point_sigma_ps=data["decision_point_sigma_ps"], source=data["source"],
+            flicker_ps=data.get("flicker_ps"))
     except ParameterError as error:
         raise ParameterError(f"{where}: {error}") from None
 
@@ -215,6 +253,24 @@ def phase(n, s, dosc, g):
     with np.errstate(divide="ignore", invalid="ignore"):
         series = np.expm1(passes * log_gain) / np.expm1(log_gain)
     return np.where(g == 1, s + n * dosc, g**passes * s + dosc / 2 * series)
+
+
+def launch_offset(phase1, dosc, g):
+    """s for which phi(1) = phase1, from g^2 s + (dosc / 2) (1 + g) = phase1."""
+    phase1, dosc, g = (np.asarray(value, dtype=float) for value in (phase1, dosc, g))
+    if np.any(g <= 0):
+        raise ValueError("the skew gain must be positive")
+    return (phase1 - dosc / 2 * (1 + g)) / g**2
+
+
+def loop_dosc(s, dosc, g):
+    """The dosc that the loop reads from its first two falling arrivals, F2 - F1.
+
+    With half of dosc in each pass, F1 = g s + dosc / 2 and F2 = g^2 F1 + (1 + g) dosc / 2,
+    so the reading is g (g^2 - 1) s + g (1 + g) dosc / 2, which is dosc at g = 1.
+    """
+    s, dosc, g = (np.asarray(value, dtype=float) for value in (s, dosc, g))
+    return g * (g * g - 1) * s + g * (1 + g) * dosc / 2
 
 
 def crossing_oscillation(s, dosc, lower, upper, g=1.0):
@@ -421,3 +477,114 @@ def pair_references(cold, hot, instances=256, challenges=256, seed=1, n_min=N_MI
     cold_instances, hot_instances = draw_pair(cold, hot, _positive("instances", instances), instance_stream)
     return (references(cold, cold_instances, bits, n_min, n_max),
             references(hot, hot_instances, bits, n_min, n_max))
+
+
+# Static noise and a key store's readouts
+
+def _pairs(covariance, shape, rng):
+    """Rising and falling offsets (..., 2) drawn with one element's 2 by 2 covariance."""
+    values, vectors = np.linalg.eigh(covariance)
+    root = vectors * np.sqrt(np.clip(values, 0, None))
+    return rng.standard_normal((*shape, 2)) @ root.T
+
+
+def flicker_offsets(flicker, count, rng):
+    """Static delay offsets (count, 32, 8) of the stages and (count, 8) of the return element.
+
+    Each of a stage's four switch paths and two buffers, and each of the return element's four
+    parity paths and two loop-gate halves, gets its own draw. A column is the switch path plus
+    the buffer (or gate half) of the rail that it drives.
+    """
+    flicker = _flicker(flicker)
+    def element(name, stages):
+        switch = np.stack([_pairs(flicker["switch" if name == "buffer" else "parity"][SIDES[side]],
+                                  (count, *stages), rng) for side in COLUMN_SIDES], axis=-2)
+        drive = np.stack([_pairs(flicker[name][side], (count, *stages), rng) for side in SIDES], axis=-2)
+        return (switch + drive[..., list(COLUMN_SIDES), :]).reshape(*switch.shape[:-2], len(COLUMNS))
+
+    return element("buffer", (STAGES,)), element("gate", ())
+
+
+def static_sigma(flicker, challenge):
+    """sigma (ps) of the static part of dosc under one challenge, from the covariances alone."""
+    flicker = _flicker(flicker)
+    stage_cov = np.zeros((STAGES, len(COLUMNS), len(COLUMNS)))
+    ret_cov = np.zeros((len(COLUMNS), len(COLUMNS)))
+    for path, side in enumerate(COLUMN_SIDES):
+        pair = slice(2 * path, 2 * path + 2)
+        stage_cov[:, pair, pair] = flicker["switch"][SIDES[side]] + flicker["buffer"][SIDES[side]]
+        ret_cov[pair, pair] = flicker["parity"][SIDES[side]] + flicker["gate"][SIDES[side]]
+    # paths sharing a buffer or gate half share its offset
+    for first in range(4):
+        for second in range(4):
+            if first != second and COLUMN_SIDES[first] == COLUMN_SIDES[second]:
+                side = SIDES[COLUMN_SIDES[first]]
+                stage_cov[:, 2 * first:2 * first + 2, 2 * second:2 * second + 2] = flicker["buffer"][side]
+                ret_cov[2 * first:2 * first + 2, 2 * second:2 * second + 2] = flicker["gate"][side]
+    weights = route_weights(challenge)
+    signs = np.array([1.0, 1.0, -1.0, -1.0])
+    step = np.einsum("r,rek->ek", signs, weights)
+    variance = np.einsum("ek,ekl,el->", step[:STAGES], stage_cov, step[:STAGES])
+    variance += step[STAGES] @ ret_cov @ step[STAGES]
+    return float(np.sqrt(variance))
+
+
+def readout_phases(parameters, instances, challenges, offsets=None, n_max=N_MAX):
+    """Noise-free phi(1) to phi(n_max), (instances, challenges, n_max), with static offsets if given."""
+    stage, ret = instances.stage, instances.ret
+    if offsets is not None:
+        stage, ret = stage + offsets[0], ret + offsets[1]
+    steps = dosc_table(stage, ret, challenges)
+    oscillations = np.arange(1, n_max + 1)
+    return phase(oscillations, instances.launch_offset_ps[:, None, None], steps[..., None], parameters.skew_gain)
+
+
+def noisy_readouts(parameters, instances, challenges, states, draws, rng, flicker=True, n_min=N_MIN, n_max=N_MAX):
+    """Outcomes (instances, challenges, states, draws) and their mean oscillation of the read.
+
+    Every state draws the elements' static offsets once and every draw adds its own white noise.
+
+    The bits of one key are read within a fraction of a millisecond, so every challenge of an
+    instance shares the state's static offsets.
+    """
+    lower, upper = dead_zones(parameters, instances)
+    result = np.empty((len(instances), len(challenges), states, draws), dtype=np.int8)
+    oscillations = 0.0
+    for state in range(states):
+        offsets = None
+        if flicker:
+            if parameters.flicker_ps is None:
+                raise ParameterError(f"{parameters.corner} has no flicker_ps for its static noise")
+            offsets = flicker_offsets(parameters.flicker_ps, len(instances), rng)
+        clean = readout_phases(parameters, instances, challenges, offsets, n_max)
+        block = 32
+        for start in range(0, len(instances), block):
+            part = slice(start, start + block)
+            noise = walk((len(clean[part]), len(challenges), draws), n_max, parameters.jitter_ps,
+                         parameters.skew_gain, rng)
+            result[part, :, state], read = decide(clean[part][:, :, None, :] + noise, lower[part, None, None],
+                                                  upper[part, None, None], n_min, n_max)
+            oscillations += float(read.sum())
+    return result, oscillations / result.size
+
+
+def key_store(enrolment, readout, instances, challenges, states, draws, seed, flicker=True, n_min=N_MIN,
+              n_max=N_MAX):
+    """One noisy enrolment (instances, challenges), later readouts (instances, challenges, states, draws)
+    and the readouts' mean oscillation of the read.
+
+    instances is a count, or a pair (enrolment instances, readout instances) of the same mismatch,
+    for example from draw_pair. Challenges, instances, enrolment noise and readout noise come from
+    separate streams of the seed.
+    """
+    streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
+    bits = challenges if np.ndim(challenges) == 2 else draw_challenges(_positive("challenges", challenges),
+                                                                        streams[0])
+    if isinstance(instances, tuple):
+        enrolled_instances, read_instances = instances
+    else:
+        enrolled_instances = read_instances = draw_instances(readout, _positive("instances", instances), streams[1])
+    enrolled = noisy_readouts(enrolment, enrolled_instances, bits, 1, 1, streams[2], flicker, n_min, n_max)[0][..., 0, 0]
+    readouts, oscillation = noisy_readouts(readout, read_instances, bits, _positive("states", states),
+                                           _positive("draws", draws), streams[3], flicker, n_min, n_max)
+    return enrolled, readouts, oscillation

@@ -59,3 +59,96 @@ def temperature_flips(cold_references, hot_references):
         raise RateError(f"cold references have shape {cold.shape} and hot references {hot.shape}")
     flips = (cold != FLAG) & (hot != FLAG) & (cold != hot)
     return int(flips.sum()) / cold.size
+
+
+# Rates against one noisy enrolment, as a key store scores them
+
+def _enrolment_and_readouts(enrolled, readouts):
+    enrolled = outcomes("enrolled outcomes", enrolled)
+    readouts = outcomes("readouts", readouts)
+    if enrolled.ndim != 2:
+        raise RateError(f"enrolled outcomes must be (instances, challenges), not {enrolled.shape}")
+    if readouts.shape[:2] != enrolled.shape or readouts.ndim < 3:
+        raise RateError(f"readouts have shape {readouts.shape}, not {enrolled.shape} plus readout axes")
+    return enrolled, readouts.reshape(*enrolled.shape, -1)
+
+
+def enrolment_counts(enrolled, readouts):
+    """Per instance: readouts against a decided enrolment, readouts of decided bits, flagged readouts, all readouts.
+
+    A bit that flags at enrolment is masked and never read again, so its readouts count in
+    neither the errors nor their denominator. Every readout counts in the flag rate.
+    """
+    enrolled, readouts = _enrolment_and_readouts(enrolled, readouts)
+    decided = (enrolled != FLAG)[..., None]
+    against = decided & (readouts != FLAG) & (readouts != enrolled[..., None])
+    flagged = readouts == FLAG
+    per_instance = readouts.shape[1] * readouts.shape[2]
+    return (against.sum(axis=(1, 2)), np.broadcast_to(decided, readouts.shape).sum(axis=(1, 2)),
+            flagged.sum(axis=(1, 2)), np.full(len(enrolled), per_instance))
+
+
+def bootstrap_upper(events, trials, seed=1, resamples=2000, level=0.95):
+    """Upper bound of sum(events) / sum(trials) at the level, by resampling instances with replacement."""
+    events = np.asarray(events, dtype=float)
+    trials = np.asarray(trials, dtype=float)
+    if events.ndim != 1 or events.shape != trials.shape or events.size < 2:
+        raise RateError("the bootstrap needs two or more instances of events and trials")
+    if np.any(trials <= 0) or np.any(events < 0) or np.any(events > trials):
+        raise RateError("every instance needs trials, and events between zero and its trials")
+    if not 0 < level < 1:
+        raise RateError(f"the level must lie between 0 and 1, not {level}")
+    rng = np.random.default_rng(seed)
+    picks = rng.integers(0, events.size, size=(resamples, events.size))
+    return float(np.quantile(events[picks].sum(axis=1) / trials[picks].sum(axis=1), level))
+
+
+def uniformity(enrolled):
+    """Mean over instances of the share of ones among decided bits, and the spread across instances."""
+    enrolled = outcomes("enrolled outcomes", enrolled)
+    decided = enrolled != FLAG
+    count = decided.sum(axis=1)
+    if np.any(count == 0):
+        raise RateError("an instance decided no bit")
+    share = ((enrolled == 1) & decided).sum(axis=1) / count
+    return float(share.mean()), float(share.std(ddof=1)) if len(share) > 1 else 0.0
+
+
+def uniqueness(enrolled):
+    """Mean fractional Hamming distance between every pair of instances, over bits decided in both."""
+    enrolled = outcomes("enrolled outcomes", enrolled)
+    if enrolled.ndim != 2 or len(enrolled) < 2:
+        raise RateError("uniqueness needs two or more instances")
+    decided = (enrolled != FLAG).astype(float)
+    ones = ((enrolled == 1) & (enrolled != FLAG)).astype(float)
+    zeros = decided - ones
+    both = decided @ decided.T
+    differ = ones @ zeros.T + zeros @ ones.T
+    pairs = np.triu_indices(len(enrolled), k=1)
+    if np.any(both[pairs] == 0):
+        raise RateError("a pair of instances shares no decided bit")
+    distance = differ[pairs] / both[pairs]
+    return float(distance.mean()), float(distance.std(ddof=1))
+
+
+def bit_failure_probabilities(enrolled, readouts, bits=None):
+    """P(readout wrong or flagged) of each unmasked bit, (instances, states, bits), over the readouts' draws.
+
+    readouts is (instances, challenges, states, draws). Each instance contributes its first
+    unmasked bits in challenge order, as many as the instance with the fewest has, or bits.
+    """
+    enrolled = outcomes("enrolled outcomes", enrolled)
+    readouts = outcomes("readouts", readouts)
+    if readouts.ndim != 4 or readouts.shape[:2] != enrolled.shape:
+        raise RateError(f"readouts must be (instances, challenges, states, draws) of {enrolled.shape}")
+    decided = enrolled != FLAG
+    available = int(decided.sum(axis=1).min())
+    wanted = available if bits is None else bits
+    if wanted < 1 or wanted > available:
+        raise RateError(f"an instance has {available} unmasked bits, so {wanted} cannot be taken")
+    bad = (readouts != enrolled[:, :, None, None]) | (readouts == FLAG)
+    probability = bad.mean(axis=3)
+    result = np.empty((len(enrolled), readouts.shape[2], wanted))
+    for instance in range(len(enrolled)):
+        result[instance] = probability[instance, decided[instance]][:wanted].T
+    return result

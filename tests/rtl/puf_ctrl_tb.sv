@@ -204,6 +204,7 @@ module puf_ctrl_tb #(
   initial begin
     real step_at_nmin;
     real step_at_nmax;
+    real step_later;
     real step_past_nmax;
     int  edges;
 
@@ -222,18 +223,21 @@ module puf_ctrl_tb #(
     expect_kind("nmin_b", "nmin");
     run_case("nmin_b", 32'h8000_0003, 2.5, 0.0, -10.0, 1'b1);
 
-    // Decision after NMIN
-    configure(3.1, 0.0, 1.0, 1'b0);
+    // Decision after NMIN, one and two oscillations later
+    step_later = 6.7 / (NMIN + 0.7);
+    configure(3.1, 0.0, step_later, 1'b0);
     expect_kind("later_a", "later");
-    run_case("later_a", 32'hA5A5_A5A5, 3.1, 0.0, 1.0, 1'b0);
-    configure(1.8, 0.0, -0.9, 1'b1);
+    run_case("later_a", 32'hA5A5_A5A5, 3.1, 0.0, step_later, 1'b0);
+    step_later = -6.7 / (NMIN + 1.6);
+    configure(1.8, 0.0, step_later, 1'b1);
     expect_kind("later_b", "later");
-    run_case("later_b", 32'h1234_5678, 1.8, 0.0, -0.9, 1'b1);
+    run_case("later_b", 32'h1234_5678, 1.8, 0.0, step_later, 1'b1);
 
     // An early arbiter answer of the other sign must not stick
-    configure(2.2, 8.0, -2.0, 1'b0);
+    step_later = -14.7 / (NMIN + 0.6);
+    configure(2.2, 8.0, step_later, 1'b0);
     expect_kind("offset", "later");
-    run_case("offset", 32'hFFFF_FFFE, 2.2, 8.0, -2.0, 1'b0);
+    run_case("offset", 32'hFFFF_FFFE, 2.2, 8.0, step_later, 1'b0);
 
     // Decision on the last oscillation
     step_at_nmax = 6.7 / (NMAX - 0.5);

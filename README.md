@@ -7,7 +7,8 @@ arbiter of "Techniques to enhance the Reliability of delay-based Physical Unclon
 difference that mismatch creates grows by the same step on every oscillation while noise grows
 only as its square root. A dead-zone arbiter refuses to decide until the difference has left the
 noise region, and a small controller counts oscillations, holds off early decisions and flags a
-bit that never decides.
+bit that never decides. The response bits and their flags feed a code-offset key store with a
+repetition code inside a BCH code, which `model/atrloopkey/keystore.py` sizes and implements.
 
 ```
             launch (one sg13g2_buf_8)            c[31:0]
@@ -33,7 +34,7 @@ falling edge, the parity switch returns every edge to the route that it came alo
 inverts it for the next pass. The arbiter's two flip-flops sample outa against outb (q1) and outb
 against outa (q2) on every rising arrival. The controller reads them at the falling edge of osc
 that follows each oscillation. From N_min = 4 on, exactly one high flip-flop is a decision
-(response = q1, outa led). At N_max = 10 without one, the bit is flagged unreliable. launch is
+(response = q1, outa led). At N_max = 6 without one, the bit is flagged unreliable. launch is
 run and not stop, so the loop empties within one pass of the decision. The clock domain then
 synchronises stop, copies the held result, raises done and only then clears run.
 
