@@ -89,46 +89,72 @@ Results
 Sources are the schematic array (switches and buffers from their xschem schematics, the
 controller boundary in SPICE, the controller through d_cosim) with the arbiter and the loop gate
 from their extracted layouts (capacitance only), or the statistical model fed by those
-simulations. The runs are named in the last column.
+simulations. Every figure is from the CI sign-off run of @RUN@ on a clean clone.
 
 =============================  ==============  ==============================  ==========  ============================
-Row                            Limit           Figure                          Source      Run
+Row                            Limit           Figure                          Source      Conditions
 =============================  ==============  ==============================  ==========  ============================
-Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   CI sign-off of 1da5a63, tt,
-                                                                                           ss_cold, ff_hot
-Decision-point sigma           1.5 ps          1.23 ps, 30 samples             extracted   CI sign-off of 1da5a63, tt
-Mismatch over jitter           at least 6      10.08 (tt), 10.33               schematic   CI sign-off of 1da5a63,
-                                               (ss_cold), 9.64 (ff_hot)                    40 samples a corner
-Bit-error rate                 1 %             5.1e-5 (tt), 6.5e-4 (ss_cold),  model       CI sign-off of 1da5a63,
-                                               0 (ff_hot)                                  every corner
-Flag rate                      10 %            2.39 % (tt), 1.20 % (ss_cold),  model       CI sign-off of 1da5a63,
-                                               3.40 % (ff_hot)                             every corner
-Bit-error rate (stretch)       0.1 %           6.5e-4 at ss_cold               model       as above
-Temperature flips (stretch)    5 %             1.92 %, -40 C against 85 C      model       CI sign-off of 1da5a63, tt
-Energy per bit                 100 pJ          41.4 pJ from start to done,     schematic   CI sign-off of 1da5a63, tt,
-                                               21.3 pJ from launch                         3 samples
-Latency at N_max               150 ns          139.5 ns                        schematic   CI sign-off of 1da5a63,
-                                                                                           ss_cold
-Whole loop, every corner       0 failures      0 of 18 cases                   schematic   CI sign-off of 1da5a63
-Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   CI sign-off of 1da5a63
-Launch offset sigma (own)      2 ps            3.09 ps (tt), 5.18 ps           schematic   CI sign-off of 1da5a63,
-                                               (ss_cold), 2.02 ps (ff_hot)                 missed
-Cases after N_min (own)        a third         0.50 (tt), 0.17 (ss_cold),      schematic   CI sign-off of 1da5a63,
-                                               0.50 (ff_hot)                               missed at ss_cold
-Model agreement                0 passes over   4.85 to 6.85 (tt), 4.85 to      model and   CI sign-off of 1da5a63,
-                               the larger of   6.85 (ss_cold), 0 to 8.85       schematic   3 samples by 2 cases a
-                               15 % and 2      (ff_hot)                                    corner, missed
+Dead-zone half-width           4 to 12 ps      @DZ@                            extracted   tt, ss_cold, ff_hot
+Decision-point sigma           1.5 ps          @DPS@, 30 samples, at a and b   extracted   tt
+                                               (@DPE@ at outa and outb)
+Mismatch over jitter           at least 6      @MJ@                            schematic   40 samples a corner, white
+                                                                                           jitter
+Bit-error rate                 1 %             0.47 % (tt), 0.78 % (ss_cold),  model       noisy enrolment, static
+                                               0.13 % (ff_hot)                             noise, every corner
+Flag rate                      10 %            4.51 % (tt), 2.57 % (ss_cold),  model       as above
+                                               6.33 % (ff_hot)
+Bit-error rate (stretch)       0.1 %           0.78 % at ss_cold, missed       model       as above
+Temperature flips (stretch)    5 %             1.06 %, -40 C against 85 C      model       tt
+Energy per bit                 100 pJ          @EN@                            schematic   tt, 3 samples
+Latency at N_max               150 ns          @LAT@                           schematic   ss_cold
+Whole loop, every corner       0 failures      @LF@                            schematic   3 samples by 2 cases
+Skew gain per pass (own)       0.97 to 1.03    @GAIN@                          schematic   every corner
+Launch offset sigma (own)      2 ps            @LOS@                           schematic   40 samples a corner, missed
+Cases after N_min (own)        a third         @LATE@                          schematic   3 samples by 2 cases
+Model agreement                0 passes over   @MA@                            model and   3 samples by 2 cases a
+                               the larger of                                   schematic   corner
+                               15 % and 2
 =============================  ==============  ==============================  ==========  ============================
 
-The model draws 256 instances by 256 challenges with 8 noise draws each from the corner's own
-stage and return Monte Carlo (100 stages and 40 return elements with the kit's mismatch
-sections), its measured skew gain, its arbiter dead zone and decision-point sigma (8 mismatch
-copies) and its .noise jitter estimate. A bit's reference is its noise-free outcome, an error is a
-decision against a decided reference, and a flag is an erasure. The jitter is a .noise estimate
-weighted by impulse sensitivities, because ngspice has no periodic noise analysis. The model
-takes the arbiter's edges at outa and outb, so its decision-point sigma (3.5 ps at tt over
-eight copies) holds the mismatch of the arbiter's own buffers as well as the 1.23 ps of the
-arbiter row, which is taken at the arbiter's inputs.
+The model draws 256 instances by 256 challenges from the corner's own stage and return Monte
+Carlo (100 stages and 40 return elements with the kit's mismatch sections), its measured skew
+gain, its arbiter dead zone and decision-point sigma (32 mismatch copies, taken at outa and outb
+so that the isolation buffers' mismatch is in them) and its .noise noise. Each bit is enrolled
+once with noise and masked when that readout flags, as a key store does. It is then read in
+eight static states with eight readouts each. An error is a decision against a decided
+enrolment, and a flag is an erasure that counts in the flag rate only.
+
+The noise has two parts. The white part, from the .noise density at 1 to 2 GHz weighted by
+impulse sensitivities, is a random walk of one step a pass. The part below the inverse of a
+readout to N_min, integrated per device from the inverse of ten years, stays put for a whole
+readout, so it is a static offset of every element's rising and falling delay. It adds in
+amplitude over the instants of an edge, and the two edges of a device are taken as moving
+together. The static part of dosc reads 1.43 ps (tt), 2.22 ps (ss_cold) and 0.96 ps (ff_hot)
+under a random challenge. Against the white jitter of 1.28, 2.17 and 0.81 ps a pass it is the
+larger term over a readout, because it grows with n like mismatch.
+
+=======================================  ==============  ==============  ==============
+Model figure (model bench)               tt              ss_cold         ff_hot
+=======================================  ==============  ==============  ==============
+bit-error rate                           0.47 %          0.78 %          0.13 %
+errors, of readouts of unmasked bits     18,766 of 4.01  31,764 of 4.09  5,105 of 3.93
+                                         million         million         million
+95 % bound, bootstrap over instances     0.49 %          0.82 %          0.14 %
+flag rate (95 % bound)                   4.51 (4.62) %   2.57 (2.64) %   6.33 (6.48) %
+bit-error rate without static noise      7.9e-5          7.8e-4          5.1e-7
+bit-error rate against the noise-free    1.9e-6          7.1e-5          0
+outcome, white noise only
+static part of dosc, sigma               1.43 ps         2.22 ps         0.96 ps
+mismatch over jitter, white and static   7.61            8.70            8.06
+(9.44, 10.49, 10.17 on white alone)
+uniformity (sigma over instances)        0.502 (0.089)   0.494 (0.085)   0.504 (0.082)
+uniqueness (sigma over pairs)            0.496 (0.070)   0.494 (0.068)   0.499 (0.072)
+decision-point sigma at outa and outb    2.62 ps         3.90 ps         2.07 ps
+=======================================  ==============  ==============  ==============
+
+N_max is 6. With N_max = 10 the same model read 1.08 % at tt and 1.38 % at ss_cold, because a bit
+whose dosc lies within about 2 ps of zero reads either way from one static state to the next.
+A lower N_max flags such bits instead (``doc/failures.rst``, ``rates_nmax.png``).
 
 The launch offset s misses its own 2 ps row at tt and ss_cold. It holds the loop gate's launch
 mismatch and the whole parity switch, and it enters every challenge of an instance alike, so
@@ -137,16 +163,47 @@ flag rates above include it.
 
 The model's passes to decision are compared with the whole loop by the loop bench in every
 sign-off run, on three instances at each corner. Each instance is timed element by element in
-four single passes, and the model predicts a case's dosc from that table, with only s and the
-arbiter's edges taken from the loop. Both cases of an instance are chosen from a fixed list so
-that the model expects them to decide near oscillation 6. The additive model misses a small
-dosc by about 0.4 to 2 ps, and in the loop the phase of a small dosc grows more slowly than
-dosc once past zero, most at ss_cold, where cases of 2.6 to 3.8 ps were flagged, and in one tt
-case of the CI run it stalled near 5 ps. Neither the
-arbiter nor the launch net causes that compression, which the gain bench on the nominal core
-does not show, so the model's flag rate at ss_cold is likely low, and the agreement row is
-missed (``doc/failures.rst``, ``signoff/pending``). ``make population`` compares seven of eight
-instances by sixteen random challenges at ss_cold in ``doc/population.rst``.
+four single passes, and the model predicts a case's dosc from that table at the corner's skew
+gain, with only s and the arbiter's edges taken from the loop. The first case of an instance is
+the one of a fixed list of 4096 that the model expects to leave the dead zone nearest the middle
+of N_min and N_max, and the second aims half an oscillation before N_max with the compression
+that the loop shows on small phases. @AGREE@ ``make population`` compares eight instances by
+sixteen random challenges at ss_cold in ``doc/population.rst``.
+
+Key store
+---------
+
+The key store keeps a 128-bit key as code-offset helper data. At enrolment the response bits
+of as many challenges as the code needs are read once, the bits that flag are masked, and a
+random key is encoded and XORed onto the unmasked bits. At every later readout the same bits are
+read again, a flag counting as a wrong bit, and the key is decoded. The code is a repetition
+code of three inside three blocks of BCH(127,50,13), 1143 response bits.
+``model/atrloopkey/keystore.py`` holds the encoder, the Berlekamp-Massey decoder and the sizing.
+
+The code was sized on the probability that a bit decided at enrolment comes back wrong or
+flagged, with enrolment at 27 C and 1.2 V and the readout at each process's extremes, the same
+instances in both (32 instances by 8 static states, each bit's probability from 64 white-noise
+readouts in its state). The bits of a key share their static state, so the key failure is the
+mean over states of the exact Poisson-binomial tail given each state. Because that tail is
+linear in each bit's probability, the estimate is unbiased, but a bit never seen wrong in its
+64 readouts counts as never wrong. The last column therefore gives the failure with every bit at
+least 0.5 / 65 as well.
+
+=========================  =============  ==========  ====================  ==============  ================
+Readout                    Bit wrong or   Challenges  Readout of a key      Key failure     Every bit at
+                           flagged                                                          least 0.77 %
+=========================  =============  ==========  ====================  ==============  ================
+tt, -40 C, 1.2 V           3.9 %          1195        67 us                 0 (estimate)    8.1e-15
+tt, 85 C, 1.2 V            3.7 %          1197        68 us                 0 (estimate)    5.7e-15
+ss, -40 C, 1.08 V          6.5 %          1194        91 us                 0 (estimate)    2.6e-10
+ff, 85 C, 1.32 V           5.8 %          1208        57 us                 6.1e-10         8.7e-7
+=========================  =============  ==========  ====================  ==============  ================
+
+A key is met at every readout at 1e-9, ff_hot binding with its 6.3 % of flagged readouts. Each
+corner of the model bench also sizes a code of its own (BCH(511,157,51) at tt, repetition 3
+inside two BCH(127,64,10) at ss_cold and two BCH(511,76,83) at ff_hot). The plain BCH(511,76,83)
+would need 1022 bits, but a decoder for 83 errors costs far more than one for 13. The readout
+of a key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1 passes.
 
 Curves
 ------
@@ -164,8 +221,9 @@ Curves
 
 .. figure:: rates_nmax.png
 
-   Bit-error and flag rates of the model against N_max, with N_min = 4, at each corner (model
-   bench parameters, ``make plots``). Rates of 0 are drawn at 1e-5.
+   Bit-error and flag rates of the model against N_max, with N_min = 4, at each corner, against
+   a noisy enrolment with static noise (model bench parameter files of the CI sign-off run of
+   @RUN@, ``doc/plots.py --model``, 128 instances by 256 challenges).
 
 .. figure:: arbiter_layout.png
 
@@ -181,8 +239,9 @@ What the port changes
 The source design ("Techniques to enhance the Reliability of delay-based Physical Unclonable
 Functions", Section 3.3) used eight switches with two buffers each. We use 32 stages with one
 buffer each, because the PUF needs a 32-bit challenge, and one dbuf (1.0 um and 1.48 um nMOS,
-1.12 um and 2.24 um pMOS) is as wide as the 150 ns latency budget at ss_cold allows with
-N_max = 10. A wider buffer adds load to the switch and time to every pass.
+1.12 um and 2.24 um pMOS) is as wide as the 150 ns latency budget at ss_cold allowed with
+N_max = 10. A wider buffer adds load to the switch and time to every pass. N_max is now 6, for
+the bit-error rate, which leaves latency room that the drawn stage's wire loads will take.
 
 The arbiter's master-latch NAND pull-downs are widened (2.0 um in the data NAND and 3.9 um in
 the clock NAND) and its input inverters are 0.26 um long with 2.0 um nMOS. These widths set the

@@ -348,3 +348,15 @@ latency shorter (13 passes at most in place of 21). A wider dead zone would need
 arbiter and a halved static variance about twice the device area, and neither alone meets the
 row at ss_cold. The controller's NMAX, the model's N_MAX and the logic bench now use 6. The
 stretch row (0.1 %) is missed at tt and ss_cold and stays printed.
+
+Case choice above unit gain
+---------------------------
+
+A tt run of the loop bench (``signoff sim signoff/atrloopkey.toml loop --corner tt --samples 2``)
+took as its first case, meant to decide near the middle of N_min and N_max, a challenge of
+-31 ps that decided at N_min. ``crossing_oscillation`` took a phase to leave the dead zone only
+while it ran towards its limit, which holds below unit gain, and at tt (g = 1.0028) and ff_hot
+(g = 1.0174) it returned no crossing for any word, so the choice fell on the first word of the
+list. Above unit gain the phase runs away from its limit, and the crossing is now taken in
+whichever direction the phase moves. A test checks the crossing against phi(n) at gains below
+and above one.

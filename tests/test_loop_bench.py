@@ -147,3 +147,13 @@ def test_prediction_needs_a_known_corner(monkeypatch):
         loop.corner_gain()
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     assert loop.corner_gain() == puf.CORNER_SKEW_GAIN["ss_cold"]
+
+
+@pytest.mark.parametrize("gain", [0.98, 1.0028, 1.0174])
+@pytest.mark.parametrize("s, dosc", [(2.0, 1.5), (-3.0, -2.2), (4.0, -1.8)])
+def test_crossing_at_any_gain_meets_the_phase(gain, s, dosc):
+    lower, upper = -9.0, 9.5
+    n = float(puf.crossing_oscillation(s, dosc, lower, upper, gain))
+    assert np.isfinite(n) and n > 0
+    edge = upper if puf.phase(n + 1, s, dosc, gain) > s else lower
+    assert puf.phase(n, s, dosc, gain) == pytest.approx(edge, abs=1e-9)

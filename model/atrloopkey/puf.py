@@ -281,14 +281,17 @@ def crossing_oscillation(s, dosc, lower, upper, g=1.0):
     """
     s, dosc = np.broadcast_arrays(np.asarray(s, dtype=float), np.asarray(dosc, dtype=float))
     inside = (s > lower) & (s < upper)
-    edge = np.where(dosc > 0, upper, lower)
     with np.errstate(divide="ignore", invalid="ignore"):
         if g == 1.0:
+            edge = np.where(dosc > 0, upper, lower)
             n = np.where(dosc != 0, (edge - s) / dosc, np.inf)
         else:
+            # below unit gain the phase runs from s towards its limit, above it away from it
             limit = dosc / (2 * (1 - g))
+            edge = np.where((limit - s) * (1 - g) > 0, upper, lower)
             ratio = (edge - limit) / (s - limit)
-            n = np.where((ratio > 0) & (ratio < 1), np.log(ratio) / (2 * np.log(g)), np.inf)
+            n = np.log(ratio) / (2 * np.log(g))
+            n = np.where((ratio > 0) & np.isfinite(n) & (n > 0), n, np.inf)
     return np.where(inside, n, 0.0)
 
 

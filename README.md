@@ -54,7 +54,7 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The figures below are from the sign-off run of the CI job on commit 1da5a63 (`signoff run` of
+The figures below are from the sign-off run of the CI job on commit @RUN@ (`signoff run` of
 the three configurations on a clean clone, 8 cores). The switch array, the buffers and the
 controller boundary are simulated from their schematics, and the arbiter and the loop gate from
 their extracted layouts (capacitance only). The model rows are the model bench's figures in the
@@ -62,46 +62,70 @@ same run.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Dead-zone half-width | 4 to 12 ps | 8.08 to 8.51 ps (8.08 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter | met |
-| Decision-point sigma | at most 1.5 ps | 1.23 ps | tt, 30 samples | met |
-| Single-pass mismatch over jitter | at least 6 | 10.08 (tt), 10.33 (ss_cold), 9.64 (ff_hot) | 40 samples a corner | met |
-| Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
-| Whole loop, every corner | 0 failures | 0 | 3 samples by 2 challenges at each corner | met |
-| Energy per bit | at most 100 pJ | 41.4 pJ from the start pulse to done (21.3 pJ from launch) | tt, mean of 3 samples | met |
-| Latency at the maximum count | at most 150 ns | 139.5 ns | ss_cold, no mismatch | met |
+| Dead-zone half-width | 4 to 12 ps | @DZ@ | tt, ss_cold, ff_hot, extracted arbiter | met |
+| Decision-point sigma | at most 1.5 ps | @DPS@ at a and b (@DPE@ at outa and outb, printed beside it) | tt, 30 samples | met at a and b |
+| Single-pass mismatch over jitter | at least 6 | @MJ@ | 40 samples a corner, white jitter | met |
+| Whole loop, typical | 0 failures | @LT@ | tt, 3 samples by 2 chosen challenges | met |
+| Whole loop, every corner | 0 failures | @LC@ | 3 samples by 2 challenges at each corner | met |
+| Energy per bit | at most 100 pJ | @EN@ | tt, mean of 3 samples | met |
+| Latency at the maximum count | at most 150 ns | @LAT@ | ss_cold, no mismatch, N_max = 6 | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
-| Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
-| Launch offset sigma (own row) | at most 2 ps | 3.09 ps (tt), 5.18 ps (ss_cold), 2.02 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
-| Latches at rail at launch (own row) | at most 10 mV | 0.080 to 0.087 mV | every loop case | met |
-| Cases after N_min (own row) | at least a third | 0.50 (tt), 0.17 (ss_cold), 0.50 (ff_hot) | mean of 3 samples by 2 cases | missed at ss_cold, pending |
-| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
-| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
-| Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
-| Flow, setup slack | at least 0 ns | 0.374 ns (slow), 0.974 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
-| Flow, hold slack | at least 0 ns | 0.116 ns (slow), 0.164 ns (fast) | 5 % derate | met |
+| Skew gain per pass (own row) | 0.97 to 1.03 | @GAIN@ | nominal core, 5 and 20 ps, every corner | met |
+| Launch offset sigma (own row) | at most 2 ps | @LOS@ | 40 samples a corner | missed, pending after three attempts |
+| Latches at rail at launch (own row) | at most 10 mV | @START@ | every loop case | met |
+| Cases after N_min (own row) | at least a third | @LATE@ | mean of 3 samples by 2 cases | @LATESTATUS@ |
+| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | @ARB@ | extracted, every corner | SIGNOFF PASS |
+| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | @LG@ | extracted, every corner | SIGNOFF PASS |
+| Flow, routing violations | 0 | @FV@ | kit's stock OpenROAD flow | met |
+| Flow, setup slack | at least 0 ns | @SETUP@ | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
+| Flow, hold slack | at least 0 ns | @HOLD@ | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
-| Bit-error rate (model) | at most 1 % | 5.1e-5 (tt), 6.5e-4 (ss_cold), 0 (ff_hot) | 256 instances by 256 challenges, 8 noise draws | met |
-| Flag rate (model) | at most 10 % | 2.39 % (tt), 1.20 % (ss_cold), 3.40 % (ff_hot) | same population | met |
-| Bit-error rate, stretch (model) | at most 0.1 % | 6.5e-4 at ss_cold | same population | met |
-| Temperature flips, stretch (model) | at most 5 % | 1.92 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | 4.85 to 6.85 (tt), 4.85 to 6.85 (ss_cold), 0 to 8.85 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner (third attempt) | missed, pending after three attempts |
+| Bit-error rate (model) | at most 1 % | 0.47 % (tt), 0.78 % (ss_cold), 0.13 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
+| Flag rate (model) | at most 10 % | 4.51 % (tt), 2.57 % (ss_cold), 6.33 % (ff_hot) | same population | met |
+| Bit-error rate, stretch (model) | at most 0.1 % | 0.78 % at ss_cold | same population | missed, printed |
+| Temperature flips, stretch (model) | at most 5 % | 1.06 % | tt, the same instances at -40 C and 85 C | met |
+| Model agreement | excess at most 0 passes | @MA@ | loop bench, 3 samples by 2 chosen cases a corner | @MASTATUS@ |
 
 The model rows read the same in `signoff sim signoff/atrloopkey.toml model --corner C`. The model
-bench (`benches/model.py`) simulates 25 chains of four stages and 40
-return elements with the kit's mismatch sections, an eight-stage nominal gain chain, the arbiter
-(nominal and eight mismatch copies, found by bisection) and the .noise jitter of every element,
-writes the parameters to `model_C.json` and draws the population with `model/atrloopkey`. It
-takes 8.5 CPU-minutes at tt, where the element runs repeat at -40 C and 85 C, and about 6 at the
-other corners. `make population` runs eight instances by sixteen random challenges at ss_cold
-through the calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the
-datasheet.
+bench (`benches/model.py`) simulates 25 chains of four stages and 40 return elements with the
+kit's mismatch sections, at the corner and at the enrolment condition of its process (27 C and
+1.2 V, and -40 C and 85 C at tt), an eight-stage nominal gain chain, the arbiter (nominal and 32
+mismatch copies, found by bisection at outa and outb) and the .noise of every element, white at
+1 to 2 GHz and per device from the inverse of ten years up. Its decks run side by side, one
+ngspice thread each. It writes the parameters to `model_C.json` and draws the population with
+`model/atrloopkey`. The rates count against one noisy enrolment with its flagged bits masked,
+with static noise drawn afresh for each key readout, and the bench prints beside them the event
+counts, a 95 % bootstrap bound over instances, the rates without static noise and against the
+noise-free outcome, uniformity and uniqueness.
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bit-error rate (95 % bound) | 0.47 % (0.49 %) | 0.78 % (0.82 %) | 0.13 % (0.14 %) |
+| Errors, of readouts of unmasked bits | 18,766 of 4.01 million | 31,764 of 4.09 million | 5,105 of 3.93 million |
+| Flag rate (95 % bound) | 4.51 % (4.62 %) | 2.57 % (2.64 %) | 6.33 % (6.48 %) |
+| Bit-error rate without static noise | 7.9e-5 | 7.8e-4 | 5.1e-7 |
+| Bit-error rate against the noise-free outcome | 1.9e-6 | 7.1e-5 | 0 |
+| Static part of dosc, sigma | 1.43 ps | 2.22 ps | 0.96 ps |
+| Mismatch over jitter, white and static (white alone) | 7.61 (9.44) | 8.70 (10.49) | 8.06 (10.17) |
+| Uniformity | 0.502 | 0.494 | 0.504 |
+| Uniqueness | 0.496 | 0.494 | 0.499 |
+
+The key store is a repetition code of three inside three blocks of BCH(127,50,13), 1143
+response bits for a 128-bit key, about 1200 challenges with the masked ones. Enrolled at 27 C
+and 1.2 V and read at each process's extremes, a key fails with a probability of 6.1e-10 at ff,
+85 C and 1.32 V, where 5.8 % of the enrolled bits come back wrong or flagged, and the estimate
+reads 0 at the other extremes (tt at -40 C and 85 C, ss at -40 C and 1.08 V). Reading a key
+takes 57 to 91 us. `doc/datasheet.rst` gives the sizing and its bound.
+
+`make population` runs eight instances by sixteen random challenges at ss_cold through the
+calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the datasheet.
 
 Four planted faults are patches that the sign-off applies to a copy. Each must fail its row.
 
 | Patch | Kind | Fault | Row that catches it |
 |---|---|---|---|
 | tests/faults/arbiter_race_pulldown_narrow.patch | circuit, drawn arbiter | race-latch clock pull-down drawn 1.3 um narrow | dead_zone (signoff/arbiter.toml) |
-| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, 13.9 to 22.3 % at every corner |
+| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, @FAULT@ |
 | tests/faults/loopgate_no_substrate_tie.patch | layout | substrate tie of the loop gate left out | LU.b of the rule script (signoff/loopgate.toml) |
 | tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at N_min | logic_bench |
 
@@ -113,17 +137,8 @@ on the final one. The corner crossings are in `doc/crossings.rst`, the design fa
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job on 1da5a63 took 54.6 minutes of wall time and 330 CPU-minutes on 8 cores (GNU time
-of `.ci/run` on a clean clone, with nothing else on the machine). A second clean-clone run on
-80d133d printed the same figures in 58.2 minutes and 361 CPU-minutes. Both are within 60
-minutes but over the 35 minutes and 240 CPU-minutes aimed at, so a 2-core machine would need
-about 3 hours, more than CI's two. In the first run the sign-off's spec check took 44.6 minutes
-and its faults 7.4 minutes. The calibrated loop bench is the largest part, 152 CPU-minutes
-over its nine samples (13 to 21 minutes of one thread each, of which the four calibration words
-take 4.6 to 6.1 minutes), then the 120 single-pass runs and the model bench, which adds about
-20 CPU-minutes over the three corners and its fault as much again. One pass of the whole loop
-takes about 27 s of one thread at tt (a loop case of 9 passes took 261 s, with the 20 ns before
-launch) and 25 s at ss_cold (the latency run, 21 passes in 517 s).
+The CI job on @RUN@ took @CIWALL@ minutes of wall time and @CICPU@ CPU-minutes on 8 cores (GNU
+time of `.ci/run` on a clean clone, with nothing else on the machine). @CITEXT@
 
 ## Set-up
 
@@ -143,16 +158,15 @@ bash .ci/run    # installs the Python packages, builds, runs pytest, the rule sc
 sample it first times every element of the array and the return, on both rails, rising and
 falling, in single passes at four calibration challenges (all straight, all crossed, and both
 with stage 0 flipped), all in one ngspice session. It then picks two challenges from a fixed list
-of 4096, each the one that the calibrated additive model (`model/atrloopkey/puf.py`) expects to
-leave the dead zone nearest oscillation 6, and runs each from the start pulse to done. It prints,
-per case, the step dosc and the launch offset s in ps, the model's dosc, the loop's and the
-model's passes to decision and the energy, and then the failures, the mean energy, the largest
-distance of the latches from a rail at launch, the share of cases that decide after N_min and the
-largest excess of the passes over the agreement. It ends with the verdict of each loop row on the
-two samples. The same bench runs in CI on three samples at every corner. On a clean clone of
-80d133d `make loop` took 16.6 minutes on 2 cores and met every loop row but model_agreement
-(4.85 and 5.15 passes over, listed in `signoff/pending`), so `signoff sim` and `make` end with
-an error there.
+of 4096. The first is the one that the calibrated additive model (`model/atrloopkey/puf.py`, at
+the corner's skew gain) expects to leave the dead zone nearest the middle of N_min and N_max,
+and the second aims half an oscillation before N_max with the compression that the loop shows
+on small phases. Each runs from the start pulse to done. The bench prints, per case, the step
+dosc and the launch offset s in ps, the model's dosc, the loop's and the model's passes to
+decision and the energy, and then the failures, the mean energy, the largest distance of the
+latches from a rail at launch, the share of cases that decide after N_min and the largest excess
+of the passes over the agreement. It ends with the verdict of each loop row on the two samples.
+The same bench runs in CI on three samples at every corner. @MAKELOOP@
 
 Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
@@ -167,7 +181,7 @@ pictures` (the layout plots in `doc/`).
 | spice/ | SPICE levels above the cells: sor (typed out by sor.py), core, and the controller boundary ctrl |
 | rtl/ | puf_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and scripts that signoff runs, and their generators |
-| model/ | Python package: dead-zone extractor, jitter arithmetic, the additive delay and phase model, error and flag rates |
+| model/ | Python package: dead-zone extractor, jitter and static-noise arithmetic, the additive delay and phase model, error and flag rates against a noisy enrolment, the key store's code |
 | tests/ | pytest tests, logic benches (tests/rtl), inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings, population), locked limits and the pending list |
 | doc/ | datasheet and its plots (plots.py), design review, design failures, population run, crossings, jitter check |
