@@ -50,8 +50,8 @@ start to launch                                   one clk cycle, the challenge s
 shortest loop oscillation (osc period)            4.7 ns at ff_hot
 first read                                        after oscillation N_min = 4
 flag                                              no decision by oscillation N_max = 6
-start to done at N_max                            139.5 ns at ss_cold (limit 150 ns)
-controller timing, stock flow, 5 % derate         setup slack 0.374 ns, hold slack 0.116 ns
+start to done at N_max                            94.5 ns at ss_cold (limit 150 ns)
+controller timing, stock flow, 5 % derate         setup slack 0.394 ns, hold slack 0.098 ns
                                                   (slow Liberty corner)
 ================================================  ==========================================
 
@@ -89,31 +89,34 @@ Results
 Sources are the schematic array (switches and buffers from their xschem schematics, the
 controller boundary in SPICE, the controller through d_cosim) with the arbiter and the loop gate
 from their extracted layouts (capacitance only), or the statistical model fed by those
-simulations. Every figure is from the CI sign-off run of @RUN@ on a clean clone.
+simulations. Every figure is from the CI sign-off run of 9bb5b27 on a clean clone.
 
 =============================  ==============  ==============================  ==========  ============================
 Row                            Limit           Figure                          Source      Conditions
 =============================  ==============  ==============================  ==========  ============================
-Dead-zone half-width           4 to 12 ps      @DZ@                            extracted   tt, ss_cold, ff_hot
-Decision-point sigma           1.5 ps          @DPS@, 30 samples, at a and b   extracted   tt
-                                               (@DPE@ at outa and outb)
-Mismatch over jitter           at least 6      @MJ@                            schematic   40 samples a corner, white
-                                                                                           jitter
+Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   tt, ss_cold, ff_hot
+Decision-point sigma           1.5 ps          1.23 ps at a and b (3.41 ps at  extracted   tt, 30 samples
+                                               outa and outb)
+Mismatch over jitter           at least 6      10.08 (tt), 10.33 (ss_cold),    schematic   40 samples a corner, white
+                                               9.64 (ff_hot)                               jitter
 Bit-error rate                 1 %             0.47 % (tt), 0.78 % (ss_cold),  model       noisy enrolment, static
                                                0.13 % (ff_hot)                             noise, every corner
 Flag rate                      10 %            4.51 % (tt), 2.57 % (ss_cold),  model       as above
                                                6.33 % (ff_hot)
 Bit-error rate (stretch)       0.1 %           0.78 % at ss_cold, missed       model       as above
 Temperature flips (stretch)    5 %             1.06 %, -40 C against 85 C      model       tt
-Energy per bit                 100 pJ          @EN@                            schematic   tt, 3 samples
-Latency at N_max               150 ns          @LAT@                           schematic   ss_cold
-Whole loop, every corner       0 failures      @LF@                            schematic   3 samples by 2 cases
-Skew gain per pass (own)       0.97 to 1.03    @GAIN@                          schematic   every corner
-Launch offset sigma (own)      2 ps            @LOS@                           schematic   40 samples a corner, missed
-Cases after N_min (own)        a third         @LATE@                          schematic   3 samples by 2 cases
-Model agreement                0 passes over   @MA@                            model and   3 samples by 2 cases a
-                               the larger of                                   schematic   corner
-                               15 % and 2
+Energy per bit                 100 pJ          39.5 pJ from start to done,     schematic   tt, 3 samples
+                                               16.8 pJ from launch
+Latency at N_max               150 ns          94.5 ns                         schematic   ss_cold
+Whole loop, every corner       0 failures      0 of 18 cases                   schematic   3 samples by 2 cases
+Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   every corner
+Launch offset sigma (own)      2 ps            3.09 ps (tt), 5.18 ps           schematic   40 samples a corner, missed
+                                               (ss_cold), 2.02 ps (ff_hot)
+Cases after N_min (own)        a third         0 (tt), 0.17 (ss_cold), 0.33    schematic   3 samples by 2 cases, missed
+                                               (ff_hot)                                    at tt and ss_cold
+Model agreement                0 passes over   -2 to 2 (tt), -2 to 0           model and   3 samples by 2 cases a
+                               the larger of   (ss_cold), -2 to 2 (ff_hot)     schematic   corner, missed at tt and
+                               15 % and 2                                                  ff_hot
 =============================  ==============  ==============================  ==========  ============================
 
 The model draws 256 instances by 256 challenges from the corner's own stage and return Monte
@@ -167,7 +170,7 @@ four single passes, and the model predicts a case's dosc from that table at the 
 gain, with only s and the arbiter's edges taken from the loop. The first case of an instance is
 the one of a fixed list of 4096 that the model expects to leave the dead zone nearest the middle
 of N_min and N_max, and the second aims half an oscillation before N_max with the compression
-that the loop shows on small phases. @AGREE@ ``make population`` compares eight instances by
+that the loop shows on small phases. In the CI run the excess read -2 to 2 passes at tt, -2 to 0 at ss_cold and -2 to 2 at ff_hot, met at ss_cold only, and 0, 0.17 and 0.33 of the cases decided after N_min. Most late cases of a few ps flagged where the model expected a decision, because in the loop the phase of a small dosc grows more slowly than dosc once past zero, which the gain bench on the nominal core does not show (``doc/failures.rst``, Phase compression in the loop). ``make population`` compares eight instances by
 sixteen random challenges at ss_cold in ``doc/population.rst``.
 
 Key store
@@ -223,7 +226,7 @@ Curves
 
    Bit-error and flag rates of the model against N_max, with N_min = 4, at each corner, against
    a noisy enrolment with static noise (model bench parameter files of the CI sign-off run of
-   @RUN@, ``doc/plots.py --model``, 128 instances by 256 challenges).
+   9bb5b27, ``doc/plots.py --model``, 128 instances by 256 challenges).
 
 .. figure:: arbiter_layout.png
 

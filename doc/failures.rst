@@ -259,6 +259,15 @@ missed. Six of the 18 cases were flagged, one ss_cold case decided against the m
 outcome, and none failed. Both ff_hot cases of sample 3 grew by about 0.5 ps an oscillation,
 where the model expected a decision near oscillation 6, so the model's dosc was too large there.
 
+After the third attempt the prediction moved into ``model/atrloopkey`` at the corner's skew gain,
+with s taken from the case's own first phase, the first case of each instance is now the one
+that the model expects nearest the middle of N_min and N_max, and N_max is 6 (below). The CI
+run of 9bb5b27 read passes_excess 2, 0 and -2 at tt, -2, -2 and 0 at ss_cold and 2, -2 and -2 at
+ff_hot, so the row is met at ss_cold and one oscillation over at tt and ff_hot. Of the 18 cases
+8 were flagged, 7 of them where the model expected a decision, and the late shares fell to 0 at
+tt and 0.17 at ss_cold (0.33 at ff_hot), because the window after N_min is two oscillations
+and the small-dosc cases that it needs are those that the loop compresses.
+
 Phase compression in the loop
 -----------------------------
 
@@ -280,8 +289,9 @@ loop-gate launch inputs on separate nets (one an ideal copy of the other): the p
 shared launch net causes it, and it lies in the array, where each element's delay depends on
 the skew that it carries (the -0.26 ps per ps regression of the population's misses). The model
 bench carries the corner's gain from the nominal core, so its flag rate at ss_cold is likely
-low. This is open. The model must take the element gains under mismatch from the loop's
-calibration before its flag rate can be trusted, and it is listed in ``signoff/pending``.
+low. This is open. The corner's gain in the loop bench's prediction did not reduce the
+population's dosc miss (below), so the compression is still outside the model, and it is listed
+with model_agreement in ``signoff/pending``.
 
 Arbiter trials in the model bench
 ---------------------------------
@@ -295,17 +305,18 @@ copy's mean difference between measured and applied skew.
 Population run at ss_cold
 -------------------------
 
-``make population`` ran eight instances by sixteen random challenges at ss_cold
-(``doc/population.rst``). All 112 cases of the seven instances that finished came to done. One
-decision of instance 4 went against the sign of its dosc (-1.26 ps, with s at 4.65 ps), which
-is the launch offset deciding a bit whose dosc is small, as the missed launch_offset_sigma row
-allows. The model's dosc missed the loop's by 3.53 ps rms and by up to 9.52 ps at ss_cold,
-against 0.5 to 1 ps at tt, so five outcomes and six pass counts differ from the model. The
-eighth instance's ngspice was ended by the kernel's out-of-memory killer during its
-calibration (2.5 GB each, with thirteen simulations running on the machine at the time). Its
-rerun alone was stopped after six cases to free the machine. Five of them agreed with the
-model, and one decided 0 at 13 passes where the model decided 1 at 21, so the eighth instance
-is still open.
+``make population`` ran eight instances by sixteen random challenges at ss_cold with N_max = 6
+(``doc/population.rst``), eight simulations at once, in 88 minutes on 8 cores and 575
+CPU-minutes, at most 2.5 GB each. All 128 cases came to done. 125 decided, one of them after
+N_min, and 3 were flagged. Two decisions went against the sign of their dosc, both with a small
+dosc and s of the other sign, which is the launch offset deciding a bit, as the missed
+launch_offset_sigma row allows. Eight outcomes and seven pass counts differ from the model.
+The calibrated dosc missed the loop's by 3.76 ps rms and by up to 9.43 ps. Carried through the
+corner's skew gain (0.9828 at ss_cold) into what the loop reads from its first two falling
+arrivals, the miss is 3.83 ps rms and up to 9.46 ps, so the gain of the nominal core explains
+none of it. A regression of the miss on s and the model's dosc leaves 3.27 ps rms of it (on the
+earlier seven instances), so it is neither a linear skew dependence of the element delays nor
+the pass's gain, and it stays open with model_agreement.
 
 Bit errors against a noisy enrolment with static noise
 ------------------------------------------------------

@@ -54,7 +54,7 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The figures below are from the sign-off run of the CI job on commit @RUN@ (`signoff run` of
+The figures below are from the sign-off run of the CI job on commit 9bb5b27 (`signoff run` of
 the three configurations on a clean clone, 8 cores). The switch array, the buffers and the
 controller boundary are simulated from their schematics, and the arbiter and the loop gate from
 their extracted layouts (capacitance only). The model rows are the model bench's figures in the
@@ -62,29 +62,29 @@ same run.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Dead-zone half-width | 4 to 12 ps | @DZ@ | tt, ss_cold, ff_hot, extracted arbiter | met |
-| Decision-point sigma | at most 1.5 ps | @DPS@ at a and b (@DPE@ at outa and outb, printed beside it) | tt, 30 samples | met at a and b |
-| Single-pass mismatch over jitter | at least 6 | @MJ@ | 40 samples a corner, white jitter | met |
-| Whole loop, typical | 0 failures | @LT@ | tt, 3 samples by 2 chosen challenges | met |
-| Whole loop, every corner | 0 failures | @LC@ | 3 samples by 2 challenges at each corner | met |
-| Energy per bit | at most 100 pJ | @EN@ | tt, mean of 3 samples | met |
-| Latency at the maximum count | at most 150 ns | @LAT@ | ss_cold, no mismatch, N_max = 6 | met |
+| Dead-zone half-width | 4 to 12 ps | 8.08 to 8.51 ps (8.08 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter | met |
+| Decision-point sigma | at most 1.5 ps | 1.23 ps at a and b (3.41 ps at outa and outb, printed beside it) | tt, 30 samples | met at a and b |
+| Single-pass mismatch over jitter | at least 6 | 10.08 (tt), 10.33 (ss_cold), 9.64 (ff_hot) | 40 samples a corner, white jitter | met |
+| Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
+| Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner | met |
+| Energy per bit | at most 100 pJ | 39.5 pJ from the start pulse to done (16.8 pJ from launch) | tt, mean of 3 samples | met |
+| Latency at the maximum count | at most 150 ns | 94.5 ns | ss_cold, no mismatch, N_max = 6 | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
-| Skew gain per pass (own row) | 0.97 to 1.03 | @GAIN@ | nominal core, 5 and 20 ps, every corner | met |
-| Launch offset sigma (own row) | at most 2 ps | @LOS@ | 40 samples a corner | missed, pending after three attempts |
-| Latches at rail at launch (own row) | at most 10 mV | @START@ | every loop case | met |
-| Cases after N_min (own row) | at least a third | @LATE@ | mean of 3 samples by 2 cases | @LATESTATUS@ |
-| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | @ARB@ | extracted, every corner | SIGNOFF PASS |
-| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | @LG@ | extracted, every corner | SIGNOFF PASS |
-| Flow, routing violations | 0 | @FV@ | kit's stock OpenROAD flow | met |
-| Flow, setup slack | at least 0 ns | @SETUP@ | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
-| Flow, hold slack | at least 0 ns | @HOLD@ | 5 % derate | met |
+| Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
+| Launch offset sigma (own row) | at most 2 ps | 3.09 ps (tt), 5.18 ps (ss_cold), 2.02 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
+| Latches at rail at launch (own row) | at most 10 mV | 0.080 to 0.087 mV | every loop case | met |
+| Cases after N_min (own row) | at least a third | 0 (tt), 0.17 (ss_cold), 0.33 (ff_hot) | mean of 3 samples by 2 cases | met at ff_hot, missed at tt and ss_cold, pending |
+| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
+| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
+| Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
+| Flow, setup slack | at least 0 ns | 0.394 ns (slow), 0.979 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
+| Flow, hold slack | at least 0 ns | 0.098 ns (slow), 0.160 ns (fast) | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
 | Bit-error rate (model) | at most 1 % | 0.47 % (tt), 0.78 % (ss_cold), 0.13 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
 | Flag rate (model) | at most 10 % | 4.51 % (tt), 2.57 % (ss_cold), 6.33 % (ff_hot) | same population | met |
 | Bit-error rate, stretch (model) | at most 0.1 % | 0.78 % at ss_cold | same population | missed, printed |
 | Temperature flips, stretch (model) | at most 5 % | 1.06 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | @MA@ | loop bench, 3 samples by 2 chosen cases a corner | @MASTATUS@ |
+| Model agreement | excess at most 0 passes | -2 to 2 (tt), -2 to 0 (ss_cold), -2 to 2 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner | met at ss_cold, missed by one oscillation at tt and ff_hot, pending after three attempts |
 
 The model rows read the same in `signoff sim signoff/atrloopkey.toml model --corner C`. The model
 bench (`benches/model.py`) simulates 25 chains of four stages and 40 return elements with the
@@ -125,7 +125,7 @@ Four planted faults are patches that the sign-off applies to a copy. Each must f
 | Patch | Kind | Fault | Row that catches it |
 |---|---|---|---|
 | tests/faults/arbiter_race_pulldown_narrow.patch | circuit, drawn arbiter | race-latch clock pull-down drawn 1.3 um narrow | dead_zone (signoff/arbiter.toml) |
-| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, @FAULT@ |
+| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, 16.1 to 24.8 % at every corner |
 | tests/faults/loopgate_no_substrate_tie.patch | layout | substrate tie of the loop gate left out | LU.b of the rule script (signoff/loopgate.toml) |
 | tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at N_min | logic_bench |
 
@@ -137,8 +137,8 @@ on the final one. The corner crossings are in `doc/crossings.rst`, the design fa
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job on @RUN@ took @CIWALL@ minutes of wall time and @CICPU@ CPU-minutes on 8 cores (GNU
-time of `.ci/run` on a clean clone, with nothing else on the machine). @CITEXT@
+The CI job on 9bb5b27 took 43.4 minutes of wall time and 286 CPU-minutes on 8 cores (GNU
+time of `.ci/run` on a clean clone, with nothing else on the machine). That is within the 60 minutes aimed at. In it the sign-off's spec check took 36.5 minutes and its faults 5.0. The calibrated loop bench is the largest part, its nine samples taking 15 to 24 minutes of one thread each, then the 120 single-pass runs and the model bench, which runs its decks side by side and takes 10 to 13 CPU-minutes a corner (its fault as much again). With N_max = 6 a flagged case ends after 13 passes in place of 21, which paid for the model bench's 32 arbiter copies and static-noise sweeps. The earlier CI run of 80d133d, at N_max = 10, took 58.2 minutes and 361 CPU-minutes.
 
 ## Set-up
 
@@ -166,9 +166,9 @@ dosc and the launch offset s in ps, the model's dosc, the loop's and the model's
 decision and the energy, and then the failures, the mean energy, the largest distance of the
 latches from a rail at launch, the share of cases that decide after N_min and the largest excess
 of the passes over the agreement. It ends with the verdict of each loop row on the two samples.
-The same bench runs in CI on three samples at every corner. @MAKELOOP@
+The same bench runs in CI on three samples at every corner. `make loop` is the same bench at tt on two samples. In the CI run of 9bb5b27 the tt samples met every loop row but model_agreement (one sample 2 passes over) and loop_late (no tt case decided after N_min), both listed in `signoff/pending`, so `signoff sim` and `make` end with an error there when those rows miss.
 
-Other targets run outside CI: `make population` (about 2 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
+Other targets run outside CI: `make population` (about 1.5 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
 cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
 pictures` (the layout plots in `doc/`).
 
