@@ -73,7 +73,8 @@ built yet and they stand in ``signoff/pending``.
    * - 9
      - Latency at N_max = 16 exceeded 150 ns at ss_cold.
      - serious
-     - N_max = 10, with stage sizes held to the latency budget.
+     - N_max = 10 at first, with stage sizes held to the latency budget. N_max is now 6, for the
+       bit-error rate against a noisy enrolment (22, 23), which leaves latency room.
      - ``benches/latency.sp``.
    * - 10
      - CI did not fit its time.

@@ -104,7 +104,7 @@ noise-free outcome, uniformity and uniqueness.
 | Errors, of readouts of unmasked bits | 18,766 of 4.01 million | 31,764 of 4.09 million | 5,105 of 3.93 million |
 | Flag rate (95 % bound) | 4.51 % (4.62 %) | 2.57 % (2.64 %) | 6.33 % (6.48 %) |
 | Bit-error rate without static noise | 7.9e-5 | 7.8e-4 | 5.1e-7 |
-| Bit-error rate against the noise-free outcome | 1.9e-6 | 7.1e-5 | 0 |
+| Bit-error rate against the noise-free outcome, white noise only | 1.9e-6 | 7.1e-5 | 0 |
 | Static part of dosc, sigma | 1.43 ps | 2.22 ps | 0.96 ps |
 | Mismatch over jitter, white and static (white alone) | 7.61 (9.44) | 8.70 (10.49) | 8.06 (10.17) |
 | Uniformity | 0.502 | 0.494 | 0.504 |
