@@ -424,9 +424,12 @@ def draw_challenges(count, rng):
     return word_bits(rng.integers(0, 2**32, size=count, dtype=np.uint64))
 
 
-def clean_phases(parameters, instances, challenges, n_max=N_MAX):
-    """Noise-free phi(1) to phi(n_max), (instances, challenges, n_max)."""
-    steps = dosc_table(instances.stage, instances.ret, challenges)
+def clean_phases(parameters, instances, challenges, n_max=N_MAX, offsets=None):
+    """Noise-free phi(1) to phi(n_max), (instances, challenges, n_max), with static offsets if given."""
+    stage, ret = instances.stage, instances.ret
+    if offsets is not None:
+        stage, ret = stage + offsets[0], ret + offsets[1]
+    steps = dosc_table(stage, ret, challenges)
     oscillations = np.arange(1, n_max + 1)
     return phase(oscillations, instances.launch_offset_ps[:, None, None], steps[..., None], parameters.skew_gain)
 
@@ -457,20 +460,9 @@ def population(parameters, instances=256, challenges=256, draws=8, seed=1, n_min
         instances = draw_instances(parameters, _positive("instances", instances), instance_stream)
     draws = _positive("draws", draws)
 
-    lower, upper = dead_zones(parameters, instances)
-    clean = clean_phases(parameters, instances, bits, n_max)
-    settled = decide(clean, lower[:, None], upper[:, None], n_min, n_max)[0]
-
-    # in blocks of instances to bound the memory of the noise draws
-    readouts = np.empty((len(instances), len(bits), draws), dtype=np.int8)
-    block = 32
-    for start in range(0, len(instances), block):
-        part = slice(start, start + block)
-        noise = walk((len(clean[part]), len(bits), draws), n_max, parameters.jitter_ps, parameters.skew_gain,
-                     noise_stream)
-        readouts[part] = decide(clean[part][:, :, None, :] + noise, lower[part, None, None],
-                                upper[part, None, None], n_min, n_max)[0]
-    return settled, readouts
+    settled = references(parameters, instances, bits, n_min, n_max)
+    readouts = noisy_readouts(parameters, instances, bits, 1, draws, noise_stream, False, n_min, n_max)[0]
+    return settled, readouts[:, :, 0]
 
 
 def pair_references(cold, hot, instances=256, challenges=256, seed=1, n_min=N_MIN, n_max=N_MAX):
@@ -532,16 +524,6 @@ def static_sigma(flicker, challenge):
     return float(np.sqrt(variance))
 
 
-def readout_phases(parameters, instances, challenges, offsets=None, n_max=N_MAX):
-    """Noise-free phi(1) to phi(n_max), (instances, challenges, n_max), with static offsets if given."""
-    stage, ret = instances.stage, instances.ret
-    if offsets is not None:
-        stage, ret = stage + offsets[0], ret + offsets[1]
-    steps = dosc_table(stage, ret, challenges)
-    oscillations = np.arange(1, n_max + 1)
-    return phase(oscillations, instances.launch_offset_ps[:, None, None], steps[..., None], parameters.skew_gain)
-
-
 def noisy_readouts(parameters, instances, challenges, states, draws, rng, flicker=True, n_min=N_MIN, n_max=N_MAX):
     """Outcomes (instances, challenges, states, draws) and their mean oscillation of the read.
 
@@ -559,7 +541,9 @@ def noisy_readouts(parameters, instances, challenges, states, draws, rng, flicke
             if parameters.flicker_ps is None:
                 raise ParameterError(f"{parameters.corner} has no flicker_ps for its static noise")
             offsets = flicker_offsets(parameters.flicker_ps, len(instances), rng)
-        clean = readout_phases(parameters, instances, challenges, offsets, n_max)
+        clean = clean_phases(parameters, instances, challenges, n_max, offsets)
+
+        # in blocks of instances to bound the memory of the noise draws
         block = 32
         for start in range(0, len(instances), block):
             part = slice(start, start + block)
