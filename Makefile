@@ -4,12 +4,12 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := tgswitch dbuf arbiter loopgate
+CELLS := tgswitch dbuf isobuf arbiter loopgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 COSIM := build/cosim/puf_ctrl_cosim.so
 
-LAYOUTS := loopgate arbiter
+LAYOUTS := loopgate arbiter stage
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all cells cosim rtl flow test loop population plots clean layout rules crossings pictures
@@ -38,6 +38,7 @@ build/layout/%.gds: layout/%.tcl
 pictures: layout
 	python3 layout/picture.py build/layout/arbiter.gds doc/arbiter_layout.png 1800
 	python3 layout/picture.py build/layout/loopgate.gds doc/loopgate_layout.png 600
+	python3 layout/picture.py build/layout/stage.gds doc/stage_layout.png 1600
 
 # every cell drawn so far
 rules:
@@ -62,7 +63,12 @@ spice/sor.spice: spice/sor.py
 benches/harness.spice: benches/harness.py
 	python3 $<
 
-benches/idle_mixed.spice benches/idle_reset.spice: benches/idle.py
+# the drawn stage's netlist as signoff simulates it, for the names of its inner nets
+build/extracted/stage.spice: build/layout/stage.gds spice/stage.spice $(NETLISTS)
+	signoff extract signoff/stage.toml stage
+	test -s $@
+
+benches/idle_mixed.spice benches/idle_reset.spice: benches/idle.py build/extracted/stage.spice
 	python3 $<
 
 rtl:
@@ -103,7 +109,7 @@ population: all
 JITTER_CORNERS := tt ss_cold ff_hot
 JITTER_CELLS := build/jitter_check/netlists/spec/singlepass/tt/cells.spice
 .PHONY: jitter-check
-jitter-check: cells
+jitter-check: all
 	rm -rf build/jitter_check/netlists
 	-signoff sim signoff/atrloopkey.toml singlepass --corner tt --samples 0 --out build/jitter_check/netlists
 	test -s $(JITTER_CELLS)
@@ -122,6 +128,7 @@ test: all
 	$(MAKE) rules
 	signoff run signoff/arbiter.toml
 	signoff run signoff/loopgate.toml
+	signoff run signoff/stage.toml
 	signoff run signoff/atrloopkey.toml
 
 clean:

@@ -5,22 +5,22 @@ vsup vdd 0 {vdd}
 vdig vddd 0 {vddd}
 vgnd vss 0 0
 
-* Edge times of the two sources. skew is the applied delay of b behind a; the figures use
-* the skew measured at the 50 % crossings of a and b. The same trials are also written with
-* the skew at outa and outb, the ends of the two paths, so that the isolation buffers show.
+* Edge times of the two sources. skew is the applied delay of b behind a. The figures use the
+* skew measured at the 50 % crossings of outa and outb, where the two paths end, so that the
+* isolation buffers count in the decision point. The same trials are also written with the
+* skew at a and b, the arbiter's own inputs.
 .param skew=0 tstart=150p tedge=50p rsource=2k
 
-* sources, a 50 ps ramp through about the on-resistance of a stage switch
+* sources, a 50 ps ramp through about the output resistance of a stage buffer
 vsrca srca vss pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
 vsrcb srcb vss pwl(0 0 {tstart+skew} 0 {tstart+skew+tedge} {vdd})
 rsrca srca ina {rsource}
 rsrcb srcb inb {rsource}
 
-* last array stage on each path and the arbiter's own buffers
-xbufa ina outa vdd vss dbuf
-xbufb inb outb vdd vss dbuf
-xisolatea outa a vdd vss dbuf
-xisolateb outb b vdd vss dbuf
+* last array stage, drawn, straight, and the arbiter's own buffers
+xlast ina inb outa outb vss vdd vss stage
+xisolatea outa a vdd vss isobuf
+xisolateb outb b vdd vss isobuf
 
 * device under test
 xdut a b q1 q2 vdd vss arbiter
@@ -28,8 +28,8 @@ xdut a b q1 q2 vdd vss arbiter
 * parity switch, straight, into a launched loop gate as in the core
 xparity outa outb fba fbb vss vdd vss tgswitch
 xgate fba fbb vdd vdd loopa loopb vdd vss loopgate
-cfba fba vss 5f
-cfbb fbb vss 5f
+cfba fba vss 12.6f
+cfbb fbb vss 12.6f
 
 * controller buffers on the array outputs and the arbiter outputs
 xosca osca outa vddd vss sg13g2_buf_1
@@ -54,7 +54,7 @@ let ta = 0
 let tb = 0
 let touta = 0
 let toutb = 0
-let skew_ends_ps = 0
+let skew_inputs_ps = 0
 let level1 = 0
 let level2 = 0
 let late1 = 0
@@ -84,11 +84,11 @@ let lo2 = -1000
 let hi2 = 1000
 
 echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials.csv
-echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials_ends.csv
+echo "skew_ps,q1_v,q2_v,supply_v" > arbiter_trials_inputs.csv
 
 * Trials 0 and 1 sit at the bracket ends. Each later trial halves the wider of the two
 * brackets until both are below 0.1 ps. Its applied skew is interpolated from the applied
-* and measured skews of the bracket ends, since a and b differ from the sources by the
+* and measured skews of the bracket ends, since outa and outb differ from the sources by the
 * delay of their own buffers.
 while trial < 40
   if trial = 0
@@ -197,10 +197,10 @@ while trial < 40
     quit
   end
 
-  let skew_ps = (tb - ta) * 1e12
+  let skew_ps = (toutb - touta) * 1e12
   echo "$&skew_ps,$&late1,$&late2,$&supply" >> arbiter_trials.csv
-  let skew_ends_ps = (toutb - touta) * 1e12
-  echo "$&skew_ends_ps,$&late1,$&late2,$&supply" >> arbiter_trials_ends.csv
+  let skew_inputs_ps = (tb - ta) * 1e12
+  echo "$&skew_inputs_ps,$&late1,$&late2,$&supply" >> arbiter_trials_inputs.csv
 
   * narrow the brackets that this trial falls inside
   if skew_ps > lo1

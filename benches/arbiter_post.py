@@ -11,9 +11,9 @@ from atrloopkey import deadzone  # noqa: E402
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # skew at a and b, then at outa and outb ahead of the isolation buffers
+    # skew at outa and outb ahead of the isolation buffers, then at the arbiter's own inputs
     figures = {}
-    for trials, suffix in (("arbiter_trials.csv", ""), ("arbiter_trials_ends.csv", "_ends")):
+    for trials, suffix in (("arbiter_trials.csv", ""), ("arbiter_trials_inputs.csv", "_inputs")):
         try:
             zone = deadzone.dead_zone(*deadzone.read_sweep(folder / trials))
         except deadzone.DeadZoneError as error:

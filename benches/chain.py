@@ -12,8 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN = ROOT / "benches" / "chain.spice"
-CELLS = ("tgswitch", "dbuf", "loopgate", "arbiter")
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CELLS = ("tgswitch", "dbuf", "stage", "isobuf", "loopgate", "arbiter")
 
 # Instants along each edge, in 10-90 % transitions of the element's node from its 50 % crossing.
 # The singlepass deck holds the same list.
@@ -21,10 +20,12 @@ INSTANTS = (-3.0, -2.5, -2.0, -1.5, -1.25, -1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 
 
 # Each element's node on both paths, and for a switch the node on its far side. A switch's
 # channel noise moves charge from that node to its output, so its charge goes in between them.
+# Nets inside the drawn stage are reached by their flattened names (xstage1.sa), because ngspice
+# joins a top-level node of that name to the net of the instance.
 ELEMENTS = {
     "gate": {"a": ("ina", None), "b": ("inb", None)},
-    "switch": {"a": ("sa1", "a1"), "b": ("sb1", "b1")},
-    "first": {"a": ("xbufa1.mid", None), "b": ("xbufb1.mid", None)},
+    "switch": {"a": ("xstage1.sa", "a1"), "b": ("xstage1.sb", "b1")},
+    "first": {"a": ("xstage1.xbufa_mid", None), "b": ("xstage1.xbufb_mid", None)},
     "second": {"a": ("a2", None), "b": ("b2", None)},
     "parity": {"a": ("fba", "outb"), "b": ("fbb", "outa")},
 }
@@ -76,18 +77,12 @@ def header(name):
     return "\n".join(lines) + "\n", corner
 
 
-def cell_lines(given=None):
-    """The cells' netlists from build/xschem and the kit's standard cells, or a signoff run's cells.spice."""
-    if given:
-        return Path(given).read_text() + "\n"
-    text = ""
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise ChainError(f"{path} is missing; run make cells")
-        text += path.read_text() + "\n"
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return text + f".include {pdk / STDCELLS}\n"
+def cell_lines(given):
+    """A signoff run's cells.spice, the only place where the drawn stage comes as its extraction."""
+    path = Path(given)
+    if not path.is_file():
+        raise ChainError(f"{path} is missing; make jitter-check writes it with a nominal single-pass run")
+    return path.read_text() + "\n"
 
 
 def digest(text):
@@ -307,7 +302,7 @@ def table(corner, cells, timing, gamma, floor):
     return "\n".join(lines) + "\n"
 
 
-def make_table(corner, work, given=None):
+def make_table(corner, work, given):
     folder = work / corner
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -322,7 +317,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--work", default=str(ROOT / "build" / "chain"))
-    parser.add_argument("--cells", help="cells.spice of a signoff run, once cells are extracted")
+    parser.add_argument("--cells", required=True, help="cells.spice of a signoff run")
     arguments = parser.parse_args()
     for corner in arguments.corners:
         try:

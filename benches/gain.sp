@@ -120,16 +120,18 @@ foreach skew_ps 1 -1 5 -5 20 -20
   end
   delete all
 
-  meas tran launch_a when v(launcha)=$&half rise=1
-  meas tran launch_b when v(launchb)=$&half rise=1
-  meas tran fall_a1 when v(outa)=$&half fall=1
-  meas tran fall_b1 when v(outb)=$&half fall=1
-  meas tran rise_a1 when v(outa)=$&half rise=1
-  meas tran rise_b1 when v(outb)=$&half rise=1
-  meas tran fall_a2 when v(outa)=$&half fall=2
-  meas tran fall_b2 when v(outb)=$&half fall=2
-  meas tran rise_a2 when v(outa)=$&half rise=2
-  meas tran rise_b2 when v(outb)=$&half rise=2
+  * The uic start rings for a few ps, and at tt with the 4 ps step the launch nets once crossed
+  * half the supply on their way down, so every edge is taken from 150 ps on.
+  meas tran launch_a when v(launcha)=$&half rise=1 td=150p
+  meas tran launch_b when v(launchb)=$&half rise=1 td=150p
+  meas tran fall_a1 when v(outa)=$&half fall=1 td=150p
+  meas tran fall_b1 when v(outb)=$&half fall=1 td=150p
+  meas tran rise_a1 when v(outa)=$&half rise=1 td=150p
+  meas tran rise_b1 when v(outb)=$&half rise=1 td=150p
+  meas tran fall_a2 when v(outa)=$&half fall=2 td=150p
+  meas tran fall_b2 when v(outb)=$&half fall=2 td=150p
+  meas tran rise_a2 when v(outa)=$&half rise=2 td=150p
+  meas tran rise_b2 when v(outb)=$&half rise=2 td=150p
   let skew0 = launch_b - launch_a
   let skew1 = fall_b1 - fall_a1
   let skew2 = rise_b1 - rise_a1

@@ -16,8 +16,8 @@ import chain  # noqa: E402
 INPUTS = {
     "gate": {"a": "fba", "b": "fbb"},
     "switch": {"a": "a1", "b": "b1"},
-    "first": {"a": "sa1", "b": "sb1"},
-    "second": {"a": "xbufa1.mid", "b": "xbufb1.mid"},
+    "first": {"a": "xstage1.sa", "b": "xstage1.sb"},
+    "second": {"a": "xstage1.xbufa_mid", "b": "xstage1.xbufb_mid"},
     "parity": {"a": "outb", "b": "outa"},
 }
 
@@ -107,18 +107,19 @@ def densities(folder, head, cells, levels):
 
 
 def estimate(table, found):
-    """Sigma (s) of the skew at the probe for each pass, from the chain's own elements."""
+    """Variance (s^2) of the skew at the probe from each of the chain's elements, for each pass."""
     result = {}
     for pass_number in chain.PASSES:
-        transition = {element: table[f"transition_{element}_{pass_number}"] for element in chain.ELEMENTS}
-        variance = 0.0
+        result[pass_number] = {}
         for element in chain.ELEMENTS:
-            times = [instant * transition[element] for instant in chain.INSTANTS]
+            transition = table[f"transition_{element}_{pass_number}"]
+            times = [instant * transition for instant in chain.INSTANTS]
             gamma = [table[f"gamma_{element}_{pass_number}_{index}"] for index in range(len(chain.INSTANTS))]
+            variance = 0.0
             for side in "ab":
                 density = [found[f"density_{element}_{side}_{pass_number}_{index}"] for index in range(len(chain.INSTANTS))]
                 variance += isf.crossing_variance(times, density, gamma)
-        result[pass_number] = math.sqrt(variance)
+            result[pass_number][element] = variance
     return result
 
 
@@ -163,7 +164,7 @@ def noisy(folder, head, cells, vdd, timing, found):
     return {pass_number: statistics.stdev(values) / math.sqrt(SCALE) for pass_number, values in skews.items()}
 
 
-def check(corner, work, given=None):
+def check(corner, work, given):
     folder = work / corner
     folder.mkdir(parents=True, exist_ok=True)
     chain.spiceinit(folder)
@@ -180,9 +181,17 @@ def check(corner, work, given=None):
     return expected, measured
 
 
-def document(corners, work, given=None):
+def rst_table(header, rows):
+    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def document(corners, work):
     """doc/jitter_check.rst from the results of each corner."""
-    rows = []
+    sigmas, shares = [], []
     digests = []
     for corner in corners:
         result = jitter.parse_table((work / f"{corner}.txt").read_text())
@@ -191,22 +200,14 @@ def document(corners, work, given=None):
         for pass_number, edge in ((2, "rising"), (3, "falling")):
             estimate_ps = result[f"estimate_pass{pass_number}_ps"]
             transient_ps = result[f"transient_pass{pass_number}_ps"]
-            rows.append((corner, f"{pass_number} ({edge})", f"{estimate_ps:.3f}", f"{transient_ps:.3f}",
-                         f"{transient_ps / estimate_ps:.2f}"))
-    header = ("Corner", "Pass", "Estimate (ps)", "Transient (ps)", "Ratio")
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    table = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    table += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    table.append(rule)
-    if given:
-        source = "the cells of a nominal single-pass run, drawn cells as their extraction"
-        command = "make jitter-check"
-    else:
-        source = "the schematic netlists of build/xschem"
-        command = "python3 benches/jitter_check.py " + " ".join(corners)
-    text = TEXT.format(source=source, command=command, cells=", ".join(digests), edges=EDGES, error=100 / math.sqrt(2 * EDGES),
-                       sample=SAMPLE * 1e12, scale=SCALE, root=math.sqrt(SCALE), table="\n".join(table))
+            sigmas.append((corner, f"{pass_number} ({edge})", f"{estimate_ps:.3f}", f"{transient_ps:.3f}",
+                           f"{transient_ps / estimate_ps:.2f}"))
+            shares.append((corner, f"{pass_number} ({edge})")
+                          + tuple(f"{result[f'share_{element}_pass{pass_number}_pct']:.1f}" for element in chain.ELEMENTS))
+    text = TEXT.format(cells=", ".join(digests), edges=EDGES, error=100 / math.sqrt(2 * EDGES),
+                       sample=SAMPLE * 1e12, scale=SCALE, root=math.sqrt(SCALE),
+                       sigmas=rst_table(("Corner", "Pass", "Estimate (ps)", "Transient (ps)", "Ratio"), sigmas),
+                       shares=rst_table(("Corner", "Pass") + tuple(f"{element} (%)" for element in chain.ELEMENTS), shares))
     (ROOT / "doc" / "jitter_check.rst").write_text(text)
 
 
@@ -219,30 +220,43 @@ The single-pass bench estimates the jitter of one pass from .noise, because the 
 are silent in a transient. Each element's white current-noise density at a series of instants
 along its edge is weighted by the impulse sensitivity of the skew between the paths at those
 instants, and the variance is the sum over the instants of (S / 2) gamma^2 dt. The sensitivities
-come from the nominal chain of benches/chain.spice (the end of the array, the parity switch, the
-loop gate and four stages), where a charge of +0.1 fC on one path and -0.1 fC on the other is put
-on an element's node at one instant of each edge (benches/chain.py, tables benches/chain_*.txt).
+come from the nominal chain of benches/chain.spice, where a charge of +0.1 fC on one path and
+-0.1 fC on the other is put on an element's node at one instant of each edge (benches/chain.py,
+tables benches/chain_*.txt). The chain is built as the core: the last array stage, the arbiter
+behind its two isolation buffers, the crossed parity switch with 12.6 fF of return route on
+each path, the loop gate and four array stages. Every array stage is the drawn stage, and the
+wiring inside and between stages comes with its extraction.
 
 This check runs the same chain again with a seeded random current (ngspice trrandom, gaussian,
-held for {sample:g} ps) on every element node of both paths: the loop gate, the parity switch and
-the switch and both buffer inverters of stage 1. Each current follows the element's own .noise
+held for {sample:g} ps) on every element node of both paths: the loop gate output, the parity
+switch output, and in stage 1 the switch output (xstage1.sa), the middle node of the buffer
+(xstage1.xbufa_mid) and the stage output. Each current follows the element's own .noise
 density along its edge, so the transient sees the noise that the estimate assumes, and nothing
-outside the instants of the estimate. The densities are scaled by {scale:g} to lift the skew above
-the simulator's timing floor, and the measured sigma is divided by {root:g}. We drive {edges} rising
-and {edges} falling passes through the chain and take the sigma of the skew between a3 and b3
-at vdd/2 for each.
+outside the instants of the estimate. The densities are scaled by {scale:g} to lift the skew
+above the simulator's timing floor, and the measured sigma is divided by {root:g}. We drive
+{edges} rising and {edges} falling passes through the chain and take the sigma of the skew
+between a3 and b3 at vdd/2 for each.
 
-Both figures are from {source},
-with the kit's nominal models at the corner and without mismatch. They were made by
-``{command}`` on the cells with digest {cells} (benches/chain.py).
+Both figures are from the cells of a nominal single-pass run at tt. The loop gate, the arbiter
+and the stages are their capacitance-only extraction, while the parity switch, the shaping and
+isolation buffers and the .noise copies of the elements are schematic netlists. The kit's
+nominal models are used at each corner, without mismatch. The figures were made by the steps
+of ``make jitter-check``, each corner in a process of its own, on the cells with digest
+{cells} (benches/chain.py).
 The estimate is the sum over the chain's ten element nodes, each counted once.
 
-{table}
+{sigmas}
 
 The transient sigma of {edges} edges carries a statistical error of about {error:.0f} %. A ratio near 1
 shows that the sensitivities, the factor of 2 between a one-sided density and the charge
 variance, and the sum over the instants agree with a direct simulation. It does not test the
 .noise densities themselves, which the transient takes from the estimate.
+
+Each element's share of the estimated variance, both paths together, is given below. These
+shares hold for the chain's single stage. The single-pass bench weights the stage elements by
+the 32 stages of the array.
+
+{shares}
 """
 
 
@@ -250,23 +264,27 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--work", default=str(ROOT / "build" / "jitter_check"))
-    parser.add_argument("--cells", help="cells.spice of a signoff run, as for benches/chain.py")
+    parser.add_argument("--cells", required=True, help="cells.spice of a signoff run, as for benches/chain.py")
     parser.add_argument("--document", action="store_true", help="write doc/jitter_check.rst from earlier results")
     arguments = parser.parse_args()
     work = Path(arguments.work)
     try:
         if arguments.document:
-            document(arguments.corners, work, arguments.cells)
+            document(arguments.corners, work)
             return 0
         for corner in arguments.corners:
-            expected, measured = check(corner, work, arguments.cells)
+            parts, measured = check(corner, work, arguments.cells)
             lines = [f"cells = {chain.digest(chain.cell_lines(arguments.cells))}"]
             for pass_number in chain.PASSES:
-                lines.append(f"estimate_pass{pass_number}_ps = {expected[pass_number] * 1e12:.6g}")
+                total = sum(parts[pass_number].values())
+                expected = math.sqrt(total)
+                lines.append(f"estimate_pass{pass_number}_ps = {expected * 1e12:.6g}")
                 lines.append(f"transient_pass{pass_number}_ps = {measured[pass_number] * 1e12:.6g}")
-                print(f"{corner} pass {pass_number}: estimate {expected[pass_number] * 1e12:.4f} ps, "
-                      f"transient {measured[pass_number] * 1e12:.4f} ps, "
-                      f"ratio {measured[pass_number] / expected[pass_number]:.3f}")
+                lines += [f"share_{element}_pass{pass_number}_pct = {part / total * 100:.6g}"
+                          for element, part in parts[pass_number].items()]
+                print(f"{corner} pass {pass_number}: estimate {expected * 1e12:.4f} ps, "
+                      f"transient {measured[pass_number] * 1e12:.4f} ps, ratio {measured[pass_number] / expected:.3f}, "
+                      + ", ".join(f"{element} {part / total * 100:.1f} %" for element, part in parts[pass_number].items()))
             (work / f"{corner}.txt").write_text("\n".join(lines) + "\n")
     except (chain.ChainError, jitter.EdgeError, isf.SensitivityError, OSError, KeyError) as error:
         print(f"jitter_check: {error}", file=sys.stderr)

@@ -436,12 +436,14 @@ delete all
 stop when v(done) gt $&level
 tran 10p 300n uic
 
-meas tran fall_a1 when v(outa)=$&half fall=1
-meas tran fall_b1 when v(outb)=$&half fall=1
-meas tran fall_a2 when v(outa)=$&half fall=2
-meas tran fall_b2 when v(outb)=$&half fall=2
-meas tran rise_a1 when v(outa)=$&half rise=1
-meas tran rise_b1 when v(outb)=$&half rise=1
+* The uic start rings for a few ps and once carried launch across half the supply, so every
+* edge is taken from 200 ps on, well before the start pulse.
+meas tran fall_a1 when v(outa)=$&half fall=1 td=200p
+meas tran fall_b1 when v(outb)=$&half fall=1 td=200p
+meas tran fall_a2 when v(outa)=$&half fall=2 td=200p
+meas tran fall_b2 when v(outb)=$&half fall=2 td=200p
+meas tran rise_a1 when v(outa)=$&half rise=1 td=200p
+meas tran rise_b1 when v(outb)=$&half rise=1 td=200p
 let dosc_ps = ((fall_a2 - fall_b2) - (fall_a1 - fall_b1)) * 1e12
 let offset_ps = (rise_a1 - rise_b1) * 1e12 - dosc_ps
 
@@ -453,7 +455,7 @@ let count = (v(count0)[last] gt half) + 2 * (v(count1)[last] gt half) + 4 * (v(c
 let count = count + 8 * (v(count3)[last] gt half) + 16 * (v(count4)[last] gt half) + 32 * (v(count5)[last] gt half)
 
 * arbiter outputs and race nodes at launch
-meas tran launch_time when v(launch)=$&half rise=1
+meas tran launch_time when v(launch)=$&half rise=1 td=200p
 meas tran start_q1 find v(q1) at=launch_time
 meas tran start_q2 find v(q2) at=launch_time
 meas tran start_data1 find v(xcore.xarbiter.datawin1) at=launch_time
@@ -463,8 +465,8 @@ meas tran start_clock2 find v(xcore.xarbiter.clockwin2) at=launch_time
 
 * Analog supply energy from the start pulse to done, so that loading the challenge into the
 * gate nets counts, and from launch to done beside it
-meas tran start_time when v(start)=$&half rise=1
-meas tran done_time when v(done)=$&half rise=1
+meas tran start_time when v(start)=$&half rise=1 td=200p
+meas tran done_time when v(done)=$&half rise=1 td=200p
 meas tran charge integ i(vdd) from=start_time to=done_time
 meas tran launch_charge integ i(vdd) from=launch_time to=done_time
 let energy_pj = -charge * supply * 1e12

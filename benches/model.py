@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from atrloopkey import deadzone, jitter, keystore, puf, rates  # noqa: E402
 import chain  # noqa: E402
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / chain.STDCELLS
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COLUMNS = puf.COLUMNS
 
 # Monte Carlo sizes and the population
@@ -54,9 +54,10 @@ GAIN_SKEWS_PS = (20.0, -20.0, 5.0, -5.0)
 NOISE_STAGE = 4
 NOISE_COPY = 2
 
-# Arbiter search: brackets of applied skew, ps
+# Arbiter search: brackets of applied skew, ps. The last stage of a copy moves the skew at outa
+# and outb by several ps from the applied one, so a copy's brackets are wide.
 NOMINAL_BRACKET = (-30.0, 30.0)
-MC_HALF_BRACKET = 15.0
+MC_HALF_BRACKET = 25.0
 RESOLUTION_PS = 0.1
 
 
@@ -257,6 +258,16 @@ def switch_levels(prefix, selected, vdd):
             (f"{prefix}.selb_b", vdd - on)]
 
 
+def stage_levels(prefix, vdd, selected=None):
+    """Rest levels of a drawn stage's inner nets, named as in its extraction, with the gate nets
+    when the select holds still."""
+    levels = [(f"{prefix}.sa", vdd), (f"{prefix}.sb", vdd), (f"{prefix}.xbufa_mid", 0.0),
+              (f"{prefix}.xbufb_mid", 0.0)]
+    if selected is not None:
+        levels += switch_levels(f"{prefix}.xswitch", selected, vdd)
+    return [(node.replace(".xswitch.", ".xswitch_"), level) for node, level in levels]
+
+
 def transient_control(vectors, stop, step, table):
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
              f"save {' '.join(vectors)}", f"tran {step:.6g} {stop:.6g}", f"wrdata {table} {' '.join(vectors)}"]
@@ -272,32 +283,25 @@ CHAIN_STAGES = 4
 def half_period(setting, stages):
     """Time for one edge to cross a chain of stages at the corner, with room to settle."""
     slow = {"ss": 1.8, "ff": 0.8}.get(setting.process, 1.0)
-    return (0.35e-9 + stages * 0.12e-9) * slow
+    return (0.35e-9 + stages * 0.15e-9) * slow
 
 
 def stage_chain(stages, vdd):
     """Shaping buffers, stages under test with their selects from kit buffers, and a loading stage."""
     lines = [".subckt stagechain src sel vdd vddd vss",
              "rpa src pa 2k", "rpb src pb 2k", "cpa pa vss 0.5f", "cpb pb vss 0.5f",
-             "xpreva pa a0 vdd vss dbuf", "xprevb pb b0 vdd vss dbuf", "cwa a0 vss 1.0f", "cwb b0 vss 1.0f"]
+             "xpreva pa a0 vdd vss dbuf", "xprevb pb b0 vdd vss dbuf"]
     levels = [("pa", vdd), ("pb", vdd), ("a0", vdd), ("b0", vdd), ("xpreva.mid", 0.0), ("xprevb.mid", 0.0)]
     for stage in range(stages):
         following = stage + 1
         lines += [f"xdrive{stage} c{stage} sel vddd vss sg13g2_buf_2",
-                  f"xswitch{stage} a{stage} b{stage} sa{stage} sb{stage} c{stage} vdd vss tgswitch",
-                  f"xbufa{stage} sa{stage} a{following} vdd vss dbuf",
-                  f"xbufb{stage} sb{stage} b{following} vdd vss dbuf",
-                  f"cswa{stage} sa{stage} vss 0.5f", f"cswb{stage} sb{stage} vss 0.5f",
-                  f"cwa{stage} a{following} vss 1.0f", f"cwb{stage} b{following} vss 1.0f"]
+                  f"xstage{stage} a{stage} b{stage} a{following} b{following} c{stage} vdd vss stage"]
         # the select nets change between the transients, so they get no nodeset
-        levels += [(f"sa{stage}", vdd), (f"sb{stage}", vdd), (f"a{following}", vdd), (f"b{following}", vdd),
-                   (f"xbufa{stage}.mid", 0.0), (f"xbufb{stage}.mid", 0.0)]
+        levels += [(f"a{following}", vdd), (f"b{following}", vdd)] + stage_levels(f"xstage{stage}", vdd)
     end = stages
-    lines += [f"xload a{end} b{end} la lb vss vdd vss tgswitch", "xloada la na vdd vss dbuf",
-              "xloadb lb nb vdd vss dbuf", "cla la vss 0.5f", "clb lb vss 0.5f", "cna na vss 1.0f",
-              "cnb nb vss 1.0f", ".ends stagechain"]
-    levels += [("la", vdd), ("lb", vdd), ("na", vdd), ("nb", vdd), ("xloada.mid", 0.0), ("xloadb.mid", 0.0)]
-    levels += switch_levels("xload", False, vdd)
+    lines += [f"xload a{end} b{end} na nb vss vdd vss stage", "cna na vss 4f", "cnb nb vss 4f",
+              ".ends stagechain"]
+    levels += [("na", vdd), ("nb", vdd)] + stage_levels("xload", vdd, False)
     return "\n".join(lines) + "\n", levels
 
 
@@ -359,7 +363,7 @@ def stage_deck(runner, header, conditions):
     body.append(nodesets(levels))
     vectors = [f"v(x{copy}.{node})" for copy in range(STAGE_CHAINS)
                for node in [f"{side}{stage}" for stage in range(CHAIN_STAGES + 1) for side in "ab"]
-               + [f"xswitch{stage}.sel_{side}" for stage in range(CHAIN_STAGES) for side in "ab"]]
+               + [f"xstage{stage}.xswitch_sel_{side}" for stage in range(CHAIN_STAGES) for side in "ab"]]
     control = element_control(vectors, rise + half, "stage", "vsel", conditions)
     return runner.deck("stage Monte Carlo", header, "\n".join(body), control)
 
@@ -376,7 +380,7 @@ def stage_delays(folder, tag, vdd, half):
             for table, selected, routes in ((straight, False, (("straight_a", "a", "a"), ("straight_b", "b", "b"))),
                                             (crossed, True, (("crossed_ab", "a", "b"), ("crossed_ba", "b", "a")))):
                 for net in ("sel_a", "sel_b"):
-                    check_level(table, f"{prefix}.xswitch{stage}.{net}", vdd if selected else 0.0, vdd)
+                    check_level(table, f"{prefix}.xstage{stage}.xswitch_{net}", vdd if selected else 0.0, vdd)
                 for name, source, sink in routes:
                     start = node_times(table, f"{prefix}.{source}{stage}", vdd / 2, ("fall", "rise"))
                     end = node_times(table, f"{prefix}.{sink}{stage + 1}", vdd / 2, ("fall", "rise"))
@@ -393,35 +397,32 @@ def stage_delays(folder, tag, vdd, half):
 
 RETURN_COPY = """\
 .subckt returncopy src launch_source par_source vdd vddd vss
-* last array buffers, driven like a switch output
+* last array stage, straight, its inputs shaped like a stage's outputs
 rla src la 2k
 rlb src lb 2k
 cla la vss 0.5f
 clb lb vss 0.5f
-xlasta la outa vdd vss dbuf
-xlastb lb outb vdd vss dbuf
+xshapea la pa vdd vss dbuf
+xshapeb lb pb vdd vss dbuf
+xlast pa pb outa outb vss vdd vss stage
 * array output loads: the arbiter's own buffers and the controller's oscillator buffers
-xisolatea outa arbitera vdd vss dbuf
-xisolateb outb arbiterb vdd vss dbuf
+xisolatea outa arbitera vdd vss isobuf
+xisolateb outb arbiterb vdd vss isobuf
 xosca osca outa vddd vss sg13g2_buf_1
 xoscb oscb outb vddd vss sg13g2_buf_1
 * parity switch, its select from a kit buffer
 xpardrive par par_source vddd vss sg13g2_buf_2
 xparity outa outb fba fbb par vdd vss tgswitch
-cfba fba vss 5f
-cfbb fbb vss 5f
+cfba fba vss 12.6f
+cfbb fbb vss 12.6f
 * launch net held by one strong kit buffer, as at the controller boundary
 rlaunch launch_source launch_in 200
 xlaunch launch launch_in vddd vss sg13g2_buf_8
 xgate fba fbb launch launch ina inb vdd vss loopgate
-* first array stage as the load
-xfirst ina inb fsa fsb vss vdd vss tgswitch
-xfirsta fsa fa vdd vss dbuf
-xfirstb fsb fb vdd vss dbuf
-cfsa fsa vss 0.5f
-cfsb fsb vss 0.5f
-cfa fa vss 1.0f
-cfb fb vss 1.0f
+* first array stage as the load, and the second stage's input wire after it
+xfirst ina inb fa fb vss vdd vss stage
+cfa fa vss 4f
+cfb fb vss 4f
 .ends returncopy
 """
 
@@ -441,11 +442,13 @@ def return_deck(runner, header, conditions):
     for copy in range(RETURN_COPIES):
         body.append(f"x{copy} src launch_source par_source vdd vddd vss returncopy")
         prefix = f"x{copy}"
-        levels += [(f"{prefix}.{node}", vdd) for node in "la lb outa outb arbitera arbiterb fba fbb fa fb".split()]
+        levels += [(f"{prefix}.{node}", vdd) for node in "la lb pa pb outa outb arbitera arbiterb fba fbb".split()]
         levels += [(f"{prefix}.{node}", 0.0) for node in
-                   "xlasta.mid xlastb.mid xisolatea.mid xisolateb.mid launch xlaunch.net1 ina inb fsa fsb".split()]
-        levels += [(f"{prefix}.{node}", vdd) for node in "xfirsta.mid xfirstb.mid".split()]
-        levels += switch_levels(f"{prefix}.xfirst", False, vdd)
+                   "xshapea.mid xshapeb.mid xisolatea.mid xisolateb.mid launch xlaunch.net1 ina inb fa fb".split()]
+        levels += stage_levels(f"{prefix}.xlast", vdd, False)
+        first = stage_levels(f"{prefix}.xfirst", vdd, False)
+        # the first stage rests with its inputs low behind the launched gate
+        levels += [(node, vdd - level if node.endswith(("sa", "sb", "_mid")) else level) for node, level in first]
     body.append(nodesets(levels))
     vectors = [f"v(x{copy}.{node})" for copy in range(RETURN_COPIES)
                for node in ("ina", "inb", "outa", "outb", "launch", "xparity.sel_a", "xparity.sel_b")]
@@ -492,34 +495,29 @@ def gain_copy(bits, vdd):
     stages = len(bits)
     lines = [".subckt gaincopy srca srcb high low launch_source vdd vddd vss",
              "rsa srca pa 2k", "rsb srcb pb 2k", "cpa pa vss 0.5f", "cpb pb vss 0.5f",
-             "xshapea pa a0 vdd vss dbuf", "xshapeb pb b0 vdd vss dbuf", "cwa a0 vss 1.0f", "cwb b0 vss 1.0f"]
+             "xshapea pa a0 vdd vss dbuf", "xshapeb pb b0 vdd vss dbuf"]
     levels = [("pa", vdd), ("pb", vdd), ("a0", vdd), ("b0", vdd), ("xshapea.mid", 0.0), ("xshapeb.mid", 0.0)]
     for stage, bit in enumerate(bits):
         following = stage + 1
         lines += [f"xsel{stage} c{stage} {'high' if bit else 'low'} vddd vss sg13g2_buf_2",
-                  f"xswitch{stage} a{stage} b{stage} sa{stage} sb{stage} c{stage} vdd vss tgswitch",
-                  f"xbufa{stage} sa{stage} a{following} vdd vss dbuf",
-                  f"xbufb{stage} sb{stage} b{following} vdd vss dbuf",
-                  f"cswa{stage} sa{stage} vss 0.5f", f"cswb{stage} sb{stage} vss 0.5f",
-                  f"cwa{stage} a{following} vss 1.0f", f"cwb{stage} b{following} vss 1.0f"]
-        levels += [(f"sa{stage}", vdd), (f"sb{stage}", vdd), (f"a{following}", vdd), (f"b{following}", vdd),
-                   (f"xbufa{stage}.mid", 0.0), (f"xbufb{stage}.mid", 0.0), (f"c{stage}", vdd * bit),
+                  f"xstage{stage} a{stage} b{stage} a{following} b{following} c{stage} vdd vss stage"]
+        levels += [(f"a{following}", vdd), (f"b{following}", vdd), (f"c{stage}", vdd * bit),
                    (f"xsel{stage}.net1", vdd * bit)]
-        levels += switch_levels(f"xswitch{stage}", bit, vdd)
+        levels += stage_levels(f"xstage{stage}", vdd, bit)
     parity = sum(bits) % 2
     end = stages
-    lines += [f"xisolatea a{end} arbitera vdd vss dbuf", f"xisolateb b{end} arbiterb vdd vss dbuf",
+    lines += [f"xisolatea a{end} arbitera vdd vss isobuf", f"xisolateb b{end} arbiterb vdd vss isobuf",
               f"xosca osca a{end} vddd vss sg13g2_buf_1", f"xoscb oscb b{end} vddd vss sg13g2_buf_1",
               f"xpardrive par {'high' if parity else 'low'} vddd vss sg13g2_buf_2",
-              f"xparity a{end} b{end} fba fbb par vdd vss tgswitch", "cfba fba vss 5f", "cfbb fbb vss 5f",
+              f"xparity a{end} b{end} fba fbb par vdd vss tgswitch", "cfba fba vss 12.6f", "cfbb fbb vss 12.6f",
               "rlaunch launch_source launch_in 200", "xlaunch launch launch_in vddd vss sg13g2_buf_8",
               "xgate fba fbb launch launch ina inb vdd vss loopgate",
-              "xfirst ina inb fsa fsb low vdd vss tgswitch", "xfirsta fsa fa vdd vss dbuf",
-              "xfirstb fsb fb vdd vss dbuf", "cfsa fsa vss 0.5f", "cfsb fsb vss 0.5f", "cfa fa vss 1.0f",
-              "cfb fb vss 1.0f", ".ends gaincopy"]
-    levels += [("fba", vdd), ("fbb", vdd), ("ina", 0.0), ("inb", 0.0), ("launch", vdd), ("fsa", 0.0),
-               ("fsb", 0.0), ("xfirsta.mid", vdd), ("xfirstb.mid", vdd), ("par", vdd * parity)]
-    levels += switch_levels("xparity", parity, vdd) + switch_levels("xfirst", False, vdd)
+              "xfirst ina inb fa fb low vdd vss stage", "cfa fa vss 4f", "cfb fb vss 4f", ".ends gaincopy"]
+    first = stage_levels("xfirst", vdd, False)
+    levels += [("fba", vdd), ("fbb", vdd), ("ina", 0.0), ("inb", 0.0), ("launch", vdd), ("fa", 0.0),
+               ("fb", 0.0), ("par", vdd * parity)]
+    levels += [(node, vdd - level if node.endswith(("sa", "sb", "_mid")) else level) for node, level in first]
+    levels += switch_levels("xparity", parity, vdd)
     return "\n".join(lines) + "\n", levels
 
 
@@ -530,9 +528,9 @@ def element_nodes(side):
     parity_input = f"{other}{len(GAIN_BITS)}" if sum(GAIN_BITS) % 2 else f"{side}{len(GAIN_BITS)}"
     return {
         "gate": (f"in{side}", f"fb{side}"),
-        "switch": (f"s{side}{stage}", f"{side}{stage}"),
-        "first": (f"xbuf{side}{stage}.mid", f"s{side}{stage}"),
-        "second": (f"{side}{stage + 1}", f"xbuf{side}{stage}.mid"),
+        "switch": (f"xstage{stage}.s{side}", f"{side}{stage}"),
+        "first": (f"xstage{stage}.xbuf{side}_mid", f"xstage{stage}.s{side}"),
+        "second": (f"{side}{stage + 1}", f"xstage{stage}.xbuf{side}_mid"),
         "parity": (f"fb{side}", parity_input),
     }
 
@@ -638,15 +636,12 @@ ARBITER_COPY = """\
 * sources of a and b, b late by v(plus) ps on the first rising edge and v(minus) ps on the second
 bsrca srca vss v = {{vdd}} * ({ramp_a})
 bsrcb srcb vss v = {{vdd}} * ({ramp_b})
-rsrca srca sa 2k
-rsrcb srcb sb 2k
-csa sa vss 0.5f
-csb sb vss 0.5f
-* last array stage buffers and the arbiter's own buffers
-xbufa sa outa vdd vss dbuf
-xbufb sb outb vdd vss dbuf
-xisolatea outa a vdd vss dbuf
-xisolateb outb b vdd vss dbuf
+rsrca srca ina 2k
+rsrcb srcb inb 2k
+* last array stage, straight, and the arbiter's own buffers
+xlast ina inb outa outb vss vdd vss stage
+xisolatea outa a vdd vss isobuf
+xisolateb outb b vdd vss isobuf
 xdut a b q1 q2 vdd vss arbiter
 * controller buffers on the array outputs and the arbiter outputs
 xosca osca outa vddd vss sg13g2_buf_1
@@ -674,7 +669,9 @@ def arbiter_deck(runner, header, copies, brackets, rounds, scale, first_copy=0):
     first = 0.15e-9
     settle = 1.1e-9 * scale
     down = first + settle + 0.1e-9 * scale
-    second = down + 0.6e-9 * scale
+    # The isolation buffers fall slowly, since their pull-up into the middle node is weak (about
+    # 0.55 ns at tt, longer at ss_cold), so the second edge waits for them.
+    second = down + {"ss": 1.8e-9}.get(runner.setting.process, 1.2e-9) * scale
     stop = second + settle + 0.05e-9
     ramp_a = f"{ramp(first, RAMP)} - {ramp(down, RAMP)} + {ramp(second, RAMP)}"
     ramp_b = (f"{ramp(f'{first:.6g} + v(plus) * 1e-12', RAMP)} - {ramp(down, RAMP)} + "
@@ -786,6 +783,8 @@ def rounds_for(width):
 
 # 5. Jitter
 
+# The stage's switch and buffers sit here as their schematic cells. The drawn stage has the
+# same devices and its extraction adds only capacitance, which no noise source sees.
 NOISE_COPIES = """\
 * loop gate with launch high, driven on its feedback input
 vnzgatea nzgate_fba vss 0
@@ -1051,11 +1050,14 @@ def bench(setting):
     own_conditions = conditions(setting)
     elements_run = [parallel.start("stage", "stage", stage_deck(runner, mismatch, own_conditions)),
                     parallel.start("return", "return", return_deck(runner, mismatch, own_conditions))]
-    # Stage delay over 100 ps sets the time scale of the other decks. They run beside the element
-    # Monte Carlo, so the scale comes from the process, a little above the stage delays of 104 and 169 ps.
+    # The other decks run beside the element Monte Carlo, so their time scales come from the
+    # process. The gain chain's leaves room for eight drawn stages (134 ps each at tt), the
+    # return and three transitions after the return's last edge. The arbiter's is a little
+    # above its own settling at tt.
+    stage_scale = {"ss": 2.8}.get(setting.process, 1.6)
     scale = {"ss": 1.75}.get(setting.process, 1.05)
     gain_run = parallel.start("gain", "gain",
-                              gain_deck(runner, nominal, scale * (len(GAIN_BITS) + 4) * 0.1e-9 + 0.3e-9))
+                              gain_deck(runner, nominal, stage_scale * (len(GAIN_BITS) + 4) * 0.1e-9 + 0.3e-9))
     arbiter_run = parallel.start("arbiter", "arbiter_nominal",
                                  arbiter_deck(runner, nominal, 1, (NOMINAL_BRACKET, NOMINAL_BRACKET),
                                               rounds_for(NOMINAL_BRACKET[1] - NOMINAL_BRACKET[0]), scale))

@@ -83,6 +83,8 @@ xoscb oscb outb vddd vss sg13g2_buf_1
 * Copies of every element for the .noise points. Each copy has its input driven and its node
 * held by a sense source at the levels that the transient shows at one instant of its edge.
 * The sense current's .noise is the white noise current of the element into its node.
+* The stage copies keep the schematic tgswitch and dbuf. The drawn stage has the same devices
+* and its extraction adds only capacitance, which the driven and held nodes take up.
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
@@ -146,8 +148,8 @@ hssecondb nzsense_secondb vss vssecondb 1
 set num_threads=1
 save v(vdd) v(outa) v(outb)
 + v(xcore.ina) v(xcore.inb) v(xcore.fba) v(xcore.fbb)
-+ v(xcore.xsor.a16) v(xcore.xsor.b16) v(xcore.xsor.sa16) v(xcore.xsor.sb16)
-+ v(xcore.xsor.xbufa16.mid) v(xcore.xsor.xbufb16.mid) v(xcore.xsor.a17) v(xcore.xsor.b17)
++ v(xcore.xsor.a16) v(xcore.xsor.b16) v(xcore.xsor.xstage16.sa) v(xcore.xsor.xstage16.sb)
++ v(xcore.xsor.xstage16.xbufa_mid) v(xcore.xsor.xstage16.xbufb_mid) v(xcore.xsor.a17) v(xcore.xsor.b17)
 
 * Three passes. Each stop halts the transient at the end of one pass, so the run ends
 * after pass 3 at every corner. 40 ns is far beyond three passes at ss_cold.
@@ -256,14 +258,14 @@ while k < count
   let k = k + 1
 end
 
-meas tran mid_switch_a_2 when v(xcore.xsor.sa16)=$&half rise=1 td=300p
-meas tran tr_switch_a_2 trig v(xcore.xsor.sa16) val=$&low rise=1 td=300p targ v(xcore.xsor.sa16) val=$&high rise=1 td=300p
-meas tran mid_switch_b_2 when v(xcore.xsor.sb16)=$&half rise=1 td=300p
-meas tran tr_switch_b_2 trig v(xcore.xsor.sb16) val=$&low rise=1 td=300p targ v(xcore.xsor.sb16) val=$&high rise=1 td=300p
-meas tran mid_switch_a_3 when v(xcore.xsor.sa16)=$&half fall=2 td=300p
-meas tran tr_switch_a_3 trig v(xcore.xsor.sa16) val=$&high fall=2 td=300p targ v(xcore.xsor.sa16) val=$&low fall=2 td=300p
-meas tran mid_switch_b_3 when v(xcore.xsor.sb16)=$&half fall=2 td=300p
-meas tran tr_switch_b_3 trig v(xcore.xsor.sb16) val=$&high fall=2 td=300p targ v(xcore.xsor.sb16) val=$&low fall=2 td=300p
+meas tran mid_switch_a_2 when v(xcore.xsor.xstage16.sa)=$&half rise=1 td=300p
+meas tran tr_switch_a_2 trig v(xcore.xsor.xstage16.sa) val=$&low rise=1 td=300p targ v(xcore.xsor.xstage16.sa) val=$&high rise=1 td=300p
+meas tran mid_switch_b_2 when v(xcore.xsor.xstage16.sb)=$&half rise=1 td=300p
+meas tran tr_switch_b_2 trig v(xcore.xsor.xstage16.sb) val=$&low rise=1 td=300p targ v(xcore.xsor.xstage16.sb) val=$&high rise=1 td=300p
+meas tran mid_switch_a_3 when v(xcore.xsor.xstage16.sa)=$&half fall=2 td=300p
+meas tran tr_switch_a_3 trig v(xcore.xsor.xstage16.sa) val=$&high fall=2 td=300p targ v(xcore.xsor.xstage16.sa) val=$&low fall=2 td=300p
+meas tran mid_switch_b_3 when v(xcore.xsor.xstage16.sb)=$&half fall=2 td=300p
+meas tran tr_switch_b_3 trig v(xcore.xsor.xstage16.sb) val=$&high fall=2 td=300p targ v(xcore.xsor.xstage16.sb) val=$&low fall=2 td=300p
 let in_switch_a_2 = vector(count)
 let node_switch_a_2 = vector(count)
 let k = 0
@@ -271,7 +273,7 @@ while k < count
   let at = mid_switch_a_2 + instants[k] * tr_switch_a_2
   meas tran value find v(xcore.xsor.a16) at=$&at
   let in_switch_a_2[k] = value
-  meas tran value find v(xcore.xsor.sa16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sa) at=$&at
   let node_switch_a_2[k] = value
   let k = k + 1
 end
@@ -282,7 +284,7 @@ while k < count
   let at = mid_switch_b_2 + instants[k] * tr_switch_b_2
   meas tran value find v(xcore.xsor.b16) at=$&at
   let in_switch_b_2[k] = value
-  meas tran value find v(xcore.xsor.sb16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sb) at=$&at
   let node_switch_b_2[k] = value
   let k = k + 1
 end
@@ -293,7 +295,7 @@ while k < count
   let at = mid_switch_a_3 + instants[k] * tr_switch_a_3
   meas tran value find v(xcore.xsor.a16) at=$&at
   let in_switch_a_3[k] = value
-  meas tran value find v(xcore.xsor.sa16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sa) at=$&at
   let node_switch_a_3[k] = value
   let k = k + 1
 end
@@ -304,27 +306,27 @@ while k < count
   let at = mid_switch_b_3 + instants[k] * tr_switch_b_3
   meas tran value find v(xcore.xsor.b16) at=$&at
   let in_switch_b_3[k] = value
-  meas tran value find v(xcore.xsor.sb16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sb) at=$&at
   let node_switch_b_3[k] = value
   let k = k + 1
 end
 
-meas tran mid_first_a_2 when v(xcore.xsor.xbufa16.mid)=$&half fall=1 td=300p
-meas tran tr_first_a_2 trig v(xcore.xsor.xbufa16.mid) val=$&high fall=1 td=300p targ v(xcore.xsor.xbufa16.mid) val=$&low fall=1 td=300p
-meas tran mid_first_b_2 when v(xcore.xsor.xbufb16.mid)=$&half fall=1 td=300p
-meas tran tr_first_b_2 trig v(xcore.xsor.xbufb16.mid) val=$&high fall=1 td=300p targ v(xcore.xsor.xbufb16.mid) val=$&low fall=1 td=300p
-meas tran mid_first_a_3 when v(xcore.xsor.xbufa16.mid)=$&half rise=2 td=300p
-meas tran tr_first_a_3 trig v(xcore.xsor.xbufa16.mid) val=$&low rise=2 td=300p targ v(xcore.xsor.xbufa16.mid) val=$&high rise=2 td=300p
-meas tran mid_first_b_3 when v(xcore.xsor.xbufb16.mid)=$&half rise=2 td=300p
-meas tran tr_first_b_3 trig v(xcore.xsor.xbufb16.mid) val=$&low rise=2 td=300p targ v(xcore.xsor.xbufb16.mid) val=$&high rise=2 td=300p
+meas tran mid_first_a_2 when v(xcore.xsor.xstage16.xbufa_mid)=$&half fall=1 td=300p
+meas tran tr_first_a_2 trig v(xcore.xsor.xstage16.xbufa_mid) val=$&high fall=1 td=300p targ v(xcore.xsor.xstage16.xbufa_mid) val=$&low fall=1 td=300p
+meas tran mid_first_b_2 when v(xcore.xsor.xstage16.xbufb_mid)=$&half fall=1 td=300p
+meas tran tr_first_b_2 trig v(xcore.xsor.xstage16.xbufb_mid) val=$&high fall=1 td=300p targ v(xcore.xsor.xstage16.xbufb_mid) val=$&low fall=1 td=300p
+meas tran mid_first_a_3 when v(xcore.xsor.xstage16.xbufa_mid)=$&half rise=2 td=300p
+meas tran tr_first_a_3 trig v(xcore.xsor.xstage16.xbufa_mid) val=$&low rise=2 td=300p targ v(xcore.xsor.xstage16.xbufa_mid) val=$&high rise=2 td=300p
+meas tran mid_first_b_3 when v(xcore.xsor.xstage16.xbufb_mid)=$&half rise=2 td=300p
+meas tran tr_first_b_3 trig v(xcore.xsor.xstage16.xbufb_mid) val=$&low rise=2 td=300p targ v(xcore.xsor.xstage16.xbufb_mid) val=$&high rise=2 td=300p
 let in_first_a_2 = vector(count)
 let node_first_a_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_first_a_2 + instants[k] * tr_first_a_2
-  meas tran value find v(xcore.xsor.sa16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sa) at=$&at
   let in_first_a_2[k] = value
-  meas tran value find v(xcore.xsor.xbufa16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufa_mid) at=$&at
   let node_first_a_2[k] = value
   let k = k + 1
 end
@@ -333,9 +335,9 @@ let node_first_b_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_first_b_2 + instants[k] * tr_first_b_2
-  meas tran value find v(xcore.xsor.sb16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sb) at=$&at
   let in_first_b_2[k] = value
-  meas tran value find v(xcore.xsor.xbufb16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufb_mid) at=$&at
   let node_first_b_2[k] = value
   let k = k + 1
 end
@@ -344,9 +346,9 @@ let node_first_a_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_first_a_3 + instants[k] * tr_first_a_3
-  meas tran value find v(xcore.xsor.sa16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sa) at=$&at
   let in_first_a_3[k] = value
-  meas tran value find v(xcore.xsor.xbufa16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufa_mid) at=$&at
   let node_first_a_3[k] = value
   let k = k + 1
 end
@@ -355,9 +357,9 @@ let node_first_b_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_first_b_3 + instants[k] * tr_first_b_3
-  meas tran value find v(xcore.xsor.sb16) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.sb) at=$&at
   let in_first_b_3[k] = value
-  meas tran value find v(xcore.xsor.xbufb16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufb_mid) at=$&at
   let node_first_b_3[k] = value
   let k = k + 1
 end
@@ -375,7 +377,7 @@ let node_second_a_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_second_a_2 + instants[k] * tr_second_a_2
-  meas tran value find v(xcore.xsor.xbufa16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufa_mid) at=$&at
   let in_second_a_2[k] = value
   meas tran value find v(xcore.xsor.a17) at=$&at
   let node_second_a_2[k] = value
@@ -386,7 +388,7 @@ let node_second_b_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_second_b_2 + instants[k] * tr_second_b_2
-  meas tran value find v(xcore.xsor.xbufb16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufb_mid) at=$&at
   let in_second_b_2[k] = value
   meas tran value find v(xcore.xsor.b17) at=$&at
   let node_second_b_2[k] = value
@@ -397,7 +399,7 @@ let node_second_a_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_second_a_3 + instants[k] * tr_second_a_3
-  meas tran value find v(xcore.xsor.xbufa16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufa_mid) at=$&at
   let in_second_a_3[k] = value
   meas tran value find v(xcore.xsor.a17) at=$&at
   let node_second_a_3[k] = value
@@ -408,7 +410,7 @@ let node_second_b_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_second_b_3 + instants[k] * tr_second_b_3
-  meas tran value find v(xcore.xsor.xbufb16.mid) at=$&at
+  meas tran value find v(xcore.xsor.xstage16.xbufb_mid) at=$&at
   let in_second_b_3[k] = value
   meas tran value find v(xcore.xsor.b17) at=$&at
   let node_second_b_3[k] = value

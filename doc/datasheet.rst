@@ -12,12 +12,13 @@ code-offset key store with a repetition code inside a BCH code (Key store, below
 
 ::
 
-             launch (one sg13g2_buf_8)              c[31:0]
-  puf_ctrl ───────────► loopgate ──ina/inb──► 32 x (tgswitch, dbuf) ──outa/outb──┬──► dbuf ──► arbiter ──q1,q2──► puf_ctrl
-    ▲  ▲                   ▲                                                      │
-    │  └── par ──────────┐ └──fba/fbb── tgswitch (sel = par) ◄────────────────────┤
-    │                    └─────────────────────────────────────────────────────────┘
-    └──────────────────── osc (outa through a kit buffer, outb loaded alike) ◄─────┘
+             launch (one sg13g2_buf_8)          c[31:0]
+  puf_ctrl ───────────► loopgate ──ina/inb──► 32 x stage ──outa/outb──┬──► isobuf ──► arbiter ──q1,q2──► puf_ctrl
+    ▲  ▲                   ▲               (drawn: tgswitch,          │
+    │  │                   │                dbuf on each path)        │
+    │  └── par ──────────┐ └──fba/fbb── tgswitch (sel = par) ◄────────┤
+    │                    └────────────────────────────────────────────┘
+    └──────────────────── osc (outa through a kit buffer, outb loaded alike) ◄┘
 
 Ports
 -----
@@ -236,6 +237,38 @@ Curves
 
    Drawn loop gate, 15.8 um2 (``make pictures``).
 
+.. figure:: stage_layout.png
+
+   Drawn stage, 77.0 um by 17.6 um (1355 um2 at its pitch), with the switch on the axis, path a's
+   buffer and gate-net capacitors on the left and path b's mirrored on the right
+   (``make pictures``).
+
+Floorplan
+---------
+
+The stage is drawn by ``layout/stage.tcl`` with its four 17 um cap_cmim gate-net capacitors,
+two on each side of the axis. Thirty-two stages abut into two half-columns of sixteen, each
+16 x 17.6 um = 282 um tall and 77 um wide, folded so that the array ends beside the loop gate.
+The two half-columns stand 80 um apart, so the turn at the top is 80 um of Metal3 on each path
+(11.2 fF) and the return from the parity switch to the loop gate about 90 um (12.6 fF on each
+of fba and fbb). Those two loads are figured from the stage's drawn width and pitch and stand in
+``spice/core.spice`` and ``spice/sor.py``, since the core itself is not drawn.
+
+=====================================  ==============================================
+Block                                  Area
+=====================================  ==============================================
+stage                                  1355 um2 at its pitch (77.0 by 17.6 um)
+switch array, 32 stages                43,400 um2 (two half-columns of 77 by 282 um)
+arbiter                                536 um2 (58.3 by 9.2 um)
+loop gate                              15.8 um2 (3.4 by 4.65 um)
+core floorplan                         about 49,000 um2 (157 by 312 um)
+=====================================  ==============================================
+
+The core floorplan puts the end block in a strip of 30 um under the two half-columns. The parity
+switch takes one stage slot there (it is the same switch with its four capacitors, not drawn
+on its own yet), and the arbiter, the isolation buffers and the loop gate take a row of 9.2 um
+beside it.
+
 What the port changes
 ---------------------
 
@@ -244,7 +277,9 @@ Functions", Section 3.3) used eight switches with two buffers each. We use 32 st
 buffer each, because the PUF needs a 32-bit challenge, and one dbuf (1.0 um and 1.48 um nMOS,
 1.12 um and 2.24 um pMOS) is as wide as the 150 ns latency budget at ss_cold allowed with
 N_max = 10. A wider buffer adds load to the switch and time to every pass. N_max is now 6, for
-the bit-error rate, which leaves latency room that the drawn stage's wire loads will take.
+the bit-error rate. The drawn stage's extracted loads take 134 ps a stage at tt in place of 97 ps,
+and the latency at N_max reads 119.5 ns at ss_cold against 150 ns (latency bench,
+``signoff sim signoff/atrloopkey.toml latency --corner ss_cold``, extracted stage).
 
 The arbiter's master-latch NAND pull-downs are widened (2.0 um in the data NAND and 3.9 um in
 the clock NAND) and its input inverters are 0.26 um long with 2.0 um nMOS. These widths set the

@@ -7,9 +7,7 @@ three cases (R1 to R3). Nothing in either was simulated. A second round (13 to 2
 first whole loop, whose sign-off run showed that the two rings lock, and the plan's change for
 it. A third round (22 to 35) read the built loop, its model and its figures, and then the plan
 that followed from it. The table keeps each failing case, the fix that the design carries, and
-the run or test that covers it now. Findings 26, 33 and 34 concern the drawn stage and the
-decision point at the path ends, which come with the next piece of work, so their fixes are not
-built yet and they stand in ``signoff/pending``.
+the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -214,16 +212,21 @@ built yet and they stand in ``signoff/pending``.
      - The decision point was measured behind the isolation buffers, where their mismatch does
        not show.
      - serious
-     - The arbiter bench prints the decision point and half-width at outa and outb beside its
-       row, and the model's arbiter copies (32 of them) are read there. The row moves to outa
-       and outb together with buffers sized to meet it there.
-     - ``benches/arbiter.sp`` (decision_point_ends_ps), ``benches/model.py``
-       (decision_point_sigma_ps), and ``signoff/pending`` for the move.
+     - The arbiter bench and the model's 32 arbiter copies read the decision point at outa and
+       outb, behind the drawn last stage, and the isolation buffers are a cell of their own
+       (``isobuf``). Three attempts at its size brought the sigma from 3.41 to 1.60 ps with a
+       schematic last stage, and with the drawn last stage driving outa it reads 1.28 ps
+       (``doc/failures.rst``, Decision point at the ends of the paths).
+     - ``benches/arbiter.sp`` (decision_point_sigma, with the figure at a and b printed beside
+       it), ``benches/model.py`` (decision_point_sigma_ps).
    * - 26
      - The wire load of sor.py does not fit a stage that carries four 17 um capacitors.
      - serious
-     - The stage is drawn and its extraction replaces the wire loads.
-     - Not built yet (``signoff/pending``).
+     - The stage is drawn (``layout/stage.tcl``, 17.6 um pitch, 77.0 um wide) and every bench
+       simulates its extraction in place of the wire loads. One stage takes 134 ps at tt
+       extracted, against 97 ps on the schematic with the old loads.
+     - ``signoff/stage.toml`` (DRC, LVS, its own skew-gain row and the layout fault),
+       the latency bench at ss_cold (latency_max_count).
    * - 27
      - The agreement predicted at g = 1 and the documents understated its dosc miss.
      - serious
@@ -270,14 +273,16 @@ built yet and they stand in ``signoff/pending``.
    * - 33
      - A straight column of drawn stages leaves a long return wire behind the parity switch.
      - serious
-     - Two folded half-columns of sixteen, with the return loads from the drawn pitch.
-     - Not built yet (``signoff/pending``).
+     - Two folded half-columns of sixteen, with the turn (80 um, 11.2 fF on each path) and the
+       return (90 um, 12.6 fF on each of fba and fbb) figured from the drawn stage's width and
+       pitch. The core itself is not drawn, so these two loads are Metal3 arithmetic.
+     - ``spice/sor.py``, ``spice/core.spice``, the latency and gain benches.
    * - 34
      - Moving the decision point before the buffers are resized would leave a met row unmet.
      - serious
-     - The row keeps its reference at a and b until the buffers meet it at outa and outb, and
-       the figure at outa and outb is printed beside it meanwhile.
-     - ``benches/arbiter.sp`` (decision_point_ends_ps), ``signoff/pending``.
+     - The row moved to outa and outb in the same change as the resized buffers and the drawn
+       last stage that drives them, so it never stood unmet in between.
+     - ``benches/arbiter.sp`` (decision_point_sigma).
    * - 35
      - The static offset could be summed in power over the instants of an edge and still pass
        its tests.

@@ -188,6 +188,111 @@ inverter with a heavy nMOS (2.0 um by 0.26 um, pMOS 0.6 um by 0.26 um) and wider
 brought it to 1.25 ps over the same seeds (schematic). About 0.5 to 0.8 ps of that comes from the
 driving dbufs and loads, which change the edge shape of a against b.
 
+Decision point at the ends of the paths
+---------------------------------------
+
+Taken at outa and outb, where the two paths end, the decision point read 3.41 ps over the arbiter
+bench's 30 tt samples in the CI sign-off run of 9bb5b27, against 1.23 ps at the arbiter's own
+inputs. The isolation buffers were plain dbufs of minimum size, and their mismatch and the slope
+of outa into them added about 3.2 ps. Each attempt below replaced them by a buffer of its own
+(``isobuf``), ran the arbiter bench at tt with the same seeds and read the sigma at outa and outb
+(schematic buffers, extracted arbiter), some of them on the first 26 or 27 samples only.
+
+==========================================================  =========
+Buffer (first pMOS/nMOS, second pMOS/nMOS, W/L in um)       Sigma
+==========================================================  =========
+dbuf, the baseline                                          3.41
+1. widened at minimum length, 8/1.12 and 8/1.0              1.73
+1. widened at minimum length, 12 um                         1.71
+1. 6/2.24 and 9/1.48                                        1.75
+2. L = 0.26 um, 1.0/8.0 and 8.0/1.0                         1.60
+2. L = 0.4 um                                               1.70
+2. L = 0.6 um, W = 12 um                                    1.83
+3. trip point balanced, two sizings                         2.05, 2.29
+3. stronger second inverter, two sizings                    1.8, 1.8
+==========================================================  =========
+
+In those runs the last stage was a schematic dbuf fed straight through 2 kohm. The difference
+between the figure at outa and outb and the one at a and b stayed at 1.0 to 1.1 ps for every size
+tried, and with 1 kohm sources in place of the last stage the figure fell to 1.24 ps, so about
+0.55 ps came from the slope of outa and not from the buffers. The product carries the best buffer
+(pMOS 1.0 um and nMOS 8.0 um into the middle node, pMOS 8.0 um and nMOS 1.0 um out, all at
+0.26 um). Once the bench drove outa and outb through the drawn last stage, as the core does (its
+switch in front of the buffer and its extracted wiring on outa), the same buffer read 1.28 ps at
+outa and outb and 1.03 ps at a and b over the 30 tt samples (``signoff sim
+signoff/atrloopkey.toml arbiter --corner tt --samples 30``), so the row is met there. The model
+bench's 32 arbiter copies, the same circuit without the parity switch and the loop gate on outa,
+read 1.57 ps at tt (``signoff sim signoff/atrloopkey.toml model --corner tt``), which the model
+carries into its rates.
+
+The buffer passes a rising edge quickly and a falling one slowly, about 0.55 ns at tt. The
+arbiter decides on rising edges only and the next rising edge at its inputs comes a whole
+oscillation later, so the slow fall costs no latency. The model bench's arbiter deck had left
+only 0.6 ns between the falling and the second rising edge and read no decision at all at tt,
+so the gap is now 1.26 ns at tt and ff_hot and 3.15 ns at ss_cold. Its 32 mismatch copies now
+carry the drawn last stage in front of the buffers, whose mismatch moves the skew at outa and
+outb by up to about 10 ps from the applied one. At ss_cold one copy's bracket of 15 ps about the
+nominal edge then ended 3 ps outside that copy's edge, where the latch took over 1.2 ns to
+settle, and the bench stopped. The brackets are now 25 ps about the nominal edges, in the same
+nine rounds of bisection.
+
+Stage drawn with its capacitors
+-------------------------------
+
+The stage (switch, four 17 um gate-net capacitors, a buffer on each path) is drawn by
+``layout/stage.tcl`` at a pitch of 17.6 um and a width of 77.0 um. Extracted, one stage takes
+134 ps at tt where its schematic with the old wire loads took 97 ps. The extraction puts 3.96 fF
+on each input, 3.0 fF on each switch output, 2.6 fF on each output and 13.4 and 14.7 fF of
+wiring on the select nets, which is the load that the wire capacitors of ``spice/sor.py`` had
+left out.
+
+Magic extracts coupling between wires up to 8 um apart, so the first drawing, with path a's and
+path b's inputs on neighbouring Metal2 tracks where they cross, gave a skew gain through eight
+stages outside 0.99 to 1.01. The two crossings now run on tracks of their own with alike
+neighbours, and a supply line runs between the two paths where they lie side by side. The
+stage's own row then read 1.0034 at tt, 0.9985 at ss_cold and 1.0040 at ff_hot
+(``signoff run signoff/stage.toml``, extracted). With one gate-net capacitor left out, the
+planted layout fault, it reads 0.949 at ss_cold, so that row mostly tests how evenly the two
+paths couple, as the select nets of one path are the neighbours of the other path's wires.
+
+Skew gain of the drawn core
+---------------------------
+
+With the drawn stage the gain bench misses both of its rows. The largest gain per pass reads
+1.0328 at tt and 1.0365 at ff_hot and the smallest 0.9654 at ss_cold (``signoff sim
+signoff/atrloopkey.toml gain --corner C``, extracted stage, gains of each pass and case):
+
+========  ===============  ===============  ===============  ===============
+Corner    +5 ps, pass 1    -5 ps, pass 1    +20 ps, pass 1   -20 ps, pass 1
+========  ===============  ===============  ===============  ===============
+tt        1.0328           1.0069           1.0148           1.0075
+ss_cold   1.0203           0.9771           1.0043           0.9910
+ff_hot    1.0365           1.0179           1.0272           1.0223
+========  ===============  ===============  ===============  ===============
+
+Two things add up. The cases of opposite sign differ, which a gain does not do, so the drawn
+nominal core has an offset of about 0.05 ps a pass at tt and ff_hot and 0.1 ps at ss_cold. On a
+5 ps skew that is 1 to 2 %, and the row takes every case alone. The mean of a pair, the gain
+itself, is 1.01 to 1.03 at tt and ff_hot, about 1.3 to 1.6 % above the schematic array's, and the
+stage's own row accounts for that (1.0034 at tt and 1.0040 at ff_hot over eight stages, so 1.3
+and 1.6 % over 32). The paths of the stage are mirror images, but the two inputs cross the axis
+on tracks of their own at different heights, which is where the offset can come from. The
+levers are the stage's crossing (equal tracks for both inputs) and its coupling between the
+paths, and both mean a new drawing, new extraction and new chain tables. No attempt has been
+made yet, and both rows stand in ``signoff/pending`` with these figures.
+
+Switch fault once the stage is drawn
+------------------------------------
+
+The planted switch fault (outb's gates on outa's gate nets) was caught by the flag rate while the
+array was simulated from the switch schematic. With the stage drawn, the array comes from the
+stage's extraction, so the patched schematic reaches only the parity switch, and the drawn stage
+no longer matches its schematic. Its extraction then names the nets by position, and the model
+bench on the patched copy stopped on a missing net (``signoff sim signoff/atrloopkey.toml model
+--corner tt`` in a patched copy), which is a crash and no catch. The fault is now judged by the
+stage's LVS in ``signoff/stage.toml``, which is where a designer's edit of the switch schematic
+apart from the drawn stage shows.
+
 Arbiter bench
 -------------
 

@@ -13,13 +13,14 @@ xparity outa outb fba fbb par vdd vss tgswitch
 * decision
 * The arbiter hangs on buffers of its own, because its latches kick their inputs when they
 * resolve and, on outa and outb, that pushes a late rising edge further back.
-xisolatea outa arbiter_a vdd vss dbuf
-xisolateb outb arbiter_b vdd vss dbuf
+xisolatea outa arbiter_a vdd vss isobuf
+xisolateb outb arbiter_b vdd vss isobuf
 xarbiter arbiter_a arbiter_b q1 q2 vdd vss arbiter
 
-* Wire loads of the array routes until the array is drawn. The array is folded so that its end
-* lies beside the loop gate, which leaves about 25 um from the parity switch to the gate
-* (5 fF). The loop gate and the arbiter come with their extracted wiring.
-cfba fba vss 5f
-cfbb fbb vss 5f
+* Return route. The two half-columns are folded so that the last stage ends beside the loop
+* gate, 80 um across (one column of 77 um drawn stages) and 10 um down to the gate, about 90 um
+* of Metal3 at 0.14 fF/um on each of fba and fbb. The loop gate, the stages and the arbiter
+* come with their extracted wiring.
+cfba fba vss 12.6f
+cfbb fbb vss 12.6f
 .ends core

@@ -94,10 +94,10 @@ def test_voltage_beyond_supply_refused():
         deadzone.dead_zone([-10.0, 0.0, 10.0], [0.0, 0.0, 1.2], [1.2, 0.0, 0.0], supply=0.9)
 
 
-def run_post(tmp_path, case, ends=None):
+def run_post(tmp_path, case, inputs=None):
     (tmp_path / "arbiter_trials.csv").write_text((CASES / case).read_text())
-    if ends is not False:
-        (tmp_path / "arbiter_trials_ends.csv").write_text((CASES / (ends or case)).read_text())
+    if inputs is not False:
+        (tmp_path / "arbiter_trials_inputs.csv").write_text((CASES / (inputs or case)).read_text())
     return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
 
@@ -116,7 +116,7 @@ def test_post_fails_on_garbled_trials(tmp_path):
     assert "dead_zone_ps" not in done.stdout
 
 
-def test_post_needs_the_trials_at_the_path_ends(tmp_path):
-    done = run_post(tmp_path, "deadzone_volts.csv", ends=False)
+def test_post_needs_the_trials_at_the_arbiter_inputs(tmp_path):
+    done = run_post(tmp_path, "deadzone_volts.csv", inputs=False)
     assert done.returncode == 1
-    assert "arbiter_trials_ends.csv" in done.stderr
+    assert "arbiter_trials_inputs.csv" in done.stderr

@@ -191,7 +191,7 @@ def test_cells_digest_matches_signoff_copy():
     import chain
 
     others = "".join(f".subckt {cell} a b\nXM1 a b a a sg13_lv_nmos w=1u l=0.13u\n.ends {cell}\n"
-                     for cell in ("loopgate", "arbiter", "tgswitch"))
+                     for cell in ("loopgate", "arbiter", "tgswitch", "stage", "isobuf"))
     xschem = ("** sch_path: /work/main/cells/dbuf.sch\n.subckt dbuf in out vdd vss\n*.PININFO in:I out:O vdd:B vss:B\n"
               "XM1 mid in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n.ends\n")
     copy = ".subckt dbuf in out vdd vss\nXM1 mid in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n.ends dbuf\n"

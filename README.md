@@ -11,12 +11,13 @@ bit that never decides. The response bits and their flags feed a code-offset key
 repetition code inside a BCH code, which `model/atrloopkey/keystore.py` sizes and implements.
 
 ```
-            launch (one sg13g2_buf_8)            c[31:0]
- puf_ctrl ───────────► loopgate ──ina/inb──► 32 x (tgswitch, dbuf on each path) ──outa/outb──┬──► dbuf ──► arbiter ──q1,q2──► puf_ctrl
-   ▲  ▲                   ▲                                                                     │   (one on each path)
-   │  └── par ──────────┐ └──────fba/fbb────────── tgswitch (sel = par) ◄──────────────────────┤
-   │                    └─────────────────────────────────────────────────────────────────────►│
-   └───────────────────────────────── osc (outa through a kit buffer, outb loaded alike) ◄─────┘
+            launch (one sg13g2_buf_8)          c[31:0]
+ puf_ctrl ───────────► loopgate ──ina/inb──► 32 x stage ──outa/outb──┬──► isobuf ──► arbiter ──q1,q2──► puf_ctrl
+   ▲  ▲                   ▲               (drawn: tgswitch,          │   (one on each path)
+   │  │                   │                dbuf on each path)        │
+   │  └── par ──────────┐ └──fba/fbb── tgswitch (sel = par) ◄────────┤
+   │                    └───────────────────────────────────────────►│
+   └──────────────── osc (outa through a kit buffer, outb loaded alike) ◄┘
 ```
 
 The two paths must stay independent, or the rings pull each other into step and the eye never
@@ -120,20 +121,21 @@ takes 57 to 91 us. `doc/datasheet.rst` gives the sizing and its bound.
 `make population` runs eight instances by sixteen random challenges at ss_cold through the
 calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the datasheet.
 
-Four planted faults are patches that the sign-off applies to a copy. Each must fail its row.
+Five planted faults are patches that the sign-off applies to a copy. Each must fail its row.
 
 | Patch | Kind | Fault | Row that catches it |
 |---|---|---|---|
 | tests/faults/arbiter_race_pulldown_narrow.patch | circuit, drawn arbiter | race-latch clock pull-down drawn 1.3 um narrow | dead_zone (signoff/arbiter.toml) |
-| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | flag_rate, 16.1 to 24.8 % at every corner |
+| tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | LVS of the drawn stage (signoff/stage.toml), which holds the switch as it should be |
+| tests/faults/stage_capacitor_left_out.patch | layout | the stage's capacitor on selb_b left out | stage_skew_gain (signoff/stage.toml), 0.949 at ss_cold |
 | tests/faults/loopgate_no_substrate_tie.patch | layout | substrate tie of the loop gate left out | LU.b of the rule script (signoff/loopgate.toml) |
 | tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at N_min | logic_bench |
 
 The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
-transient. A seeded transient run of a short chain agreed with it within 0.87 to 1.10 on an
-earlier sizing of the switch (`doc/jitter_check.rst` names the cells), and has not been repeated
-on the final one. The corner crossings are in `doc/crossings.rst`, the design failures
+transient. A seeded transient run of a short chain of drawn stages read 0.76 to 1.02 of the
+estimate (0.77 and 0.76 at tt, 0.92 and 1.00 at ss_cold, 1.01 and 1.02 at ff_hot, one seed each,
+`doc/jitter_check.rst`). The same check at tt with seeds 2, 3 and 4, run apart from the document, read 0.96 to 1.08. The corner crossings are in `doc/crossings.rst`, the design failures
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
@@ -176,12 +178,12 @@ pictures` (the layout plots in `doc/`).
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics and symbols (tgswitch, dbuf, arbiter, loopgate) |
-| layout/ | Magic scripts of the drawn arbiter and loop gate, the rule script and the plot script |
-| spice/ | SPICE levels above the cells: sor (typed out by sor.py), core, and the controller boundary ctrl |
+| cells/ | leaf cells as xschem schematics and symbols (tgswitch, dbuf, isobuf, arbiter, loopgate) |
+| layout/ | Magic scripts of the drawn stage, arbiter and loop gate, the rule script and the plot script |
+| spice/ | SPICE levels above the cells: stage (the drawn stage's schematic), sor (typed out by sor.py), core, and the controller boundary ctrl |
 | rtl/ | puf_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and scripts that signoff runs, and their generators |
 | model/ | Python package: dead-zone extractor, jitter and static-noise arithmetic, the additive delay and phase model, error and flag rates against a noisy enrolment, the key store's code |
 | tests/ | pytest tests, logic benches (tests/rtl), inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | configurations (atrloopkey, arbiter, loopgate, crossings, population), locked limits and the pending list |
+| signoff/ | configurations (atrloopkey, stage, arbiter, loopgate, crossings, population), locked limits and the pending list |
 | doc/ | datasheet and its plots (plots.py), design review, design failures, population run, crossings, jitter check |
