@@ -117,11 +117,16 @@ jitter-check: all
 	python3 benches/jitter_check.py --cells $(JITTER_CELLS) $(JITTER_CORNERS)
 	python3 benches/jitter_check.py --cells $(JITTER_CELLS) --document $(JITTER_CORNERS)
 
-# each block's shortest bench at the corner crossings, outside CI, about 40 minutes on 4 cores
-# The table is written even when a row misses there, and make then fails with signoff's status.
+# Each block's shortest bench at the corner crossings, then the gain at a 1 ps step, outside
+# CI, about 20 minutes on 4 cores and then 25 to 40 minutes of one core for each crossing. The
+# table is written even when a row misses there, and make then fails with signoff's status.
 crossings: all
 	signoff sim signoff/crossings.toml arbiter loopgate gain --samples 0 -j 4 --out build/crossings; \
-	status=$$?; python3 benches/crossings.py build/crossings/spec/values.csv && exit $$status
+	status=$$?; \
+	signoff sim signoff/crossings.toml gain_fine --samples 0 -j 4 --out build/crossings_fine; \
+	fine=$$?; \
+	python3 benches/crossings.py build/crossings/spec/values.csv build/crossings_fine/spec/values.csv \
+	  && exit $$((status || fine))
 
 test: all
 	python3 -m pytest -q tests

@@ -90,8 +90,9 @@ foreach skew_ps 1 -1 5 -5 20 -20
   reset
   delete all
 
-  * Four passes, each stop at the end of one. A 4 ps step reads the gains within 0.005 of
-  * a 1 ps step at tt, and a 10 ps step is off by 0.04.
+  * Four passes, each stop at the end of one. On the schematic array a 4 ps step read the
+  * gains within 0.005 of a 1 ps step at tt and a 10 ps step was off by 0.04. On the drawn
+  * stage the 1 ps runs of the corner crossings differ from it by up to 0.012.
   stop when v(outa) lt 0.3
   tran 4p 40n uic
   let pass_end = time[length(time) - 1]

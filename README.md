@@ -170,8 +170,8 @@ latches from a rail at launch, the share of cases that decide after N_min and th
 of the passes over the agreement. It ends with the verdict of each loop row on the two samples.
 The same bench runs in CI on three samples at every corner. `make loop` is the same bench at tt on two samples. In the CI run of 9bb5b27 the tt samples met every loop row but model_agreement (one sample 2 passes over) and loop_late (no tt case decided after N_min), both listed in `signoff/pending`, so `signoff sim` and `make` end with an error there when those rows miss.
 
-Other targets run outside CI: `make population` (about 1.5 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings, about 40 minutes on 4
-cores), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
+Other targets run outside CI: `make population` (about 1.5 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings and their gain at a 1 ps step, about 20 minutes on 4
+cores and then 25 to 40 minutes of one core for each crossing), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
 pictures` (the layout plots in `doc/`).
 
 ## Layout of the repository
