@@ -51,7 +51,7 @@ start to launch                                   one clk cycle, the challenge s
 shortest loop oscillation (osc period)            4.7 ns at ff_hot
 first read                                        after oscillation N_min = 4
 flag                                              no decision by oscillation N_max = 6
-start to done at N_max                            94.5 ns at ss_cold (limit 150 ns)
+start to done at N_max                            119.5 ns at ss_cold (limit 150 ns)
 controller timing, stock flow, 5 % derate         setup slack 0.394 ns, hold slack 0.098 ns
                                                   (slow Liberty corner)
 ================================================  ==========================================
@@ -82,43 +82,45 @@ The phase after n oscillations is
     phi(n) = g^(2n) s + (dosc / 2) (1 - g^(2n)) / (1 - g)
 
 with the launch offset s and the skew gain per pass g, which is s + n dosc at g = 1. The
-between-path jitter adds a random walk of about 1.3 ps a pass at tt.
+between-path jitter adds a random walk of about 1.4 ps a pass at tt.
 
 Results
 -------
 
-Sources are the schematic array (switches and buffers from their xschem schematics, the
-controller boundary in SPICE, the controller through d_cosim) with the arbiter and the loop gate
-from their extracted layouts (capacitance only), or the statistical model fed by those
-simulations. Every figure is from the CI sign-off run of 9bb5b27 on a clean clone.
+Sources are the array of 32 drawn stages, the arbiter and the loop gate from their extracted
+layouts (capacitance only), the parity switch, the isolation buffers and the controller
+boundary from their schematics (the controller through d_cosim), or the statistical model fed
+by those simulations. Every figure is from the CI sign-off run of 847a439 on a clean clone.
 
-=============================  ==============  ==============================  ==========  ============================
-Row                            Limit           Figure                          Source      Conditions
-=============================  ==============  ==============================  ==========  ============================
-Dead-zone half-width           4 to 12 ps      8.08 ps (tt) to 8.51 ps         extracted   tt, ss_cold, ff_hot
-Decision-point sigma           1.5 ps          1.23 ps at a and b (3.41 ps at  extracted   tt, 30 samples
-                                               outa and outb)
-Mismatch over jitter           at least 6      10.08 (tt), 10.33 (ss_cold),    schematic   40 samples a corner, white
-                                               9.64 (ff_hot)                               jitter
-Bit-error rate                 1 %             0.47 % (tt), 0.78 % (ss_cold),  model       noisy enrolment, static
-                                               0.13 % (ff_hot)                             noise, every corner
-Flag rate                      10 %            4.51 % (tt), 2.57 % (ss_cold),  model       as above
-                                               6.33 % (ff_hot)
-Bit-error rate (stretch)       0.1 %           0.78 % at ss_cold, missed       model       as above
-Temperature flips (stretch)    5 %             1.06 %, -40 C against 85 C      model       tt
-Energy per bit                 100 pJ          39.5 pJ from start to done,     schematic   tt, 3 samples
-                                               16.8 pJ from launch
-Latency at N_max               150 ns          94.5 ns                         schematic   ss_cold
-Whole loop, every corner       0 failures      0 of 18 cases                   schematic   3 samples by 2 cases
-Skew gain per pass (own)       0.97 to 1.03    0.975 to 1.025                  schematic   every corner
-Launch offset sigma (own)      2 ps            3.09 ps (tt), 5.18 ps           schematic   40 samples a corner, missed
-                                               (ss_cold), 2.02 ps (ff_hot)
-Cases after N_min (own)        a third         0 (tt), 0.17 (ss_cold), 0.33    schematic   3 samples by 2 cases, missed
-                                               (ff_hot)                                    at tt and ss_cold
-Model agreement                0 passes over   -2 to 2 (tt), -2 to 0           model and   3 samples by 2 cases a
-                               the larger of   (ss_cold), -2 to 2 (ff_hot)     schematic   corner, missed at tt and
-                               15 % and 2                                                  ff_hot
-=============================  ==============  ==============================  ==========  ============================
+===============================  ================  ================================  ============  ==============================
+Row                              Limit             Figure                            Source        Conditions
+===============================  ================  ================================  ============  ==============================
+Dead-zone half-width             4 to 12 ps        8.21 to 9.10 ps (8.32 ps at tt)   extracted     tt, ss_cold, ff_hot
+Decision-point sigma             1.5 ps            1.28 ps at outa and outb (1.03    extracted     tt, 30 samples
+                                                   ps at a and b)
+Mismatch over jitter             at least 6        15.71 (tt), 15.79 (ss_cold),      extracted     40 samples a corner, white
+                                                   16.43 (ff_hot)                                  jitter
+Bit-error rate                   1 %               0.59 % (tt), 1.01 % (ss_cold),    model         noisy enrolment, static
+                                                   0.25 % (ff_hot)                                 noise, missed at ss_cold
+Flag rate                        10 %              3.07 % (tt), 1.68 % (ss_cold),    model         as above
+                                                   4.64 % (ff_hot)
+Bit-error rate (stretch)         0.1 %             1.01 % at ss_cold, missed         model         as above
+Temperature flips (stretch)      5 %               1.58 %, -40 C against 85 C        model         tt
+Energy per bit                   100 pJ            45.1 pJ from start to done        extracted     tt, 3 samples
+Latency at N_max                 150 ns            119.5 ns                          extracted     ss_cold
+Whole loop, every corner         0 failures        0 of 18 cases                     extracted     3 samples by 2 cases
+Skew gain per pass (own)         0.97 to 1.03      0.9654 (ss_cold) to 1.0365        extracted     every corner, missed
+                                                   (ff_hot)
+Launch offset sigma (own)        2 ps              6.72 ps (tt), 11.48 ps            extracted     40 samples a corner, missed
+                                                   (ss_cold), 4.20 ps (ff_hot)
+Cases after N_min (own)          a third           0.17 (tt), 0 (ss_cold), 0.17      extracted     3 samples by 2 cases, missed
+                                                   (ff_hot)
+Model agreement                  0 passes over     0 (tt), -2 to 2 (ss_cold),        model and     3 samples by 2 cases a
+                                 the larger of     -2 to 0 (ff_hot)                  extracted     corner, missed at ss_cold
+                                 15 % and 2
+Stage alone (own)                gain 0.99 to      0.9985 to 1.0040 through eight    extracted     every corner
+                                 1.01 at 20 ps     stages
+===============================  ================  ================================  ============  ==============================
 
 The model draws 256 instances by 256 challenges from the corner's own stage and return Monte
 Carlo (100 stages and 40 return elements with the kit's mismatch sections), its measured skew
@@ -133,34 +135,38 @@ impulse sensitivities, is a random walk of one step a pass. The part below the i
 readout to N_min, integrated per device from the inverse of ten years, stays put for a whole
 readout, so it is a static offset of every element's rising and falling delay. It adds in
 amplitude over the instants of an edge, and the two edges of a device are taken as moving
-together. The static part of dosc reads 1.43 ps (tt), 2.22 ps (ss_cold) and 0.96 ps (ff_hot)
-under a random challenge. Against the white jitter of 1.28, 2.17 and 0.81 ps a pass it is the
+together. The static part of dosc reads 1.65 ps (tt), 2.81 ps (ss_cold) and 1.14 ps (ff_hot)
+under a random challenge. Against the white jitter of 1.37, 2.46 and 0.90 ps a pass it is the
 larger term over a readout, because it grows with n like mismatch.
 
 =======================================  ==============  ==============  ==============
 Model figure (model bench)               tt              ss_cold         ff_hot
 =======================================  ==============  ==============  ==============
-bit-error rate                           0.47 %          0.78 %          0.13 %
-errors, of readouts of unmasked bits     18,766 of 4.01  31,764 of 4.09  5,105 of 3.93
+bit-error rate                           0.59 %          1.01 %          0.25 %
+errors, of readouts of unmasked bits     24,044 of 4.06  41,753 of 4.13  10,067 of 4.00
                                          million         million         million
-95 % bound, bootstrap over instances     0.49 %          0.82 %          0.14 %
-flag rate (95 % bound)                   4.51 (4.62) %   2.57 (2.64) %   6.33 (6.48) %
-bit-error rate without static noise      7.9e-5          7.8e-4          5.1e-7
-bit-error rate against the noise-free    1.9e-6          7.1e-5          0
+95 % bound, bootstrap over instances     0.62 %          1.05 %          0.27 %
+flag rate (95 % bound)                   3.07 (3.15) %   1.68 (1.73) %   4.64 (4.75) %
+bit-error rate without static noise      2.3e-4          1.3e-3          2.5e-6
+bit-error rate against the noise-free    9.5e-6          2.5e-4          0
 outcome, white noise only
-static part of dosc, sigma               1.43 ps         2.22 ps         0.96 ps
-mismatch over jitter, white and static   7.61            8.70            8.06
-(9.44, 10.49, 10.17 on white alone)
-uniformity (sigma over instances)        0.502 (0.089)   0.494 (0.085)   0.504 (0.082)
-uniqueness (sigma over pairs)            0.496 (0.070)   0.494 (0.068)   0.499 (0.072)
-decision-point sigma at outa and outb    2.62 ps         3.90 ps         2.07 ps
+static part of dosc, sigma               1.65 ps         2.81 ps         1.14 ps
+mismatch over jitter, white and static   9.07            10.30           8.84
+(11.55, 12.89, 11.42 on white alone)
+uniformity (sigma over instances)        0.529 (0.091)   0.528 (0.107)   0.522 (0.097)
+uniqueness (sigma over pairs)            0.494 (0.069)   0.494 (0.068)   0.495 (0.071)
+decision-point sigma at outa and outb    2.26 ps         2.96 ps         0.78 ps
 =======================================  ==============  ==============  ==============
 
-N_max is 6. With N_max = 10 the same model read 1.08 % at tt and 1.38 % at ss_cold, because a bit
-whose dosc lies within about 2 ps of zero reads either way from one static state to the next.
-A lower N_max flags such bits instead (``doc/failures.rst``, ``rates_nmax.png``).
+N_max is 6. With N_max = 10 the schematic array's model read 1.08 % at tt and 1.38 % at
+ss_cold, because a bit whose dosc lies within about 2 ps of zero reads either way from one
+static state to the next. A lower N_max flags such bits instead (``doc/failures.rst``,
+``rates_nmax.png``, drawn from the schematic array's parameter files of 9bb5b27). On the drawn
+stage the jitter and static noise of a pass are larger, and the rate at ss_cold is 1.01 %
+against 1 %. The controller takes N_max from 6 to 12, so the next lower N_max needs a change of
+its hold-off first.
 
-The launch offset s misses its own 2 ps row at tt and ss_cold. It holds the loop gate's launch
+The launch offset s misses its own 2 ps row at every corner. It holds the loop gate's launch
 mismatch and the whole parity switch, and it enters every challenge of an instance alike, so
 it moves bits only where dosc is small. The model carries it as measured, and the error and
 flag rates above include it.
@@ -197,17 +203,17 @@ least 0.5 / 65 as well.
 Readout                    Bit wrong or   Challenges  Readout of a key      Key failure     Every bit at
                            flagged                                                          least 0.77 %
 =========================  =============  ==========  ====================  ==============  ================
-tt, -40 C, 1.2 V           3.9 %          1195        67 us                 0 (estimate)    8.1e-15
-tt, 85 C, 1.2 V            3.7 %          1197        68 us                 0 (estimate)    5.7e-15
-ss, -40 C, 1.08 V          6.5 %          1194        91 us                 0 (estimate)    2.6e-10
-ff, 85 C, 1.32 V           5.8 %          1208        57 us                 6.1e-10         8.7e-7
+tt, -40 C, 1.2 V           3.5 %          1179        76 us                 0 (estimate)    1.5e-15
+tt, 85 C, 1.2 V            3.2 %          1179        77 us                 0 (estimate)    1.1e-17
+ss, -40 C, 1.08 V          6.2 %          1174        108 us                0 (estimate)    2.6e-8
+ff, 85 C, 1.32 V           5.5 %          1189        62 us                 0 (estimate)    2.2e-12
 =========================  =============  ==========  ====================  ==============  ================
 
-A key is met at every readout at 1e-9, ff_hot binding with its 6.3 % of flagged readouts. Each
-corner of the model bench also sizes a code of its own (BCH(511,157,51) at tt, repetition 3
-inside two BCH(127,64,10) at ss_cold and two BCH(511,76,83) at ff_hot). The plain BCH(511,76,83)
-would need 1022 bits, but a decoder for 83 errors costs far more than one for 13. The readout
-of a key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1 passes.
+The table is from the CI sign-off run of 847a439. A key is met at every readout at 1e-9 by the
+estimate. With every bit held at 0.77 % at least, ss at -40 C and 1.08 V reads 2.6e-8, the
+bound of a bit never seen wrong in 64 readouts and not a failure that was seen. The code was
+sized on the schematic array's run of 9bb5b27, where ff_hot was binding with 6.1e-10. The
+readout of a key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1 passes.
 
 Curves
 ------
@@ -284,7 +290,7 @@ and the latency at N_max reads 119.5 ns at ss_cold against 150 ns (latency bench
 The arbiter's master-latch NAND pull-downs are widened (2.0 um in the data NAND and 3.9 um in
 the clock NAND) and its input inverters are 0.26 um long with 2.0 um nMOS. These widths set the
 dead-zone half-width near 8.5 ps, between the 4 ps that noise needs and the 12 ps that the
-latency allows, and hold the decision-point sigma to 1.23 ps.
+latency allows, and hold the decision-point sigma at the arbiter's own inputs to about 1.0 ps.
 
 The loop is gated by two NAND gates launched low, so the first pass is a falling edge. Parity
 feedback goes through one more switch of the same cell (sel = challenge parity), so each edge
@@ -296,4 +302,8 @@ that drive outa and the two that drive outb have gate nets of their own, each fr
 local inverters, with about 430 fF of cap_cmim on each of the four nets. With shared gate nets
 the rings pulled each other into step and the eye never opened. The launch net is one net held
 by a sg13g2_buf_8 at the loop gate and carries no capacitor, and the arbiter hangs on a buffer of
-its own on each path.
+its own on each path (isobuf: 1.0 um pMOS and 8.0 um nMOS into its middle node, 8.0 um pMOS
+and 1.0 um nMOS out, all 0.26 um long, which read lower than both minimum length and 0.4 um).
+The strong pull-down and pull-up pass the rising edge that the arbiter decides on quickly,
+while the weak ones let the falling edge take about 0.55 ns at tt, which no decision waits for. With it the
+decision point reads 1.28 ps at outa and outb, the ends of the paths, over 30 tt samples.

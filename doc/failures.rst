@@ -147,6 +147,19 @@ both of the above, loop-gate pMOS wider too     0.47, -4.04, -3.56, 4.16        
 
 None reached 2 ps and none went into the design. The row stays in ``signoff/pending``.
 
+Launch offset with the drawn stage
+----------------------------------
+
+With the drawn stage and the folded array's return route, the sigma of s over 40 samples grew
+from 3.09 to 6.72 ps at tt, from 5.18 to 11.48 ps at ss_cold and from 2.02 to 4.20 ps at ff_hot
+(CI sign-off run of 847a439). The return route is 12.6 fF where it was 5 fF, so the parity
+switch, a schematic tgswitch, drives about two and a half times the wire that it drove, and the
+model bench's return element (parity switch, route and loop gate) reads a delay sigma of
+4.35 ps at tt. That is the likely cause, though no run with the old route on the drawn array
+has tested it. A buffer between the parity switch and the return route, or a drawn
+end block that puts the parity switch beside the loop gate, are the levers. Neither has been
+tried, and the row stays in ``signoff/pending``.
+
 Controller dropped a start that followed done
 ---------------------------------------------
 
@@ -222,8 +235,10 @@ switch in front of the buffer and its extracted wiring on outa), the same buffer
 outa and outb and 1.03 ps at a and b over the 30 tt samples (``signoff sim
 signoff/atrloopkey.toml arbiter --corner tt --samples 30``), so the row is met there. The model
 bench's 32 arbiter copies, the same circuit without the parity switch and the loop gate on outa,
-read 1.57 ps at tt (``signoff sim signoff/atrloopkey.toml model --corner tt``), which the model
-carries into its rates.
+read 1.57 ps at tt with brackets of 15 ps and 2.26 ps with brackets of 25 ps (CI sign-off run of
+847a439), so the narrow brackets had clipped the copies whose edges lay outside them. Why the
+copies read so far above the bench's 30 samples has not been found. The model carries its own
+figure into the rates, and the disagreement stands in ``signoff/pending``.
 
 The buffer passes a rising edge quickly and a falling one slowly, about 0.55 ns at tt. The
 arbiter decides on rising edges only and the next rising edge at its inputs comes a whole
@@ -246,14 +261,12 @@ on each input, 3.0 fF on each switch output, 2.6 fF on each output and 13.4 and 
 wiring on the select nets, which is the load that the wire capacitors of ``spice/sor.py`` had
 left out.
 
-Magic extracts coupling between wires up to 8 um apart, so the first drawing, with path a's and
-path b's inputs on neighbouring Metal2 tracks where they cross, gave a skew gain through eight
-stages outside 0.99 to 1.01. The two crossings now run on tracks of their own with alike
+Magic's extraction couples wires up to 8 um apart (its halo), so the wires of the two paths
+see each other across the axis of the stage. The crossing inputs run on tracks of their own with alike
 neighbours, and a supply line runs between the two paths where they lie side by side. The
-stage's own row then read 1.0034 at tt, 0.9985 at ss_cold and 1.0040 at ff_hot
-(``signoff run signoff/stage.toml``, extracted). With one gate-net capacitor left out, the
-planted layout fault, it reads 0.949 at ss_cold, so that row mostly tests how evenly the two
-paths couple, as the select nets of one path are the neighbours of the other path's wires.
+stage's own row reads 1.0034 at tt, 0.9985 at ss_cold and 1.0040 at ff_hot (``signoff run
+signoff/stage.toml``, extracted), and with one gate-net capacitor left out, the planted layout
+fault, it reads 0.949 at ss_cold.
 
 Skew gain of the drawn core
 ---------------------------

@@ -55,37 +55,45 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The figures below are from the sign-off run of the CI job on commit 9bb5b27 (`signoff run` of
-the three configurations on a clean clone, 8 cores). The switch array, the buffers and the
-controller boundary are simulated from their schematics, and the arbiter and the loop gate from
-their extracted layouts (capacitance only). The model rows are the model bench's figures in the
-same run.
+The figures below are from the sign-off run of the CI job on commit 847a439 (`signoff run` of
+the four configurations on a clean clone, 8 cores). The 32 stages of the switch array, the
+arbiter and the loop gate are simulated from their extracted layouts (capacitance only), and
+the parity switch, the isolation buffers and the controller boundary from their schematics. The
+model rows are the model bench's figures in the same run.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Dead-zone half-width | 4 to 12 ps | 8.08 to 8.51 ps (8.08 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter | met |
-| Decision-point sigma | at most 1.5 ps | 1.23 ps at a and b (3.41 ps at outa and outb, printed beside it) | tt, 30 samples | met at a and b |
-| Single-pass mismatch over jitter | at least 6 | 10.08 (tt), 10.33 (ss_cold), 9.64 (ff_hot) | 40 samples a corner, white jitter | met |
+| Dead-zone half-width | 4 to 12 ps | 8.21 to 9.10 ps (8.32 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter behind the drawn last stage | met |
+| Decision-point sigma | at most 1.5 ps | 1.28 ps at outa and outb (1.03 ps at a and b, printed beside it) | tt, 30 samples | met |
+| Single-pass mismatch over jitter | at least 6 | 15.71 (tt), 15.79 (ss_cold), 16.43 (ff_hot) | 40 samples a corner, white jitter | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
 | Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner | met |
-| Energy per bit | at most 100 pJ | 39.5 pJ from the start pulse to done (16.8 pJ from launch) | tt, mean of 3 samples | met |
-| Latency at the maximum count | at most 150 ns | 94.5 ns | ss_cold, no mismatch, N_max = 6 | met |
+| Energy per bit | at most 100 pJ | 45.1 pJ from the start pulse to done | tt, mean of 3 samples | met |
+| Latency at the maximum count | at most 150 ns | 119.5 ns | ss_cold, no mismatch, N_max = 6 | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
-| Skew gain per pass (own row) | 0.97 to 1.03 | 0.975 to 1.025 | nominal core, 5 and 20 ps, every corner | met |
-| Launch offset sigma (own row) | at most 2 ps | 3.09 ps (tt), 5.18 ps (ss_cold), 2.02 ps (ff_hot) | 40 samples a corner | missed, pending after three attempts |
+| Skew gain per pass (own row) | 0.97 to 1.03 | 0.9857 to 1.0328 (tt), 0.9654 to 1.0203 (ss_cold), 0.9954 to 1.0365 (ff_hot) | nominal core, 5 and 20 ps, every corner | missed, pending |
+| Launch offset sigma (own row) | at most 2 ps | 6.72 ps (tt), 11.48 ps (ss_cold), 4.20 ps (ff_hot) | 40 samples a corner | missed, pending |
 | Latches at rail at launch (own row) | at most 10 mV | 0.080 to 0.087 mV | every loop case | met |
-| Cases after N_min (own row) | at least a third | 0 (tt), 0.17 (ss_cold), 0.33 (ff_hot) | mean of 3 samples by 2 cases | met at ff_hot, missed at tt and ss_cold, pending |
-| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.10 to 8.51 ps, DRC clean, LVS match, 536 um2 | extracted, every corner | SIGNOFF PASS |
+| Cases after N_min (own row) | at least a third | 0.17 (tt), 0 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases | missed, pending |
+| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.21 to 9.10 ps, DRC clean, LVS match, 536 um2 | extracted, behind the drawn stage, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
+| Stage alone (signoff/stage.toml) | gain 0.99 to 1.01 through eight stages at 20 ps | 0.9985 to 1.0040, DRC clean, LVS match, 1401 um2 drawn, 1355 um2 at its pitch | extracted, every corner | SIGNOFF PASS |
 | Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
 | Flow, setup slack | at least 0 ns | 0.394 ns (slow), 0.979 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
 | Flow, hold slack | at least 0 ns | 0.098 ns (slow), 0.160 ns (fast) | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
-| Bit-error rate (model) | at most 1 % | 0.47 % (tt), 0.78 % (ss_cold), 0.13 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
-| Flag rate (model) | at most 10 % | 4.51 % (tt), 2.57 % (ss_cold), 6.33 % (ff_hot) | same population | met |
-| Bit-error rate, stretch (model) | at most 0.1 % | 0.78 % at ss_cold | same population | missed, printed |
-| Temperature flips, stretch (model) | at most 5 % | 1.06 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | -2 to 2 (tt), -2 to 0 (ss_cold), -2 to 2 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner | met at ss_cold, missed by one oscillation at tt and ff_hot, pending after three attempts |
+| Bit-error rate (model) | at most 1 % | 0.59 % (tt), 1.01 % (ss_cold), 0.25 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | missed at ss_cold, pending |
+| Flag rate (model) | at most 10 % | 3.07 % (tt), 1.68 % (ss_cold), 4.64 % (ff_hot) | same population | met |
+| Bit-error rate, stretch (model) | at most 0.1 % | 1.01 % at ss_cold | same population | missed, printed |
+| Temperature flips, stretch (model) | at most 5 % | 1.58 % | tt, the same instances at -40 C and 85 C | met |
+| Model agreement | excess at most 0 passes | 0 (tt), -2 to 2 (ss_cold), -2 to 0 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner | met at tt and ff_hot, missed by one oscillation at ss_cold, pending after three attempts |
+
+The drawn stage (`layout/stage.tcl`, picture in `doc/stage_layout.png`) is 77.0 um wide at a
+pitch of 17.6 um, 1355 um2 at its pitch. Thirty-two of them abut into two folded half-columns
+of sixteen, 157 by 282 um, and with an end strip of 30 um for the parity switch, the isolation
+buffers, the arbiter and the loop gate the core's floorplan is about 157 by 312 um (49,000 um2).
+The core itself is not drawn, so its turn and return loads are figured from that floorplan
+(`doc/datasheet.rst`, Floorplan).
 
 The model rows read the same in `signoff sim signoff/atrloopkey.toml model --corner C`. The model
 bench (`benches/model.py`) simulates 25 chains of four stages and 40 return elements with the
@@ -101,22 +109,31 @@ noise-free outcome, uniformity and uniqueness.
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bit-error rate (95 % bound) | 0.47 % (0.49 %) | 0.78 % (0.82 %) | 0.13 % (0.14 %) |
-| Errors, of readouts of unmasked bits | 18,766 of 4.01 million | 31,764 of 4.09 million | 5,105 of 3.93 million |
-| Flag rate (95 % bound) | 4.51 % (4.62 %) | 2.57 % (2.64 %) | 6.33 % (6.48 %) |
-| Bit-error rate without static noise | 7.9e-5 | 7.8e-4 | 5.1e-7 |
-| Bit-error rate against the noise-free outcome, white noise only | 1.9e-6 | 7.1e-5 | 0 |
-| Static part of dosc, sigma | 1.43 ps | 2.22 ps | 0.96 ps |
-| Mismatch over jitter, white and static (white alone) | 7.61 (9.44) | 8.70 (10.49) | 8.06 (10.17) |
-| Uniformity | 0.502 | 0.494 | 0.504 |
-| Uniqueness | 0.496 | 0.494 | 0.499 |
+| Bit-error rate (95 % bound) | 0.59 % (0.62 %) | 1.01 % (1.05 %) | 0.25 % (0.27 %) |
+| Errors, of readouts of unmasked bits | 24,044 of 4.06 million | 41,753 of 4.13 million | 10,067 of 4.00 million |
+| Flag rate (95 % bound) | 3.07 % (3.15 %) | 1.68 % (1.73 %) | 4.64 % (4.75 %) |
+| Bit-error rate without static noise | 2.3e-4 | 1.3e-3 | 2.5e-6 |
+| Bit-error rate against the noise-free outcome, white noise only | 9.5e-6 | 2.5e-4 | 0 |
+| Static part of dosc, sigma | 1.65 ps | 2.81 ps | 1.14 ps |
+| White jitter a pass | 1.37 ps | 2.46 ps | 0.90 ps |
+| Mismatch over jitter, white and static (white alone) | 9.07 (11.55) | 10.30 (12.89) | 8.84 (11.42) |
+| Decision-point sigma of the 32 arbiter copies, at outa and outb | 2.26 ps | 2.96 ps | 0.78 ps |
+| Uniformity | 0.529 | 0.528 | 0.522 |
+| Uniqueness | 0.494 | 0.494 | 0.495 |
+
+The drawn stage is slower than the schematic array with its old wire loads (130 ps a stage at
+tt and 218 ps at ss_cold in the model bench, against 104 and 169 ps), so the jitter and the
+static noise of a pass grew with it, and the bit-error rate at ss_cold went from 0.78 % to
+1.01 %. The model's 32 arbiter copies read a decision-point sigma well above the arbiter bench's
+1.28 ps, and the cause has not been found (`signoff/pending`).
 
 The key store is a repetition code of three inside three blocks of BCH(127,50,13), 1143
 response bits for a 128-bit key, about 1200 challenges with the masked ones. Enrolled at 27 C
-and 1.2 V and read at each process's extremes, a key fails with a probability of 6.1e-10 at ff,
-85 C and 1.32 V, where 5.8 % of the enrolled bits come back wrong or flagged, and the estimate
-reads 0 at the other extremes (tt at -40 C and 85 C, ss at -40 C and 1.08 V). Reading a key
-takes 57 to 91 us. `doc/datasheet.rst` gives the sizing and its bound.
+and 1.2 V and read at each process's extremes, the key failure estimate reads 0 at every
+extreme of the CI run of 847a439, with 3.2 to 6.2 % of the enrolled bits coming back wrong or
+flagged (6.2 % at ss, -40 C and 1.08 V). With every bit counted as at least 0.5 / 65 wrong the
+bound is 2.6e-8 at ss, -40 C and 1.08 V and below 2.3e-12 elsewhere. Reading a key takes 62 to
+108 us. `doc/datasheet.rst` gives the sizing and its bound from the run of 9bb5b27.
 
 `make population` runs eight instances by sixteen random challenges at ss_cold through the
 calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the datasheet.
@@ -139,8 +156,13 @@ estimate (0.77 and 0.76 at tt, 0.92 and 1.00 at ss_cold, 1.01 and 1.02 at ff_hot
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job on 9bb5b27 took 43.4 minutes of wall time and 286 CPU-minutes on 8 cores (GNU
-time of `.ci/run` on a clean clone, with nothing else on the machine). That is within the 60 minutes aimed at. In it the sign-off's spec check took 36.5 minutes and its faults 5.0. The calibrated loop bench is the largest part, its nine samples taking 15 to 24 minutes of one thread each, then the 120 single-pass runs and the model bench, which runs its decks side by side and takes 10 to 13 CPU-minutes a corner (its fault as much again). With N_max = 6 a flagged case ends after 13 passes in place of 21, which paid for the model bench's 32 arbiter copies and static-noise sweeps. The earlier CI run of 80d133d, at N_max = 10, took 58.2 minutes and 361 CPU-minutes.
+The CI job on 847a439 took 59.6 minutes of wall time and 371 CPU-minutes on 8 cores (GNU time
+of `.ci/run` on a clean clone, with nothing else on the machine), just within the 60 minutes
+aimed at. In it the sign-off's spec check took 54.6 minutes. The drawn stage's extraction made
+every bench slower than on the schematic array (43.4 minutes and 286 CPU-minutes for 9bb5b27).
+The calibrated loop bench is the largest part, then the model bench, whose 32 arbiter copies
+take most of its time, and the gain bench at ss_cold. The planted switch fault is now caught by
+the stage's LVS, which saves the three model runs that its flag-rate catch had cost.
 
 ## Set-up
 
@@ -168,7 +190,7 @@ dosc and the launch offset s in ps, the model's dosc, the loop's and the model's
 decision and the energy, and then the failures, the mean energy, the largest distance of the
 latches from a rail at launch, the share of cases that decide after N_min and the largest excess
 of the passes over the agreement. It ends with the verdict of each loop row on the two samples.
-The same bench runs in CI on three samples at every corner. `make loop` is the same bench at tt on two samples. In the CI run of 9bb5b27 the tt samples met every loop row but model_agreement (one sample 2 passes over) and loop_late (no tt case decided after N_min), both listed in `signoff/pending`, so `signoff sim` and `make` end with an error there when those rows miss.
+The same bench runs in CI on three samples at every corner. `make loop` is the same bench at tt on two samples. In the CI run of 847a439 the tt samples met every loop row but loop_late (one late case of six, 0.17), listed in `signoff/pending`, so `signoff sim` and `make` end with an error there when that row misses.
 
 Other targets run outside CI: `make population` (about 1.5 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings and their gain at a 1 ps step, about 20 minutes on 4
 cores and then 25 to 40 minutes of one core for each crossing), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
