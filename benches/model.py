@@ -258,14 +258,17 @@ def switch_levels(prefix, selected, vdd):
             (f"{prefix}.selb_b", vdd - on)]
 
 
-def stage_levels(prefix, vdd, selected=None):
+def stage_levels(prefix, vdd, selected=None, inputs_high=True):
     """Rest levels of a drawn stage's inner nets, named as in its extraction, with the gate nets
     when the select holds still."""
-    levels = [(f"{prefix}.sa", vdd), (f"{prefix}.sb", vdd), (f"{prefix}.xbufa_mid", 0.0),
-              (f"{prefix}.xbufb_mid", 0.0)]
+    rest = vdd if inputs_high else 0.0
+    levels = [(f"{prefix}.sa", rest), (f"{prefix}.sb", rest), (f"{prefix}.xbufa_mid", vdd - rest),
+              (f"{prefix}.xbufb_mid", vdd - rest)]
     if selected is not None:
-        levels += switch_levels(f"{prefix}.xswitch", selected, vdd)
-    return [(node.replace(".xswitch.", ".xswitch_"), level) for node, level in levels]
+        on = vdd if selected else 0.0
+        levels += [(f"{prefix}.xswitch_sel_a", on), (f"{prefix}.xswitch_sel_b", on),
+                   (f"{prefix}.xswitch_selb_a", vdd - on), (f"{prefix}.xswitch_selb_b", vdd - on)]
+    return levels
 
 
 def transient_control(vectors, stop, step, table):
@@ -446,9 +449,8 @@ def return_deck(runner, header, conditions):
         levels += [(f"{prefix}.{node}", 0.0) for node in
                    "xshapea.mid xshapeb.mid xisolatea.mid xisolateb.mid launch xlaunch.net1 ina inb fa fb".split()]
         levels += stage_levels(f"{prefix}.xlast", vdd, False)
-        first = stage_levels(f"{prefix}.xfirst", vdd, False)
         # the first stage rests with its inputs low behind the launched gate
-        levels += [(node, vdd - level if node.endswith(("sa", "sb", "_mid")) else level) for node, level in first]
+        levels += stage_levels(f"{prefix}.xfirst", vdd, False, inputs_high=False)
     body.append(nodesets(levels))
     vectors = [f"v(x{copy}.{node})" for copy in range(RETURN_COPIES)
                for node in ("ina", "inb", "outa", "outb", "launch", "xparity.sel_a", "xparity.sel_b")]
@@ -513,10 +515,9 @@ def gain_copy(bits, vdd):
               "rlaunch launch_source launch_in 200", "xlaunch launch launch_in vddd vss sg13g2_buf_8",
               "xgate fba fbb launch launch ina inb vdd vss loopgate",
               "xfirst ina inb fa fb low vdd vss stage", "cfa fa vss 4f", "cfb fb vss 4f", ".ends gaincopy"]
-    first = stage_levels("xfirst", vdd, False)
     levels += [("fba", vdd), ("fbb", vdd), ("ina", 0.0), ("inb", 0.0), ("launch", vdd), ("fa", 0.0),
                ("fb", 0.0), ("par", vdd * parity)]
-    levels += [(node, vdd - level if node.endswith(("sa", "sb", "_mid")) else level) for node, level in first]
+    levels += stage_levels("xfirst", vdd, False, inputs_high=False)
     levels += switch_levels("xparity", parity, vdd)
     return "\n".join(lines) + "\n", levels
 
