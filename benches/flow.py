@@ -29,6 +29,8 @@ EXPECTED_CROSSINGS = {
                     r"(response|unreliable|count\\?\[\d\\?\])\$\S*/D"),
     "osc domain reset": (r"run\$\S*",
                          r"(stop|oscillation\\?\[\d\\?\]|held_\S+)\$\S*/RESET_B"),
+    "window": (r"window_(min|max)\[\d\]\$\S*",
+               r"(stop|oscillation\\?\[\d\\?\]|held_\S+)\$\S*/D"),
 }
 
 

@@ -11,9 +11,12 @@
 .include $ROOT/benches/idle_reset.spice
 
 * Without mismatch the two routes are equal, the phase stays inside the dead zone and the
-* controller runs to its maximum count.
+* controller runs to the largest n_max that its inputs allow.
 .control
 set num_threads=1
+alterparam nmin = 4
+alterparam nmax = 7
+reset
 save v(start) v(done) v(unreliable) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 let half = @vddd[dc] / 2
 let level = @vddd[dc] * 0.9
@@ -28,11 +31,11 @@ let count = (v(count0)[last] gt half) + 2 * (v(count1)[last] gt half) + 4 * (v(c
 let count = count + 8 * (v(count3)[last] gt half) + 16 * (v(count4)[last] gt half) + 32 * (v(count5)[last] gt half)
 echo "count = $&count"
 echo "unreliable = $&unreliable"
-if unreliable
+if unreliable and count eq 7
   let latency_ns = (done_time - start_time) * 1e9
   echo "latency_ns = $&latency_ns"
 else
-  echo "no flag at the maximum count, so no latency figure"
+  echo "no flag at count 7, so no latency figure"
 end
 rusage time
 .endc

@@ -37,15 +37,26 @@ SHOTS_PER_EDGE = 2
 # candidate words of a shot
 CANDIDATES = 200_000
 
-# Bench cases: two words from a fixed list, the same for every instance and corner. The first is
-# the one that the model at the corner's gain expects to leave the dead zone nearest the middle of
-# N_min and N_max, from the calibration alone. The second also sees the first case's reads, which
-# bracket an edge, and aims half an oscillation before N_max with the compression that the loop
-# shows on small phases (about 0.87 an oscillation, while the gain bench reads 0.975 to 1.025 a pass).
+# Bench cases run in a characterisation window wider than the product's, because in a narrow
+# window every decided case lies within the two passes that agreement allows of any prediction.
+# N_min stays at 4, since at earlier reads the launch offset sets the sign of phi(n).
+CHARACTERISATION = (4, 7)
+
+# Two words from a fixed list, the same for every instance and corner, each the one that the model
+# expects to leave the dead zone nearest CASE_TARGET, with the compression that the
+# loop shows on small phases (about 0.87 an oscillation, while the gain bench reads 0.975 to
+# 1.025 a pass). The first sees the calibration alone, the second also the first case's reads,
+# which bracket an edge.
 CHOICE_LIST = [int(word) for word in np.random.default_rng(0x3C6EF372).integers(0, 2**32, size=4096, dtype=np.uint64)]
 CASE_GAIN = 0.933  # 0.87 an oscillation
-CASE_CROSSING = 5.5
+# The crossing aimed at lies one oscillation after N_min, half an oscillation before the middle
+# of the late reads, because cases of a few ps decide later in the loop than the model expects.
+CASE_TARGET = 5.0
 BENCH_CASES = 2
+
+# At tt the same words run again in the product's readout window, for the energy of a product
+# readout. Their outcomes are printed but judge no row.
+PRODUCT_CORNER = "tt"
 
 # Population mode: challenges drawn at random for every instance
 POPULATION_CHALLENGES = 16
@@ -101,9 +112,10 @@ def deck(control):
     ])
 
 
-def challenge_lines(word):
+def challenge_lines(word, window=CHARACTERISATION):
     # start comes just ahead of its clock edge, so that launch follows at about 5.7 ns
     lines = [f"alterparam b{index} = {bit}" for index, bit in enumerate(bits(word))]
+    lines += [f"alterparam nmin = {window[0]}", f"alterparam nmax = {window[1]}"]
     return lines + ["alterparam lead = 0.2n", "reset"]
 
 
@@ -298,9 +310,10 @@ def predicted_oscillations(phase1, dosc, lower, upper, gain):
 
     s comes from the case's own first phase, so that phi(1) is the loop's.
     """
+    n_min, n_max = CHARACTERISATION
     offset = puf.launch_offset(phase1, dosc, gain)
-    phases = puf.phase(np.arange(1, puf.N_MAX + 1), offset, dosc, gain)
-    outcome, read = puf.decide(phases, lower, upper)
+    phases = puf.phase(np.arange(1, n_max + 1), offset, dosc, gain)
+    outcome, read = puf.decide(phases, lower, upper, n_min, n_max)
     return outcome, read, offset
 
 
@@ -354,18 +367,20 @@ def main(population=False):
         used = [result["word"] for result in results]
         open_words = [word for word in CHOICE_LIST if word not in used]
         open_doscs = np.array([dosc for word, dosc in zip(CHOICE_LIST, doscs) if word not in used])
-        if index == 0:
-            word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, corner_gain())
-        else:
-            word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, CASE_GAIN, CASE_CROSSING)
+        word = choose_case(open_words, open_doscs, offset_by_parity, lower, upper, CASE_GAIN)
         print(f"note: case {index} chosen with edges {lower:.3g} and {upper:.3g} ps")
         results.append(run_case(folder, index, word, half))
         for phase_k, q1, q2 in results[-1]["reads"]:
             edges.add(phase_k, q1, q2)
 
+    product = []
+    if os.environ.get("SIGNOFF_CORNER", "") == PRODUCT_CORNER:
+        for index, values in enumerate(results):
+            product.append(run_case(folder, f"_product{index}", values["word"], half, puf.READOUT_WINDOW))
+
     # Every case is predicted with every read of the instance, the case's own included, since
     # only s and the arbiter's edges come from the case.
-    return report(folder, results, calibration, edges, started)
+    return report(folder, results, calibration, edges, started, product)
 
 
 def population_shots(folder, edges, calibration, offset_by_parity, rng, half, started):
@@ -392,13 +407,11 @@ def population_shots(folder, edges, calibration, offset_by_parity, rng, half, st
     print(f"note: edges took {time.monotonic() - started:.0f} s in all")
 
 
-def choose_case(words, doscs, offset_by_parity, lower, upper, gain=1.0, target=None):
-    """The word of the list whose predicted crossing lies nearest the target, by default the middle of N_min and N_max."""
+def choose_case(words, doscs, offset_by_parity, lower, upper, gain=1.0):
+    """The word of the list whose predicted crossing lies nearest CASE_TARGET."""
     offsets = np.array([offset_by_parity[parity(word)] for word in words])
     n = puf.crossing_oscillation(offsets, doscs, lower, upper, gain)
-    if target is None:
-        target = (puf.N_MIN + puf.N_MAX) / 2
-    return words[int(np.argmin(np.abs(n - target)))]
+    return words[int(np.argmin(np.abs(n - CASE_TARGET)))]
 
 
 def oscillation_reads(waves, half, count):
@@ -489,18 +502,29 @@ def number(text, name):
     return float(found[-1])
 
 
-def run_case(folder, index, word, half):
+def run_case(folder, index, word, half, window=CHARACTERISATION):
     """One challenge from the start pulse to done, with the controller's reads of every oscillation."""
     control = CASE_CONTROL.replace("CASE_FILE", f"phase_case{index}.txt")
-    text = simulate(folder, f"case{index}", challenge_lines(word) + [control])
+    text = simulate(folder, f"case{index}", challenge_lines(word, window) + [control])
     result = {name: number(text, name) for name in CASE_VALUES}
     result["word"] = word
-    count = int(result["count"]) if result["finished"] else puf.N_MAX
+    result["window"] = window
+    count = int(result["count"]) if result["finished"] else window[1]
     result["reads"] = oscillation_reads(read_waves(folder / f"phase_case{index}.txt"), half, count)
     return result
 
 
-def report(folder, results, calibration, edges, started):
+def outcome_of(values):
+    """Loop outcome of a case and whether a decision has the other sign than dosc."""
+    finished, unreliable, response = (bool(values[name]) for name in ("finished", "unreliable", "response"))
+    decided = finished and not unreliable
+    dosc = values["dosc_ps"]
+    wrong = decided and ((response and dosc > 0) or (not response and dosc < 0))
+    outcome = "flag" if unreliable else (str(int(response)) if finished else "none")
+    return outcome, decided, wrong
+
+
+def report(folder, results, calibration, edges, started, product=()):
     lower, upper = edges.estimate()
     print(f"edge_lower_ps = {lower:.4g}")
     print(f"edge_upper_ps = {upper:.4g}")
@@ -517,14 +541,13 @@ def report(folder, results, calibration, edges, started):
             off_rail = max(off_rail, min(abs(level), abs(supply - level)))
 
         dosc, offset = values["dosc_ps"], values["offset_ps"]
-        finished, unreliable, response = (bool(values[name]) for name in ("finished", "unreliable", "response"))
+        finished = bool(values["finished"])
+        loop_outcome, decided, wrong = outcome_of(values)
         count = int(values["count"])
-        decided = finished and not unreliable
-        wrong = decided and ((response and dosc > 0) or (not response and dosc < 0))
         failures += int(not finished) + int(wrong)
         energies.append(values["energy_pj"])
         launch_energies.append(values["launch_energy_pj"])
-        late += int(decided and count > puf.N_MIN)
+        late += int(decided and count > CHARACTERISATION[0])
 
         model_dosc = calibration.dosc([word])[0]
         outcome, read, model_offset = predicted_oscillations(offset + dosc, model_dosc, lower, upper, gain)
@@ -534,7 +557,6 @@ def report(folder, results, calibration, edges, started):
         allowed = max(AGREEMENT_SHARE * loop_passes, AGREEMENT_PASSES)
         excess.append(abs(loop_passes - model_passes) - allowed)
         model_outcome = "flag" if outcome == FLAG else str(outcome)
-        loop_outcome = "flag" if unreliable else (str(int(response)) if finished else "none")
         table.append(f"{word:#010x},{parity(word)},{dosc:.4f},{model_dosc:.4f},{model_loop_dosc:.4f},{offset:.4f},"
                      f"{loop_outcome},"
                      f"{model_outcome},{int(not wrong) if decided else ''},{loop_passes},{model_passes},"
@@ -552,11 +574,24 @@ def report(folder, results, calibration, edges, started):
         print("note: case{} reads {}".format(index, " ".join(f"{phase_k:.2f}:{q1}{q2}" for phase_k, q1, q2 in values["reads"])))
 
     (folder / "cases.csv").write_text("\n".join(table) + "\n")
+
+    # product window, energy only
+    product_energies = []
+    for index, values in enumerate(product):
+        loop_outcome, decided, wrong = outcome_of(values)
+        sign = "other sign than dosc" if wrong else ("sign of dosc" if decided else "no decision")
+        print(f"note: product case{index} challenge {values['word']:#010x} window {values['window'][0]} to "
+              f"{values['window'][1]} outcome {loop_outcome} at oscillation {int(values['count'])}, {sign}")
+        print(f"product_energy_pj_case{index} = {values['energy_pj']:.4g}")
+        product_energies.append(values["energy_pj"])
+
     print(f"note: the whole bench took {time.monotonic() - started:.0f} s")
     print(f"late_cases = {late}")
     print(f"late_share = {late / len(results):.6g}")
     print(f"failures = {failures}")
-    print(f"energy_pj = {np.mean(energies):.6g}")
+    print(f"characterisation_energy_pj = {np.mean(energies):.6g}")
+    if product_energies:
+        print(f"energy_pj = {np.mean(product_energies):.6g}")
     print(f"launch_energy_pj = {np.mean(launch_energies):.6g}")
     print(f"start_off_rail_mv = {off_rail * 1e3:.6g}")
     print(f"passes_excess = {max(excess):.6g}")

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from atrloopkey import deadzone, jitter, keystore, puf, rates  # noqa: E402
+from atrloopkey import deadzone, jitter, keystore, probability, puf, rates  # noqa: E402
 import chain  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -663,7 +663,8 @@ def arbiter_deck(runner, header, copies, brackets, rounds, scale, first_copy=0):
     The first rising edge of a transient is aimed at e_plus (q1) and the second at e_minus (q2);
     a and b fall together between them. Each copy's skews are DC sources, so that a new trial
     needs no reload and every copy keeps its mismatch. Round 0 tries the outer ends of both
-    brackets, which the dead-zone extractor needs on both sides of each edge.
+    brackets, where q1 and q2 must read high. The closing brackets are echoed at the end as
+    bracket_N = lo1 hi1 lo2 hi2, with N the copy's index in this deck.
     """
     vdd = runner.setting.vdd
     # a q that rises takes 0.6 ns from the inputs at tt, more near an edge
@@ -729,7 +730,7 @@ def arbiter_deck(runner, header, copies, brackets, rounds, scale, first_copy=0):
             # q1 is high above e_plus, q2 below e_minus
             above, below = (bracket_high, bracket_low) if trial == 1 else (bracket_low, bracket_high)
             # A q still moving at the read is near its edge and steers the bracket by its late
-            # level, but only settled trials go to the dead-zone extractor.
+            # level. Only settled trials are written, for the copy's measured skew.
             lines += [f"  let skew = (tb{trial} - ta{trial}) * 1e12",
                       f"  if {settled}",
                       f"    echo \"$&skew,$&late1_{trial},$&late2_{trial},{vdd:g}\" >> arbiter_trials_{first_copy + copy}.csv",
@@ -756,25 +757,84 @@ def arbiter_deck(runner, header, copies, brackets, rounds, scale, first_copy=0):
     return runner.deck("arbiter dead zone", header, "\n".join(body), control)
 
 
-def arbiter_zones(folder, copies):
-    """Dead zone of every copy from its trials, refused unless both edges were bracketed by trials.
+# A copy's closing brackets as the deck echoes them, applied skew in ps. echo prints six
+# digits, so bracket ends and applied skews are compared to ECHO_PS.
+BRACKET_LINE = re.compile(r"bracket_(\d+) = (\S+) (\S+) (\S+) (\S+)")
+ECHO_PS = 1e-3
 
-    The skew measured at outa and outb carries about 0.2 ps of timestep noise, which can turn
-    two trials near an edge round. A trial's skew is therefore its applied skew plus the copy's
-    mean offset between measured and applied skew.
-    """
-    zones = []
-    for copy in range(copies):
-        path = folder / f"arbiter_trials_{copy}.csv"
+
+def arbiter_brackets(path, copies):
+    """Closing brackets (copies, 4) from a deck's log, refused unless every copy has exactly one."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("bracket_"):
+            continue
+        match = BRACKET_LINE.fullmatch(line)
         try:
-            skew, q1, q2, supply = deadzone.read_sweep(path)
+            copy, values = int(match.group(1)), [float(word) for word in match.groups()[1:]]
+        except (AttributeError, ValueError):
+            raise BenchError(f"{path.name}: garbled bracket line {line!r}") from None
+        if not 0 <= copy < copies or copy in found or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path.name}: garbled bracket line {line!r}")
+        found[copy] = values
+    missing = [copy for copy in range(copies) if copy not in found]
+    if missing:
+        raise BenchError(f"{path.name} has no bracket of arbiter copy {missing[0]}")
+    return np.array([found[copy] for copy in range(copies)])
+
+
+def arbiter_zones(folder, logs, start):
+    """Dead zone of every copy from its closing brackets, with logs as (log name, copies) in copy order.
+
+    A trial whose q still moves at its read steers the bisection but is not written, so the
+    trials alone would put an edge midway to the next settled trial. Each edge is therefore the
+    middle of its bracket of applied skew, taken to outa and outb by a straight line through the
+    copy's settled trials, measured against applied skew. The line averages out the measured
+    skew's 0.2 ps of timestep noise, and it keeps the last stage's skew gain (about 0.99 at tt),
+    which a single mean offset would turn into 0.1 ps more half-width. start is the deck's first
+    ((lo1, hi1), (lo2, hi2)).
+    """
+    brackets = np.vstack([arbiter_brackets(folder / f"{name}.log", count) for name, count in logs])
+    (inner1, _), (_, inner2) = start
+    zones = []
+    for copy, (low1, high1, low2, high2) in enumerate(brackets):
+        where = f"arbiter copy {copy}"
+        width = max(high1 - low1, high2 - low2)
+        if low1 > high1 or low2 > high2:
+            raise BenchError(f"{where}: a bracket has its ends reversed")
+        if width > RESOLUTION_PS + ECHO_PS:
+            raise BenchError(f"{where}: a bracket is {width:.3g} ps wide, not closed to {RESOLUTION_PS:g} ps")
+        # round 0 checked the outer ends, and an inner end that never moved has the edge beyond it
+        if low1 < inner1 + ECHO_PS or high2 > inner2 - ECHO_PS:
+            raise BenchError(f"{where}: an edge lies beyond the inner end of its bracket")
+        if (low1 + high1) / 2 <= (low2 + high2) / 2:
+            raise BenchError(f"{where}: q1 rises below the skew where q2 falls, so the outputs are swapped")
+
+        try:
+            skew, q1, q2, supply = deadzone.read_sweep(folder / f"arbiter_trials_{copy}.csv")
+            high_q1 = deadzone.levels("q1", q1, supply) > 0.5
+            high_q2 = deadzone.levels("q2", q2, supply) > 0.5
             applied = np.loadtxt(folder / f"arbiter_applied_{copy}.csv", delimiter=",", skiprows=1, ndmin=2)
-            if applied.shape != (len(skew), 2) or not np.allclose(applied[:, 1], skew, atol=1e-3):
-                raise BenchError(f"arbiter copy {copy}: its applied skews do not match its trials")
-            skew = applied[:, 0] + np.mean(applied[:, 1] - applied[:, 0])
-            zones.append(deadzone.dead_zone(skew, q1, q2, supply))
         except deadzone.DeadZoneError as error:
-            raise BenchError(f"arbiter copy {copy}: {error}") from None
+            raise BenchError(f"{where}: {error}") from None
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{where}: unreadable applied skews: {error}") from None
+        if applied.shape != (len(skew), 2) or not np.allclose(applied[:, 1], skew, atol=ECHO_PS):
+            raise BenchError(f"{where}: its applied skews do not match its trials")
+        if np.ptp(applied[:, 0]) < 1.0:
+            raise BenchError(f"{where}: its settled trials span less than 1 ps of applied skew")
+
+        # The bisection moved hi1 to every trial with q1 high and lo2 to every one with q2 high.
+        if np.any(applied[high_q1, 0] < high1 - ECHO_PS) or np.any(applied[high_q2, 0] > low2 + ECHO_PS):
+            raise BenchError(f"{where}: its trials disagree with its brackets")
+        slope, intercept = np.polyfit(applied[:, 0], applied[:, 1], 1)
+        zones.append(deadzone.DeadZone(e_plus=float(intercept + slope * (low1 + high1) / 2),
+                                       e_minus=float(intercept + slope * (low2 + high2) / 2)))
     return zones
 
 
@@ -989,7 +1049,7 @@ def parameter_file(path, corner, temperature, stage, ret, offsets, gain, jitter_
         "launch_offset_ps": offsets.round(4).tolist(),
         "skew_gain": gain, "jitter_ps": jitter_ps,
         "dead_zone_ps": zone["dead_zone_ps"], "decision_point_ps": zone["decision_point_ps"],
-        "decision_point_sigma_ps": zone["decision_point_sigma_ps"], "source": source,
+        "arbiter_edges_ps": zone["arbiter_edges_ps"].round(4).tolist(), "source": source,
     }
     if flicker is not None:
         data["flicker_ps"] = flicker
@@ -1066,9 +1126,9 @@ def bench(setting):
 
     # 4: arbiter Monte Carlo around the nominal edges, in chunks with their own seeds
     Parallel.wait(arbiter_run)
-    center = arbiter_zones(setting.folder, 1)[0]
-    for copy_file in setting.folder.glob("arbiter_trials_*.csv"):
-        copy_file.rename(copy_file.with_name(copy_file.name.replace("trials_", "nominal_trials_")))
+    center = arbiter_zones(setting.folder, [("arbiter_nominal", 1)], (NOMINAL_BRACKET, NOMINAL_BRACKET))[0]
+    for copy_file in [*setting.folder.glob("arbiter_trials_*.csv"), *setting.folder.glob("arbiter_applied_*.csv")]:
+        copy_file.rename(copy_file.with_name(copy_file.name.replace("arbiter_", "arbiter_nominal_")))
     brackets = ((center.e_plus - MC_HALF_BRACKET, center.e_plus + MC_HALF_BRACKET),
                 (center.e_minus - MC_HALF_BRACKET, center.e_minus + MC_HALF_BRACKET))
     chunks = []
@@ -1137,12 +1197,26 @@ def bench(setting):
                  "instants of an edge and the rising and falling edges of a device taken as moving together")
 
     Parallel.wait(*chunks)
-    zones = arbiter_zones(setting.folder, ARBITER_COPIES)
-    # The arbiter bench takes skew as b behind a, and phi is a behind b, so the point changes sign.
+    chunk_logs = [(f"arbiter_mc{first // ARBITER_CHUNK}", ARBITER_CHUNK)
+                  for first in range(0, ARBITER_COPIES, ARBITER_CHUNK)]
+    copy_zones = arbiter_zones(setting.folder, chunk_logs, brackets)
+    # The arbiter bench takes skew as b behind a, and phi is a behind b, so the edges change
+    # sign and swap, with the lower edge in phi at -e_plus.
+    copy_edges = np.array([(-each.e_plus, -each.e_minus) for each in copy_zones])
     zone = {"dead_zone_ps": center.half_width, "decision_point_ps": -center.decision_point,
-            "decision_point_sigma_ps": float(np.std([each.decision_point for each in zones], ddof=1))}
-    figures.update(zone)
-    figures["dead_zone_mc_mean_ps"] = float(np.mean([each.half_width for each in zones]))
+            "arbiter_edges_ps": copy_edges}
+    figures["dead_zone_ps"] = zone["dead_zone_ps"]
+    figures["decision_point_ps"] = zone["decision_point_ps"]
+
+    # spread of the instances' dead zones, in phi
+    points, widths = copy_edges.mean(axis=1), (copy_edges[:, 1] - copy_edges[:, 0]) / 2
+    figures["decision_point_sigma_ps"] = float(np.std(points, ddof=1))
+    figures["dead_zone_mc_mean_ps"] = float(widths.mean())
+    figures["dead_zone_mc_sigma_ps"] = float(np.std(widths, ddof=1))
+    figures["dead_zone_mc_point_correlation"] = float(np.corrcoef(points, widths)[0, 1])
+    notes.append(f"dead_zone_ps and decision_point_ps are the nominal arbiter's, and the instances draw both edges "
+                 f"from the closing brackets of {len(copy_edges)} mismatch copies, whose spread is printed as "
+                 "decision_point_sigma_ps and dead_zone_mc, with decision points in phi (a behind b)")
     parallel.pool.shutdown()
     cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner.times["simulation"] = [(cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime),
@@ -1202,38 +1276,86 @@ KEY_TARGET = 1e-9
 KEY_INSTANCES = 32
 KEY_CHALLENGES = 2048
 KEY_STATES = 8
-KEY_DRAWS = 64
 # start to launch and stop to done at most, five clock cycles of 5 ns
 CLOCKING_NS = 25.0
 
 # The product's code: of the codes with a repetition stage, the one of fewest response bits
-# that met 1e-9 at every readout condition of the model bench at tt, ss_cold and ff_hot (ff_hot
-# binds, with 6.3 % of its readouts flagged). A plain BCH(511,76,83) needs 1022 bits, but a
-# decoder for 83 errors costs far more than one for 13.
-KEY_CODE = keystore.Code(3, keystore.BCHCode(7, 13), 3)
+# that met 1e-9 at every readout condition of tt, ss_cold and ff_hot, with each bit's exact
+# probability in the product's windows (ff at 85 C and 1.32 V binds at 2.8e-10). A plain
+# BCH(255,47,42) x 3 needs as many bits, but a decoder for 42 errors costs far more than one for 17.
+KEY_CODE = keystore.Code(3, keystore.BCHCode(8, 17), 1)
+
+
+# Windows of the sweep, (enrolment, readout), each (N_min, N_max). The product's pair is one of them.
+SWEEP = (
+    ((4, 6), (4, 6)),
+    ((4, 5), (4, 5)),
+    ((4, 4), (4, 4)),
+    ((4, 4), (4, 5)),
+    ((3, 3), (3, 4)),
+    ((2, 2), (2, 4)),
+    ((2, 2), (2, 3)),
+)
+
+
+def window_tag(enrolment, readout):
+    return f"e{enrolment[0]}{enrolment[1]}_r{readout[0]}{readout[1]}"
+
+
+def scored(parameters, seed, enrolment, readout, flicker=True):
+    """Rates of one window pair against one noisy enrolment, as a key store scores them.
+
+    The controller flags bits at enrolment and at every readout, so the flag rate is the larger
+    of the share masked at enrolment and the readout flag rate.
+    """
+    enrolled, readouts, oscillation = puf.key_store(parameters, parameters, INSTANCES, CHALLENGES, RATE_STATES,
+                                                    RATE_DRAWS, seed, flicker, enrolment, readout)
+    errors, decided, flags, every = rates.enrolment_counts(enrolled, readouts)
+    masked = float(np.mean(enrolled == rates.FLAG))
+    readout_flags = flags.sum() / every.sum()
+    figures = {"ber": errors.sum() / decided.sum(), "readout_flag_rate": readout_flags,
+               "enrolment_flag_rate": masked, "flag_rate": max(masked, readout_flags),
+               "mean_read": oscillation}
+    return enrolled, (errors, decided, flags, every), figures
 
 
 def rates_at_corner(parameters, seed):
-    """Rates against one noisy enrolment at the corner, with and without static noise, and against the noise-free outcome."""
+    """The sweep of window pairs, then the product's pair against one noisy enrolment, with and
+    without static noise, and against the noise-free outcome."""
+    product = (puf.ENROLMENT_WINDOW, puf.READOUT_WINDOW)
+    if product not in SWEEP:
+        raise BenchError(f"the product's windows {product} are not among the sweep's")
     figures = {}
     try:
-        for label, flicker in (("", True), ("_no_static", False)):
-            enrolled, readouts, _ = puf.key_store(parameters, parameters, INSTANCES, CHALLENGES, RATE_STATES,
-                                                  RATE_DRAWS, seed, flicker)
-            errors, decided, flags, every = rates.enrolment_counts(enrolled, readouts)
-            figures[f"ber{label}"] = errors.sum() / decided.sum()
-            figures[f"flag_rate{label}"] = flags.sum() / every.sum()
-            if flicker:
-                figures["ber_events"] = int(errors.sum())
-                figures["ber_readouts"] = int(decided.sum())
-                figures["ber_upper95"] = rates.bootstrap_upper(errors, decided, seed)
-                figures["flag_events"] = int(flags.sum())
-                figures["flag_readouts"] = int(every.sum())
-                figures["flag_rate_upper95"] = rates.bootstrap_upper(flags, every, seed)
-                figures["enrolment_flag_rate"] = float(np.mean(enrolled == rates.FLAG))
-                figures["uniformity"], figures["uniformity_sigma"] = rates.uniformity(enrolled)
-                figures["uniqueness"], figures["uniqueness_sigma"] = rates.uniqueness(enrolled)
-        references, noisy = puf.population(parameters, INSTANCES, CHALLENGES, DRAWS, seed)
+        for enrolment, readout in SWEEP:
+            enrolled, (errors, decided, flags, every), rows = scored(parameters, seed, enrolment, readout)
+            tag = window_tag(enrolment, readout)
+            rows["ber_upper95"] = rates.bootstrap_upper(errors, decided, seed)
+            rows["uniformity"] = rates.uniformity(enrolled)[0]
+            rows["uniqueness"] = rates.uniqueness(enrolled)[0]
+            figures.update({f"sweep_{tag}_{name}": value for name, value in rows.items()})
+            if (enrolment, readout) != product:
+                continue
+
+            figures.update({name: rows[name] for name in ("ber", "flag_rate", "readout_flag_rate",
+                                                          "enrolment_flag_rate", "mean_read", "ber_upper95")})
+            figures["ber_events"] = int(errors.sum())
+            figures["ber_readouts"] = int(decided.sum())
+            figures["flag_events"] = int(flags.sum())
+            figures["flag_readouts"] = int(every.sum())
+            figures["readout_flag_rate_upper95"] = rates.bootstrap_upper(flags, every, seed)
+            masked = (enrolled == rates.FLAG).sum(axis=1)
+            figures["enrolment_flag_rate_upper95"] = rates.bootstrap_upper(masked, np.full(len(masked), CHALLENGES),
+                                                                          seed)
+            figures["flag_rate_upper95"] = max(figures["readout_flag_rate_upper95"],
+                                               figures["enrolment_flag_rate_upper95"])
+            figures["uniformity"], figures["uniformity_sigma"] = rates.uniformity(enrolled)
+            figures["uniqueness"], figures["uniqueness_sigma"] = rates.uniqueness(enrolled)
+
+        _, _, quiet = scored(parameters, seed, *product, flicker=False)
+        figures["ber_no_static"] = quiet["ber"]
+        figures["flag_rate_no_static"] = quiet["flag_rate"]
+        references, noisy = puf.population(parameters, INSTANCES, CHALLENGES, DRAWS, seed, *puf.READOUT_WINDOW)
         figures["ber_noise_free_reference"] = rates.bit_error_rate(references, noisy)
         figures["flag_rate_noise_free_reference"] = rates.flag_rate(noisy)
         figures["reference_flag_rate"] = rates.flag_rate(references[..., None])
@@ -1246,23 +1368,43 @@ def rates_at_corner(parameters, seed):
     return figures
 
 
+def readout_chances(parameters, instances, challenges, states, rng, window):
+    """Probabilities (instances, challenges, states, 3) of a readout deciding 1, deciding 0 and
+    flagging, each given a drawn static state, from the walk's law over the window's reads."""
+    lower, upper = puf.dead_zones(parameters, instances)
+    result = np.empty((len(instances), len(challenges), states, 3))
+    for state in range(states):
+        offsets = puf.flicker_offsets(parameters.flicker_ps, len(instances), rng)
+        clean = puf.clean_phases(parameters, instances, challenges, window[1], offsets)
+        result[:, :, state] = probability.outcome_probabilities(
+            clean, lower[:, None], upper[:, None], parameters.jitter_ps, parameters.skew_gain, *window)
+    return result
+
+
 def key_store_figures(pairs, elements, seed):
     """The key store's code at this corner's readout conditions, enrolled at 27 C and 1.2 V.
 
-    The bench sizes its own code on every readout condition of the corner at once and prints
-    the product code's failure beside it. A bit never seen wrong in its readouts has an estimate
-    of zero, so the failure is also printed with every bit at least 0.5 / (draws + 1).
+    Each instance is enrolled once with noise in the enrolment window. Every static state of a
+    readout gives each bit its probability of coming back wrong or flagged, computed exactly over
+    the white noise, and the key failure is the mean over states of the exact tail over bits.
+    The bench sizes its own code on every readout condition of the corner at once and prints the
+    product code's failure beside it.
     """
     figures, notes, keys, timing = {}, [], [], []
     for enrolment, readout, condition in pairs:
-        instances = puf.draw_pair(enrolment, readout, KEY_INSTANCES, np.random.default_rng(seed))
-        enrolled, readouts, oscillation = puf.key_store(enrolment, readout, instances, KEY_CHALLENGES, KEY_STATES,
-                                                        KEY_DRAWS, seed)
+        streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
+        instances = puf.draw_pair(enrolment, readout, KEY_INSTANCES, streams[0])
+        bits = puf.draw_challenges(KEY_CHALLENGES, streams[1])
+        enrolled = puf.noisy_readouts(enrolment, instances[0], bits, 1, 1, streams[2], True,
+                                      *puf.ENROLMENT_WINDOW)[0][..., 0, 0]
+        chances = readout_chances(readout, instances[1], bits, KEY_STATES, streams[3], puf.READOUT_WINDOW)
+        # the readout time takes the mean read of one noisy readout of every bit
+        _, oscillation = puf.noisy_readouts(readout, instances[1], bits, 1, 1, streams[3], True, *puf.READOUT_WINDOW)
         try:
-            probability = rates.bit_failure_probabilities(enrolled, readouts)
+            chance = rates.bit_failure_probabilities(enrolled, chances)
         except rates.RateError as error:
             raise BenchError(str(error)) from None
-        keys.append(probability.reshape(-1, probability.shape[-1]))
+        keys.append(chance.reshape(-1, chance.shape[-1]))
         stage, ret, _ = elements[condition]
         pass_ns = (puf.STAGES * stage.mean() + ret.mean()) / 1000
         timing.append((condition, float(np.mean(enrolled == rates.FLAG)),
@@ -1283,23 +1425,23 @@ def key_store_figures(pairs, elements, seed):
     except keystore.KeyStoreError as error:
         code, sized = None, f"none ({error})"
     figures["key_response_bits"] = KEY_CODE.response_bits
-    floor = 0.5 / (KEY_DRAWS + 1)
-    for probability, (condition, masked, readout_ns) in zip(keys, timing):
+    for chance, (condition, masked, readout_ns) in zip(keys, timing):
         tag = condition.tag
-        failure = keystore.key_failure(KEY_CODE, probability)
+        failure = keystore.key_failure(KEY_CODE, chance)
         challenges = math.ceil(KEY_CODE.response_bits / (1 - masked))
         figures[f"key_failure_{tag}"] = float(failure.mean())
         figures[f"key_failure_worst_{tag}"] = float(failure.max())
-        figures[f"key_failure_floor_{tag}"] = float(keystore.key_failure(KEY_CODE, np.maximum(probability, floor)).mean())
         if code is not None:
-            figures[f"key_sized_failure_{tag}"] = float(keystore.key_failure(code, probability).mean())
-        figures[f"bit_failure_{tag}"] = float(probability[:, :KEY_CODE.response_bits].mean())
+            figures[f"key_sized_failure_{tag}"] = float(keystore.key_failure(code, chance).mean())
+        figures[f"bit_failure_{tag}"] = float(chance[:, :KEY_CODE.response_bits].mean())
+        figures[f"key_masked_{tag}"] = masked
         figures[f"key_challenges_{tag}"] = challenges
         figures[f"key_readout_us_{tag}"] = challenges * readout_ns / 1000
     notes.append(f"key store: {KEY_CODE.name} for {KEY_BITS} bits, this corner's own sizing {sized}, on "
                  f"{KEY_INSTANCES} instances by {KEY_STATES} static states, each bit's probability of a wrong or "
-                 f"flagged readout from {KEY_DRAWS} white-noise readouts, enrolled once with noise at "
-                 f"{ENROLMENT[0]:g} C and {ENROLMENT[1]:g} V")
+                 f"flagged readout in the window {puf.READOUT_WINDOW[0]} to {puf.READOUT_WINDOW[1]} computed exactly "
+                 f"over the white noise, enrolled once with noise in the window {puf.ENROLMENT_WINDOW[0]} to "
+                 f"{puf.ENROLMENT_WINDOW[1]} at {ENROLMENT[0]:g} C and {ENROLMENT[1]:g} V")
     return figures, notes
 
 

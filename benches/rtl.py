@@ -13,9 +13,7 @@ RTL = ROOT / "rtl" / "puf_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "puf_ctrl_cosim.sv"
 TESTS = ROOT / "tests" / "rtl"
 
-# NMAX may sit anywhere from 6 to 12, so the bench runs at both ends
-NMAX_VALUES = (12, 6)
-MIN_CHECKS = 900
+MIN_CHECKS = 10000
 
 
 class BenchError(Exception):
@@ -55,12 +53,12 @@ def lint(work):
     return failures
 
 
-def verilator_bench(work, nmax):
-    folder = work / f"verilator_nmax{nmax}"
+def verilator_bench(work):
+    folder = work / "verilator"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     build = run(["verilator", "--binary", "--timing", "--timescale", "1ns/1fs",
-                 "-Wno-ZERODLY", "--top-module", "puf_ctrl_tb", f"-GNMAX={nmax}",
+                 "-Wno-ZERODLY", "--top-module", "puf_ctrl_tb",
                  "--Mdir", "obj", "-o", "puf_ctrl_tb",
                  str(RTL), str(TESTS / "loop_model.sv"), str(TESTS / "puf_ctrl_tb.sv")],
                 folder)
@@ -107,8 +105,7 @@ def main():
 
     try:
         failures = lint(work)
-        for nmax in NMAX_VALUES:
-            failures += verilator_bench(work, nmax)
+        failures += verilator_bench(work)
         reset_failures, unknowns = icarus_reset(work)
     except BenchError as error:
         print(f"rtl: {error}", file=sys.stderr)

@@ -6,8 +6,9 @@ SG13G2 with 1.2 V sg13_lv devices. A 32-bit challenge sets the route of two edge
 crossed transmission-gate switches. The array is closed into a loop, so the phase difference
 that mismatch puts between the two routes grows by one step (dosc) on every oscillation, while
 the noise grows only as its square root. A dead-zone arbiter decides only once the phase has
-left its dead zone, and the controller holds off a decision until oscillation N_min = 4 and
-flags the bit as unreliable if none has come by N_max = 6. The response and the flag feed a
+left its dead zone, and the controller holds off a decision until oscillation n_min and flags
+the bit as unreliable if none has come by n_max. Both are inputs of each readout, and the
+product enrols and reads with a single read at oscillation 4. The response and the flag feed a
 code-offset key store with a repetition code inside a BCH code (Key store, below).
 
 ::
@@ -30,9 +31,12 @@ clk               in         200 MHz controller clock
 rst_n             in         asynchronous reset, active low
 start             in         one-cycle pulse that loads the challenge
 challenge[31:0]   in         challenge, one bit for each stage (1 is crossed)
+n_min[2:0]        in         first oscillation that may decide, 1 to 7, registered at start
+n_max[2:0]        in         last oscillation read before the flag, n_min to 7, registered
+                             at start
 done              out        high from the end of a readout to the next start
 response          out        response bit, valid with done (1 when outa led)
-unreliable        out        no decision by N_max, valid with done
+unreliable        out        no decision by n_max, or a refused window, valid with done
 count[5:0]        out        oscillation of the decision or of the flag
 vdd               supply     analog core, 1.08 to 1.32 V
 vddd              supply     kit standard cells of the controller boundary
@@ -49,15 +53,19 @@ clk period                                        5 ns
 start to launch                                   one clk cycle, the challenge settles in
                                                   4.1 ns at ss_cold
 shortest loop oscillation (osc period)            4.7 ns at ff_hot
-first read                                        after oscillation N_min = 4
-flag                                              no decision by oscillation N_max = 6
-start to done at N_max                            119.5 ns at ss_cold (limit 150 ns)
-controller timing, stock flow, 5 % derate         setup slack 0.394 ns, hold slack 0.098 ns
-                                                  (slow Liberty corner)
+first read                                        after oscillation n_min (4 in the product)
+flag                                              no decision by oscillation n_max (4 in the
+                                                  product)
+start to done at n_max = 7                        LATENCY ns at ss_cold (limit 150 ns)
+refused window, start to done                     two clk cycles, no launch
+controller timing, stock flow, 5 % derate         setup slack SETUP ns (slow Liberty corner),
+                                                  hold slack HOLD ns (fast Liberty corner)
 ================================================  ==========================================
 
 A new start may be given once done is high. A start during a readout is ignored, and the
-challenge is registered only at a start.
+challenge and the window are registered only at a start. A window with n_min above n_max, or
+either at zero, is refused: done rises with unreliable set and count zero, and the loop is
+never launched.
 
 Operation
 ---------
@@ -70,12 +78,17 @@ holds two flip-flops that sample outa against outb (q1) and outb against outa (q
 rising arrival. Both stay low while the phase is inside the dead zone.
 
 The controller reads q1 and q2 at the falling edge of osc that follows each oscillation. From
-N_min on, exactly one high flip-flop is a decision, and response is q1. At N_max without one the
+n_min on, exactly one high flip-flop is a decision, and response is q1. At n_max without one the
 bit is flagged. launch is run and not stop, so the loop empties within one pass of the
 decision, and the clk domain then synchronises stop, copies the held result, raises done and
-only then clears run. A readout takes 2 count + 1 passes of about 3.4 ns at tt, so a bit that
-decides at N_min is read in about 31 ns of oscillation and the readout ends within the next
-clock cycles.
+only then clears run. A readout takes 2 count + 1 passes of about 4.3 ns at tt, so a product
+readout at oscillation 4 takes about 39 ns of oscillation and ends within the next clock cycles.
+
+The window is an input because of the static noise. Noise below the inverse of a readout's time
+stays put over the readout and grows with n like the mismatch, so once the white noise has
+carried a bit out of the dead zone, every further read is only one more chance for it to cross.
+A key store can therefore enrol in a stricter window than it reads in, and characterisation
+uses a wider one. The product's pair was chosen on the model's sweep (Window, below).
 
 The phase after n oscillations is
 
@@ -158,13 +171,27 @@ uniqueness (sigma over pairs)            0.494 (0.069)   0.494 (0.068)   0.495 (
 decision-point sigma at outa and outb    2.26 ps         2.96 ps         0.78 ps
 =======================================  ==============  ==============  ==============
 
-N_max is 6. With N_max = 10 the schematic array's model read 1.08 % at tt and 1.38 % at
-ss_cold, because a bit whose dosc lies within about 2 ps of zero reads either way from one
-static state to the next. A lower N_max flags such bits instead (``doc/failures.rst``,
-``rates_nmax.png``, drawn from the schematic array's parameter files of 9bb5b27). On the drawn
-stage the jitter and static noise of a pass are larger, and the rate at ss_cold is 1.01 %
-against 1 %. The controller takes N_max from 6 to 12, so the next lower N_max needs a change of
-its hold-off first.
+Window
+------
+
+The product enrols and reads each bit with n_min = n_max = 4, one read at oscillation 4. The
+model bench sweeps seven pairs of enrolment and readout windows at every corner, and the table
+gives the bit-error rate (95 % bound), the readout flags and the share masked at enrolment from
+the CI sign-off run of RUN.
+
+===================  ==============================  ==============================  ==============================
+Enrolment, readout   tt                              ss_cold                         ff_hot
+===================  ==============================  ==============================  ==============================
+SWEEP
+===================  ==============================  ==============================  ==============================
+
+A wider window gives a bit whose static offset pushes it towards the other side more reads to
+cross, so the errors fall as the window narrows, while the flags rise, most at ff_hot, where the
+same dead zone in ps is widest against the mismatch. ss_cold binds the errors and ff_hot the
+flags. "4 alone, 4 alone" keeps both with margin at every corner. "4 alone, 4 to 5" flags fewer
+bits at a readout but errs more at ss_cold, and the narrower pairs mask more than 10 % of the
+bits at ff_hot. No pair reaches the stretch row of 0.1 % at ss_cold, because the static part of
+dosc is about 5 % of its sigma at every corner (``doc/failures.rst``, Window of a readout).
 
 The launch offset s misses its own 2 ps row at every corner. It holds the loop gate's launch
 mismatch and the whole parity switch, and it enters every challenge of an instance alike, so
@@ -187,33 +214,27 @@ The key store keeps a 128-bit key as code-offset helper data. At enrolment the r
 of as many challenges as the code needs are read once, the bits that flag are masked, and a
 random key is encoded and XORed onto the unmasked bits. At every later readout the same bits are
 read again, a flag counting as a wrong bit, and the key is decoded. The code is a repetition
-code of three inside three blocks of BCH(127,50,13), 1143 response bits.
-``model/atrloopkey/keystore.py`` holds the encoder, the Berlekamp-Massey decoder and the sizing.
+code of three inside one BCH(255,131,17), 765 response bits. ``model/atrloopkey/keystore.py``
+holds the encoder, the Berlekamp-Massey decoder and the sizing.
 
-The code was sized on the probability that a bit decided at enrolment comes back wrong or
-flagged, with enrolment at 27 C and 1.2 V and the readout at each process's extremes, the same
-instances in both (32 instances by 8 static states, each bit's probability from 64 white-noise
-readouts in its state). The bits of a key share their static state, so the key failure is the
-mean over states of the exact Poisson-binomial tail given each state. Because that tail is
-linear in each bit's probability, the estimate is unbiased, but a bit never seen wrong in its
-64 readouts counts as never wrong. The last column therefore gives the failure with every bit at
-least 0.5 / 65 as well.
+Each instance is enrolled once with noise at 27 C and 1.2 V in the product's enrolment window
+and read at each process's extremes in its readout window, the same instances in both (32
+instances by 2048 challenges by 8 static states). Given a static state, a bit's reads are the
+walk's values at the window's oscillations, jointly Gaussian, so ``model/atrloopkey/
+probability.py`` gives the probability of each outcome by a forward recursion of the walk's
+density over the reads. The bits of a key share their static state, so the key failure is the
+mean over states of the exact Poisson-binomial tail over bits given each state.
 
-=========================  =============  ==========  ====================  ==============  ================
-Readout                    Bit wrong or   Challenges  Readout of a key      Key failure     Every bit at
-                           flagged                                                          least 0.77 %
-=========================  =============  ==========  ====================  ==============  ================
-tt, -40 C, 1.2 V           3.5 %          1179        76 us                 0 (estimate)    1.5e-15
-tt, 85 C, 1.2 V            3.2 %          1179        77 us                 0 (estimate)    1.1e-17
-ss, -40 C, 1.08 V          6.2 %          1174        108 us                0 (estimate)    2.6e-8
-ff, 85 C, 1.32 V           5.5 %          1189        62 us                 0 (estimate)    2.2e-12
-=========================  =============  ==========  ====================  ==============  ================
+=========================  =============  ==========  ====================  ==============
+Readout                    Bit wrong or   Challenges  Readout of a key      Key failure
+                           flagged
+=========================  =============  ==========  ====================  ==============
+KEYTABLE
+=========================  =============  ==========  ====================  ==============
 
-The table is from the CI sign-off run of 847a439. A key is met at every readout at 1e-9 by the
-estimate. With every bit held at 0.77 % at least, ss at -40 C and 1.08 V reads 2.6e-8, the
-bound of a bit never seen wrong in 64 readouts and not a failure that was seen. The code was
-sized on the schematic array's run of 9bb5b27, where ff_hot was binding with 6.1e-10. The
-readout of a key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1 passes.
+The table is from the CI sign-off run of RUN. Challenges count the ones masked at enrolment.
+ff at 85 C and 1.32 V binds, because its dead zone is widest against the mismatch. The readout of a key is its challenges times the mean readout, 25 ns of
+clocking and 2 n + 1 passes.
 
 Curves
 ------
@@ -282,10 +303,11 @@ The source design ("Techniques to enhance the Reliability of delay-based Physica
 Functions", Section 3.3) used eight switches with two buffers each. We use 32 stages with one
 buffer each, because the PUF needs a 32-bit challenge, and one dbuf (1.0 um and 1.48 um nMOS,
 1.12 um and 2.24 um pMOS) is as wide as the 150 ns latency budget at ss_cold allowed with
-N_max = 10. A wider buffer adds load to the switch and time to every pass. N_max is now 6, for
-the bit-error rate. The drawn stage's extracted loads take 134 ps a stage at tt in place of 97 ps,
-and the latency at N_max reads 119.5 ns at ss_cold against 150 ns (latency bench,
-``signoff sim signoff/atrloopkey.toml latency --corner ss_cold``, extracted stage).
+a read at oscillation 10. A wider buffer adds load to the switch and time to every pass. The
+window is now an input of at most 7 oscillations, and the product reads once at 4, for the
+bit-error rate. The drawn stage's extracted loads take 134 ps a stage at tt in place of 97 ps,
+and the latency at n_max = 7 reads LATENCY ns at ss_cold against 150 ns (latency bench in the
+CI sign-off run of RUN, extracted stage).
 
 The arbiter's master-latch NAND pull-downs are widened (2.0 um in the data NAND and 3.9 um in
 the clock NAND) and its input inverters are 0.26 um long with 2.0 um nMOS. These widths set the

@@ -6,8 +6,9 @@ Liberty tables and mismatch parameters. A second reading of the plan and the spe
 three cases (R1 to R3). Nothing in either was simulated. A second round (13 to 21) read the
 first whole loop, whose sign-off run showed that the two rings lock, and the plan's change for
 it. A third round (22 to 35) read the built loop, its model and its figures, and then the plan
-that followed from it. The table keeps each failing case, the fix that the design carries, and
-the run or test that covers it now.
+that followed from it. A fourth round (36 to 46) read the drawn stage's sign-off run, the model
+bench's own files and a sweep of the controller's window. The table keeps each failing case, the
+fix that the design carries, and the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +292,77 @@ the run or test that covers it now.
        is the integral of G squared, and devices add in power. A DC current on the node must
        shift the crossing by I times the sum of gamma_i w_i.
      - ``tests/test_static_noise.py``.
+   * - 36
+     - The model bench's arbiter copies dropped the trials that had not settled at their read, so
+       the extractor put an edge midway across the gap to the next settled trial (tt copy 2 read
+       e_minus = -23.07 ps where its bracket closed near -10.2 ps).
+     - serious
+     - A copy's edges are the middles of its bisection brackets at outa and outb. The
+       decision-point sigma of the copies reads 1.09 ps at tt against the arbiter bench's 1.28 ps.
+     - ``tests/test_model_bench.py`` (unsettled trials beside an edge), the model bench's
+       decision_point_sigma_ps.
+   * - 37
+     - Every instance of the model had the nominal half-width, while the copies spread it with a
+       sigma of 1.4 ps at tt and 1.9 ps at ss_cold.
+     - serious
+     - Both edges of each instance are drawn from the copies' mean and covariance. The
+       dead_zone row stays nominal, and the bench prints the copies' spread beside it.
+     - ``tests/test_puf.py`` and ``tests/test_noisy_population.py`` (joint law, the spread in the
+       tail), rows bit_error_rate and flag_rate.
+   * - 38
+     - Static noise grows with n like the signal, so every further read is a further chance to
+       err, and the window 4 to 6 read 1.01 % at ss_cold.
+     - serious
+     - n_min and n_max are inputs of each readout, and the product's pair is chosen on the model
+       bench's sweep at every corner: enrolment and readout both at 4 alone.
+     - The sweep printed by the model bench, rows bit_error_rate and flag_rate, the logic bench.
+   * - 39
+     - In a narrow product window every decided case lies within the two passes that agreement
+       allows, so the row could not fail.
+     - serious
+     - The loop bench's chosen cases run in a characterisation window of 4 to 7, and the
+       product window's cases run at tt for the energy row only.
+     - ``benches/loop.py`` (rows model_agreement, loop_late, energy_per_bit).
+   * - 40
+     - The one-way crossing of the drawn stage adds a nominal offset that the gain rows read as
+       gain.
+     - serious
+     - Not done here. Neighbouring stages abutted with the crossing turned over, with the offset
+       and the gain between the cases printed by the gain bench.
+     - Open, rows skew_gain_min and skew_gain_max in ``signoff/pending``.
+   * - 41
+     - The key failure rested on counts of 64 readouts a bit, which read 0 or a floored bound and
+       cannot show one failure in a billion.
+     - serious
+     - Each bit's probability of a wrong or flagged readout comes from a forward recursion of the
+       walk's density over the window's reads, and the key failure is the exact tail over them.
+     - ``tests/test_probability.py``, the model bench's key_failure figures.
+   * - 42
+     - The dead zone has almost no margin at a slow, hot, low-supply corner (11.74 ps at ss,
+       85 C and 1.08 V).
+     - serious
+     - Not done here. The dead zone is to be centred over supply and temperature.
+     - ``make crossings`` (dead_zone at the crossings, met there at 11.74 ps), open for margin.
+   * - 43
+     - The flag row would have left out the flags of a stricter enrolment.
+     - serious
+     - flag_rate is the larger of the share masked at enrolment and the readout flag rate, and
+       both are printed.
+     - The model bench's flag_rate, enrolment_flag_rate and readout_flag_rate.
+   * - 44
+     - A characterisation window from 1 or 2 would let the launch offset set the sign of a
+       decision in a correct design.
+     - serious
+     - The characterisation window starts at 4.
+     - ``benches/loop.py`` (rows loop_typical and loop_corners).
+   * - 45
+     - An unturned stage in a drawn core would not move the core's gain row.
+     - serious
+     - Not done here. The core's layout fault is to be a longer return wire on one path.
+     - Open, with the drawn core, which is not built yet.
+   * - 46
+     - Turning the crossing over leaves ff_hot at the edge of skew_gain_max.
+     - serious
+     - Not done here. The stage's own gain is to be lowered until the offset-free gain at
+       ff_hot is about 1.015.
+     - Open, rows skew_gain_max and crossings_gain in ``signoff/pending``.

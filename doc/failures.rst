@@ -475,8 +475,8 @@ Attempt                                 Bit-error rate            Flag rate
 N_max = 6 meets both rows at every corner, with the flag rate well under its 10 % and the
 latency shorter (13 passes at most in place of 21). A wider dead zone would need a redrawn
 arbiter and a halved static variance about twice the device area, and neither alone meets the
-row at ss_cold. The controller's NMAX, the model's N_MAX and the logic bench now use 6. The
-stretch row (0.1 %) is missed at tt and ss_cold and stays printed.
+row at ss_cold. The controller's NMAX, the model's N_MAX and the logic bench then used 6. The
+window has since become an input of each readout (Window of a readout, below).
 
 Case choice above unit gain
 ---------------------------
@@ -489,3 +489,120 @@ while it ran towards its limit, which holds below unit gain, and at tt (g = 1.00
 list. Above unit gain the phase runs away from its limit, and the crossing is now taken in
 whichever direction the phase moves. A test checks the crossing against phi(n) at gains below
 and above one.
+
+Window of a readout
+-------------------
+
+On the drawn stage the model bench read a bit-error rate of 1.012 % at ss_cold against 1 %, in
+the window N_min = 4 to N_max = 6 (CI sign-off run of b1afb64), and 0.13 % on the same population
+without static noise. The static part of dosc grows with n like mismatch, so once the white
+noise has carried a bit out of the dead zone, every further read only gives it one more chance
+to cross to the wrong side. A narrower window and an enrolment stricter than the readout lower
+the rate, and the flags rise, most at ff_hot, where the same dead zone in ps is widest against
+the mismatch.
+
+The controller therefore takes n_min and n_max as inputs of each readout, and the model bench
+sweeps window pairs at every corner. The table is that sweep in the model bench runs at each
+corner (``signoff sim signoff/atrloopkey.toml model --corner C``, 256 instances by 256
+challenges, 8 static states by 8 readouts, each instance's two edges drawn from the 32 arbiter
+copies) on the sources of COMMIT, and the CI sign-off run of COMMIT prints the same sweep. Each
+cell gives the bit-error rate with its 95 % bound, then the readout flags and the share masked
+at enrolment.
+
+===================  ==============================  ==============================  ==============================
+Enrolment, readout   tt                              ss_cold                         ff_hot
+===================  ==============================  ==============================  ==============================
+4 to 6, 4 to 6       0.60 % (0.64), 3.1 %, 3.2 %     0.97 % (1.02), 1.7 %, 1.8 %     0.26 % (0.29), 4.7 %, 4.8 %
+4 to 5, 4 to 5       0.39 % (0.42), 3.9 %, 3.9 %     0.71 % (0.75), 2.3 %, 2.2 %     0.14 % (0.16), 5.9 %, 5.9 %
+4 alone, 4 alone     0.21 % (0.23), 5.2 %, 5.2 %     0.47 % (0.50), 3.1 %, 3.1 %     0.06 % (0.06), 7.6 %, 7.6 %
+4 alone, 4 to 5      0.28 % (0.31), 3.9 %, 5.2 %     0.59 % (0.62), 2.3 %, 3.1 %     0.09 % (0.10), 5.9 %, 7.6 %
+3 alone, 3 to 4      0.15 % (0.17), 5.1 %, 6.9 %     0.42 % (0.45), 2.9 %, 4.2 %     0.03 % (0.03), 7.5 %, 10.3 %
+2 alone, 2 to 4      0.10 % (0.12), 4.9 %, 10.8 %    0.38 % (0.42), 2.6 %, 6.1 %     0.01 % (0.01), 7.5 %, 15.7 %
+2 alone, 2 to 3      0.05 % (0.05), 6.9 %, 10.8 %    0.25 % (0.27), 3.8 %, 6.1 %     0.00 % (0.00), 10.3 %, 15.7 %
+===================  ==============================  ==============================  ==============================
+
+The flag row takes the larger of the share masked at enrolment and the readout flags, because
+the controller flags bits at both, so an enrolment at 2 or 3 alone flags more than 10 % of the
+bits at ff_hot. ss_cold binds the errors and ff_hot the flags. We chose "4 alone, 4 alone": 0.47
+% of errors at ss_cold (bound 0.50 %) and 7.6 % of flags at ff_hot, with margin on both rows and
+the shortest readout of the pairs that keep their flags within 8 %. It beat "4 alone, 4 to 5",
+which has the same enrolment flags but 0.59 % of errors at ss_cold, "4 to 5, 4 to 5" at 0.71 %,
+and "3 alone, 3 to 4", whose 0.42 % comes with 10.3 % of bits masked at ff_hot.
+
+The stretch row (0.1 %) is out of reach with one fixed window. The static part of dosc is 5.2 %
+(tt), 4.4 % (ss_cold) and 5.6 % (ff_hot) of the dosc sigma, the same share at every corner, so
+a narrower window trades errors for flags alike everywhere. Even a window chosen for each corner
+from the measured loop period would take at ss_cold at best "2 alone, 2 to 3" of the sweep,
+0.25 %, and no pair of the sweep reaches 0.1 % there.
+
+Cases in the characterisation window
+------------------------------------
+
+With the product reading once at oscillation 4, every decided case lies within the two passes
+that model_agreement allows of any prediction, so the loop bench's chosen cases now run in a
+characterisation window of 4 to 7, and the product's window only at tt, for the energy. Three
+attempts at the choice are recorded here, each a tt run of the loop bench on three samples
+(``signoff sim signoff/atrloopkey.toml loop --corner tt``, drawn stage).
+
+The first chose its first case at the corner's skew gain and its second with the loop's
+compression of 0.87 an oscillation, both aimed at a crossing at 5.5, the middle of the late
+reads. It read no failure, passes_excess -2 to 1.75 and no case after N_min, with phases of a
+few ps again stalling near 7 to 9 ps.
+
+The second chose both cases with the compression, again at 5.5. It read no failure,
+passes_excess -2, 1.75 and 1.75 and one late case in six (0.17). Three cases flagged where the
+model expected a decision at oscillation 5 or 6, and none decided earlier than expected. The
+model's dosc of those three was 1.77, 2.86 and 3.07 ps against -0.20, 1.96 and 2.58 ps measured
+over the first passes, and their phases then grew by 0.3 to 1.8 ps an oscillation (sample 2,
+0x8d49c7f9, s = -5.77 ps, read -3.19, -1.80, 0.02, 0.87, 2.14, 2.62 and 2.94 ps). The other
+three decided at the read that the model expected.
+
+The third aims at a crossing at oscillation 5, because a case of a few ps decides later in the
+loop than the model expects and a larger dosc is compressed less. It ran as the CI sign-off run
+of RUN at every corner, which read ATTEMPT3.
+
+Arbiter copies that dropped unsettled trials
+--------------------------------------------
+
+The model bench's 32 arbiter copies read a decision-point sigma of 2.26 ps at tt and 2.96 ps at
+ss_cold at outa and outb (CI sign-off run of 847a439), against 1.28 ps over the arbiter bench's
+30 tt samples. Each copy's bisection steered its bracket by every trial's late level, settled or
+not, but only the settled trials went to the dead-zone extractor. Where the trials beside an
+edge had not settled at their read, the extractor put the edge midway across the gap to the next
+settled trial. Copy 2 at tt closed q2's edge between -9.12 and -9.03 ps applied, but read
+e_minus = -23.07 ps, and four of the 32 tt copies read -21.5 to -23.5 ps.
+
+A copy's edges are now the middles of its bisection brackets, carried to outa and outb by a
+straight line through its settled trials (the skew at outa and outb grows 0.985 to 0.994 times
+as fast as the applied one, so a single mean offset made every half-width about 0.1 ps wide).
+A test has unsettled trials beside an edge, which the old extractor put 12 ps away. The arbiter
+bench itself stops on a trial that is still settling at its reads (2.7 and 2.9 ns), so it never
+had this fault. With the brackets the copies read 1.09 ps at tt, 1.92 ps at ss_cold and 0.80 ps
+at ff_hot (model bench runs on the sources of COMMIT). The tt figure lies 0.19 ps under the
+arbiter bench's 1.28 ps, which is within the spread of a sigma over 30 and 32 samples (about
+13 %), so the gap is closed.
+
+Each instance of the model now draws both of its edges from the copies' joint spread, in place
+of the nominal half-width about a drawn decision point. The half-width of the copies has a sigma
+of 1.37 ps at tt, 1.94 ps at ss_cold and 1.09 ps at ff_hot, and five ss_cold copies read above
+12 ps. The dead_zone row stays nominal, and the bench prints the copies' spread beside it.
+
+Key failure from counted readouts
+---------------------------------
+
+The key store's failure rested on each bit's count of wrong or flagged readouts in 64 white-noise
+readouts of each static state. At ss, -40 C and 1.08 V no bit was seen wrong in its 64 readouts
+at the key's margin, so the estimate read 0, and with every bit held at 0.5 / 65 or more the
+bound read 2.6e-8 (CI sign-off run of 847a439), and neither could show one failure in a billion
+keys. Given its static state, a bit's reads are the walk's values at the window's oscillations,
+jointly Gaussian, so ``model/atrloopkey/probability.py`` now computes the probability of each
+outcome by a forward recursion of the walk's density over the reads, with normal tails at the
+edges. It agrees with counts of 20,000 draws within their binomial spread, with the closed-form
+tail on a window of one read, and with scipy's bivariate normal on two reads to 1e-10.
+
+Sized on the exact probabilities in the product's windows, the key store needs a repetition code
+of three inside one BCH(255,131,17), 765 response bits in place of 1143. Its key failure is
+2.8e-10 at ff, 85 C and 1.32 V, which binds, 6.6e-13 at ss, -40 C and 1.08 V, and far lower at tt
+(model bench runs on the sources of COMMIT, 32 instances by 2048 challenges by 8 static states).
+The repetition code of three inside three BCH(127,50,13), the code before, reads 1.5e-15 at
+ff_hot in the same runs.

@@ -72,15 +72,17 @@ def rates_against_nmax(files, target):
     # against one noisy enrolment with static noise, as the model bench scores them, on half its
     # instances to keep the plot quick
     figure, axes = plt.subplots(figsize=SIZE)
-    limits = range(puf.N_MIN, 13)
+    limits = range(puf.N_MIN, puf.LARGEST_COUNT + 1)
     for path in files:
         parameters = puf.load_parameters(path)
         ber, flags = [], []
         for n_max in limits:
-            enrolled, readouts, _ = puf.key_store(parameters, parameters, 128, 256, 8, 8, 1, n_max=n_max)
+            # enrolment and readouts in the same window, N_min to n_max
+            window = (puf.N_MIN, n_max)
+            enrolled, readouts, _ = puf.key_store(parameters, parameters, 128, 256, 8, 8, 1, True, window, window)
             errors, decided, flagged, every = rates.enrolment_counts(enrolled, readouts)
             ber.append(errors.sum() / decided.sum())
-            flags.append(flagged.sum() / every.sum())
+            flags.append(max(flagged.sum() / every.sum(), np.mean(enrolled == rates.FLAG)))
         line, = axes.semilogy(limits, np.maximum(flags, 1e-5), "-", label=f"flag {parameters.corner}")
         axes.semilogy(limits, np.maximum(ber, 1e-5), "--", color=line.get_color(), label=f"error {parameters.corner}")
     axes.set_xlabel("N_max")

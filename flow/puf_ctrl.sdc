@@ -13,7 +13,7 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Inputs
-set clk_inputs [get_ports {rst_n start challenge[*]}]
+set clk_inputs [get_ports {rst_n start challenge[*] n_min[*] n_max[*]}]
 set_input_delay -clock clk -max 1.0 $clk_inputs
 set_input_delay -clock clk -min 0.2 $clk_inputs
 
@@ -54,6 +54,7 @@ set stop_reg [registers {stop$*}]
 set stop_first [registers {stop_sync[0]$*}]
 set run_reg [registers {run$*}]
 set held_regs [registers {held_*}]
+set window_regs [registers {window_*}]
 set result_regs [registers {response$* unreliable$* count[*]$*}]
 set osc_regs [registers {stop$* oscillation[*]$* held_*}]
 
@@ -64,6 +65,12 @@ set_false_path -from $stop_reg -to $stop_first
 # synchroniser sees stop, so its paths into the clk domain get one clk period.
 set_max_delay 5.0 -ignore_clock_latency -from $held_regs -to $result_regs
 set_false_path -hold -from $held_regs -to $result_regs
+
+# The window is written at start, a clock before run rises, and stays still
+# until done. The osc registers read it from the first falling edge of osc,
+# which follows run, so its paths into the osc domain get one clk period.
+set_max_delay 5.0 -ignore_clock_latency -from $window_regs -to $osc_regs
+set_false_path -hold -from $window_regs -to $osc_regs
 
 # run is the asynchronous reset of the osc registers. osc idles until launch has
 # risen with run and one pass has gone round, so the release only has to arrive

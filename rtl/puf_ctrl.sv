@@ -1,21 +1,21 @@
 // Readout controller of the oscillation arbiter PUF.
-// A start registers the challenge and its parity, and one clock later run raises
-// launch. A counter clocked by the falling edges of osc reads the arbiter after
-// every oscillation, holds off a decision below NMIN and stops the loop at a
-// decision or at NMAX, where the bit is flagged unreliable. The clk domain then
-// copies the held result, raises done and only afterwards clears run, because
-// run low is what resets the osc domain.
+// A start registers the challenge, its parity and the window n_min to n_max, and
+// one clock later run raises launch, or done rises at once with the bit flagged
+// when the window is empty or starts at zero. A counter clocked by the falling
+// edges of osc reads the arbiter after every oscillation, holds off a decision
+// below n_min and stops the loop at a decision or at n_max, where the bit is
+// flagged unreliable. The clk domain then copies the held result, raises done and
+// only afterwards clears run, because run low is what resets the osc domain.
 
 `timescale 1ns / 1ps
 
-module puf_ctrl #(
-    parameter int NMIN = 4,
-    parameter int NMAX = 6
-) (
+module puf_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic [31:0] challenge,
+    input  logic [2:0]  n_min,
+    input  logic [2:0]  n_max,
     input  logic        osc,
     input  logic        q1,
     input  logic        q2,
@@ -28,11 +28,10 @@ module puf_ctrl #(
     output logic [5:0]  count
 );
 
-  if (NMIN < 1 || NMIN > NMAX || NMAX > 63) begin : bad_count_limits
-    $error("puf_ctrl needs 1 <= NMIN <= NMAX <= 63");
-  end
-
   logic       armed;
+  logic [2:0] window_min;
+  logic [2:0] window_max;
+  logic       refused;
   logic [1:0] stop_sync;
 
   // run is also the asynchronous reset of the osc domain
@@ -49,14 +48,19 @@ module puf_ctrl #(
   // stop only rises while run is high, so this gate cannot glitch
   assign launch = run & ~stop;
 
-  // Challenge, run and result
+  assign refused = window_min == 3'd0 || window_min > window_max;
+
+  // Challenge, window, run and result
   // A start is taken while idle or once done is high. One that arrives during
-  // a readout is ignored, so sel never moves under an oscillating loop. A start
-  // right after done drops run for one cycle, which resets the osc domain.
+  // a readout is ignored, so sel and the window never move under an oscillating
+  // loop. A start right after done drops run for one cycle, which resets the osc
+  // domain. A refused window answers in the cycle where run would have risen.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sel        <= '0;
       par        <= 1'b0;
+      window_min <= '0;
+      window_max <= '0;
       armed      <= 1'b0;
       run        <= 1'b0;
       done       <= 1'b0;
@@ -64,11 +68,19 @@ module puf_ctrl #(
       unreliable <= 1'b0;
       count      <= '0;
     end else if (start && !armed && (!run || done)) begin
-      sel   <= challenge;
-      par   <= ^challenge;
-      done  <= 1'b0;
-      armed <= 1'b1;
-      run   <= 1'b0;
+      sel        <= challenge;
+      par        <= ^challenge;
+      window_min <= n_min;
+      window_max <= n_max;
+      done       <= 1'b0;
+      armed      <= 1'b1;
+      run        <= 1'b0;
+    end else if (armed && refused) begin
+      armed      <= 1'b0;
+      response   <= 1'b0;
+      unreliable <= 1'b1;
+      count      <= '0;
+      done       <= 1'b1;
     end else if (armed) begin
       armed <= 1'b0;
       run   <= 1'b1;
@@ -93,7 +105,8 @@ module puf_ctrl #(
   // Oscillation counter and decision
   // The first falling edge closes the falling launch pass (oscillation 0). Each
   // later one follows the rising arrivals that clocked the arbiter. Reset is
-  // released while the loop still idles high, since launch rises with run.
+  // released while the loop still idles high, since launch rises with run. The
+  // window registers come from the clk domain but stay still while run is high.
   always_ff @(negedge osc or negedge run) begin
     if (!run) begin
       stop            <= 1'b0;
@@ -103,11 +116,11 @@ module puf_ctrl #(
       held_count      <= '0;
     end else if (!stop) begin
       oscillation <= oscillation + 6'd1;
-      if (oscillation >= 6'(NMIN) && (q1 ^ q2)) begin
+      if (oscillation >= {3'd0, window_min} && (q1 ^ q2)) begin
         held_response <= q1;
         held_count    <= oscillation;
         stop          <= 1'b1;
-      end else if (oscillation == 6'(NMAX)) begin
+      end else if (oscillation == {3'd0, window_max}) begin
         held_unreliable <= 1'b1;
         held_count      <= oscillation;
         stop            <= 1'b1;

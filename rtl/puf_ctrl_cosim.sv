@@ -7,11 +7,8 @@
 
 `timescale 1ns / 1ps
 
-module puf_ctrl_cosim #(
-    parameter int NMIN = 4,
-    parameter int NMAX = 6
-) (
-    input  logic [5:0]  control,    // clk rst_n start osc q1 q2
+module puf_ctrl_cosim (
+    input  logic [11:0] control,    // clk rst_n start osc q1 q2 n_min[2:0] n_max[2:0]
     input  logic [31:0] challenge,
     output logic [10:0] status,     // launch par done response unreliable count[5:0]
     output logic [31:0] sel
@@ -20,17 +17,16 @@ module puf_ctrl_cosim #(
   logic launch, par, done, response, unreliable;
   logic [5:0] count;
 
-  puf_ctrl #(
-      .NMIN(NMIN),
-      .NMAX(NMAX)
-  ) ctrl (
-      .clk       (control[5]),
-      .rst_n     (control[4]),
-      .start     (control[3]),
+  puf_ctrl ctrl (
+      .clk       (control[11]),
+      .rst_n     (control[10]),
+      .start     (control[9]),
       .challenge (challenge),
-      .osc       (control[2]),
-      .q1        (control[1]),
-      .q2        (control[0]),
+      .n_min     (control[5:3]),
+      .n_max     (control[2:0]),
+      .osc       (control[8]),
+      .q1        (control[7]),
+      .q2        (control[6]),
       .launch    (launch),
       .sel       (sel),
       .par       (par),

@@ -3,12 +3,12 @@
 * The d_cosim model ctrl_cosim is defined by the deck, because only the deck
 * knows the path of build/cosim/puf_ctrl_cosim.so. Bridge levels follow .param vddd.
 
-.subckt ctrl clk rst_n start ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12
-+ ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29
-+ ch30 ch31 osca oscb q1 q2 launch sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+ sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
-+ sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 par done response unreliable count0
-+ count1 count2 count3 count4 count5 vddd vss
+.subckt ctrl clk rst_n start ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13
++ ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30
++ ch31 nmin0 nmin1 nmin2 nmax0 nmax1 nmax2 osca oscb q1 q2 launch sel0 sel1 sel2 sel3 sel4
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19
++ sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 par done
++ response unreliable count0 count1 count2 count3 count4 count5 vddd vss
 
 * The XSPICE defaults of 1 ns are slower than one loop pass, so every delay is set
 .model ctrl_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
@@ -16,10 +16,12 @@
 + t_rise=50p t_fall=50p
 
 * Bench inputs
-abench [clk rst_n start ch31 ch30 ch29 ch28 ch27 ch26 ch25 ch24 ch23 ch22 ch21 ch20
+abench [clk rst_n start nmin2 nmin1 nmin0 nmax2 nmax1 nmax0
++ ch31 ch30 ch29 ch28 ch27 ch26 ch25 ch24 ch23 ch22 ch21 ch20
 + ch19 ch18 ch17 ch16 ch15 ch14 ch13 ch12 ch11 ch10 ch9 ch8 ch7 ch6 ch5 ch4 ch3 ch2
 + ch1 ch0]
-+ [d_clk d_rst_n d_start d_ch31 d_ch30 d_ch29 d_ch28 d_ch27 d_ch26 d_ch25 d_ch24
++ [d_clk d_rst_n d_start d_nmin2 d_nmin1 d_nmin0 d_nmax2 d_nmax1 d_nmax0
++ d_ch31 d_ch30 d_ch29 d_ch28 d_ch27 d_ch26 d_ch25 d_ch24
 + d_ch23 d_ch22 d_ch21 d_ch20 d_ch19 d_ch18 d_ch17 d_ch16 d_ch15 d_ch14 d_ch13 d_ch12
 + d_ch11 d_ch10 d_ch9 d_ch8 d_ch7 d_ch6 d_ch5 d_ch4 d_ch3 d_ch2 d_ch1 d_ch0] ctrl_adc
 
@@ -34,6 +36,7 @@ acore [osc_buf q1_buf q2_buf] [d_osc d_q1 d_q2] ctrl_adc
 * Controller
 * Ports follow the width classes of the generated model, each vector from its msb
 acosim [d_clk d_rst_n d_start d_osc d_q1 d_q2
++ d_nmin2 d_nmin1 d_nmin0 d_nmax2 d_nmax1 d_nmax0
 + d_ch31 d_ch30 d_ch29 d_ch28 d_ch27 d_ch26 d_ch25 d_ch24 d_ch23 d_ch22 d_ch21 d_ch20
 + d_ch19 d_ch18 d_ch17 d_ch16 d_ch15 d_ch14 d_ch13 d_ch12 d_ch11 d_ch10 d_ch9 d_ch8
 + d_ch7 d_ch6 d_ch5 d_ch4 d_ch3 d_ch2 d_ch1 d_ch0]

@@ -81,7 +81,7 @@ def test_crossing_oscillation_known_answers():
 
 def test_choice_takes_the_middle_in_either_order():
     offsets = {0: 1.0, 1: -1.0}
-    # parity 0 words; crossings at (9 - 1) / dosc, the middle of N_min and N_max is 5
+    # parity 0 words; crossings at (9 - 1) / dosc, the target is 5
     words = [0x3, 0x5, 0x6]
     doscs = np.array([8.0 / 5.0, 8.0 / 2.0, 8.0 / 9.5])
     assert loop.choose_case(words, doscs, offsets, -9.0, 9.0) == 0x3

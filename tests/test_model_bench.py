@@ -159,33 +159,178 @@ def test_static_net_must_start_at_its_rail():
         model.check_level({"v(x0.sel_a)": np.array([0.6, 1.2])}, "x0.sel_a", 1.2, 1.2)
 
 
-# Arbiter trials
+# Arbiter brackets
 
-def write_trials(folder, applied, measured, q1, q2):
-    rows = ["skew_ps,q1_v,q2_v,supply_v"] + [f"{skew},{one},{two},1.2" for skew, one, two in zip(measured, q1, q2)]
-    (folder / "arbiter_trials_0.csv").write_text("\n".join(rows) + "\n")
-    rows = ["applied_ps,measured_ps"] + [f"{first},{second}" for first, second in zip(applied, measured)]
-    (folder / "arbiter_applied_0.csv").write_text("\n".join(rows) + "\n")
+MC_START = ((-15.0, 35.0), (-35.0, 15.0))
 
 
-def test_trials_ordered_by_applied_skew(tmp_path):
-    # q2 edge near -8 ps: the two trials at -8.1 and -7.9 applied read -7.6 and -7.8 measured
-    applied = np.array([-20.0, -8.1, -7.9, 0.0, 7.9, 8.1, 20.0])
-    measured = applied + 1.0 + np.array([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
-    measured[1], measured[2] = -6.6, -6.8
-    q2 = np.array([1.2, 1.2, 0.0, 0.0, 0.0, 0.0, 0.0])
-    q1 = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.2, 1.2])
-    write_trials(tmp_path, applied, measured, q1, q2)
-    zone, = model.arbiter_zones(tmp_path, 1)
-    offset = np.mean(measured - applied)
-    assert zone.e_minus == pytest.approx(-8.0 + offset, abs=1e-9)
-    assert zone.e_plus == pytest.approx(8.0 + offset, abs=1e-9)
+def bisection(edges, start=MC_START, offset=-1.1, unsettled_ps=0.0, gain=1.0):
+    """Rows (applied, measured, q1, q2) of the settled trials and the closing bracket of one copy,
+    as the deck runs it, for edges (e_plus, e_minus) in applied skew. A trial within unsettled_ps
+    of its own edge has not settled at its read and is left out of the rows."""
+    (low1, high1), (low2, high2) = start
+    rows = []
+    for number in range(model.rounds_for(start[0][1] - start[0][0]) + 1):
+        tries = (high1, low2) if number == 0 else ((low1 + high1) / 2, (low2 + high2) / 2)
+        for trial, tried in enumerate(tries, 1):
+            tried = float(f"{tried:.6g}")
+            q1, q2 = tried > edges[0], tried < edges[1]
+            if abs(tried - edges[trial - 1]) > unsettled_ps:
+                rows.append((tried, gain * tried + offset, q1, q2))
+            if trial == 1:
+                low1, high1 = (low1, tried) if q1 else (tried, high1)
+            else:
+                low2, high2 = (tried, high2) if q2 else (low2, tried)
+    return rows, (low1, high1, low2, high2)
+
+
+def write_copy(folder, copy, rows):
+    trials = ["skew_ps,q1_v,q2_v,supply_v"] + [f"{measured:.6g},{1.2 * q1},{1.2 * q2},1.2"
+                                                for _, measured, q1, q2 in rows]
+    (folder / f"arbiter_trials_{copy}.csv").write_text("\n".join(trials) + "\n")
+    applied = ["applied_ps,measured_ps"] + [f"{tried:.6g},{measured:.6g}" for tried, measured, _, _ in rows]
+    (folder / f"arbiter_applied_{copy}.csv").write_text("\n".join(applied) + "\n")
+
+
+def bracket_line(copy, bracket):
+    return f"bracket_{copy} = " + " ".join(f"{value:.6g}" for value in bracket)
+
+
+def write_log(folder, name, lines):
+    (folder / f"{name}.log").write_text("\n".join(["Circuit: * arbiter dead zone", *lines, ""]))
+
+
+def test_edge_from_its_bracket_where_the_trials_had_not_settled(tmp_path):
+    # q2's edge at -9.075 applied: every trial within 2 ps of it was still moving at its read
+    rows, bracket = bisection((9.0, -9.075), unsettled_ps=2.0)
+    assert bracket[3] - bracket[2] < model.RESOLUTION_PS
+    write_copy(tmp_path, 0, rows)
+    write_log(tmp_path, "arbiter_mc0", [bracket_line(0, bracket)])
+    zone, = model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
+    assert zone.e_minus == pytest.approx(-9.075 - 1.1, abs=0.06)
+    assert zone.e_plus == pytest.approx(9.0 - 1.1, abs=0.06)
+
+    # the settled trials alone put the edge several ps away
+    applied = np.array([row[0] for row in rows])
+    trials = model.deadzone.dead_zone(applied - 1.1, [row[2] for row in rows], [row[3] for row in rows])
+    assert abs(trials.e_minus - zone.e_minus) > 3.0
+
+
+def test_nominal_copy_from_its_bracket(tmp_path):
+    start = (model.NOMINAL_BRACKET, model.NOMINAL_BRACKET)
+    rows, bracket = bisection((8.4, -9.6), start, offset=0.3, unsettled_ps=0.5)
+    write_copy(tmp_path, 0, rows)
+    write_log(tmp_path, "arbiter_nominal", [bracket_line(0, bracket)])
+    zone, = model.arbiter_zones(tmp_path, [("arbiter_nominal", 1)], start)
+    assert zone.half_width == pytest.approx(9.0, abs=0.04)
+    assert zone.decision_point == pytest.approx(-0.6 + 0.3, abs=0.04)
+
+
+def test_edges_keep_the_skew_gain_of_the_last_stage(tmp_path):
+    rows, (low1, high1, low2, high2) = bisection((9.0, -9.0), offset=0.5, gain=0.99)
+    write_copy(tmp_path, 0, rows)
+    write_log(tmp_path, "arbiter_mc0", [bracket_line(0, (low1, high1, low2, high2))])
+    zone, = model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
+    assert zone.e_plus == pytest.approx(0.99 * (low1 + high1) / 2 + 0.5, abs=2e-3)
+    assert zone.e_minus == pytest.approx(0.99 * (low2 + high2) / 2 + 0.5, abs=2e-3)
+    assert zone.half_width == pytest.approx(0.99 * 9.0, abs=0.05)
+
+
+def test_copies_follow_their_logs(tmp_path):
+    # two decks of two copies each, with the index local to each deck
+    edges = [(9.0, -9.0), (10.0, -8.0), (7.5, -11.0), (8.0, -8.5)]
+    for copy, pair in enumerate(edges):
+        rows, bracket = bisection(pair, offset=-0.5 * copy)
+        write_copy(tmp_path, copy, rows)
+        edges[copy] = bracket
+    write_log(tmp_path, "arbiter_mc0", [bracket_line(1, edges[1]), bracket_line(0, edges[0])])
+    write_log(tmp_path, "arbiter_mc1", [bracket_line(0, edges[2]), bracket_line(1, edges[3])])
+    zones = model.arbiter_zones(tmp_path, [("arbiter_mc0", 2), ("arbiter_mc1", 2)], MC_START)
+    assert [zone.e_plus for zone in zones] == pytest.approx([9.0, 9.5, 6.5, 6.5], abs=0.06)
+    assert [zone.e_minus for zone in zones] == pytest.approx([-9.0, -8.5, -12.0, -10.0], abs=0.06)
+
+
+def copy_with_log(folder, line=None, edges=(9.0, -9.0), start=MC_START):
+    rows, bracket = bisection(edges, start)
+    write_copy(folder, 0, rows)
+    write_log(folder, "arbiter_mc0", [bracket_line(0, bracket) if line is None else line])
+    return rows, bracket
+
+
+@pytest.mark.parametrize("line, words", [
+    ("", "no bracket of arbiter copy 0"),
+    ("bracket_1 = 8.9 9.0 -9.1 -9.0", "garbled"),
+    ("bracket_0 = 8.9 9.0 -9.1", "garbled"),
+    ("bracket_0 = 8.9 nan -9.1 -9.0", "garbled"),
+    ("bracket_0 = 8.9 9.0 -9.1 -9.O", "garbled"),
+    ("bracket_x = 8.9 9.0 -9.1 -9.0", "garbled"),
+    ("bracket_0 = 8.9 9.0 -9.1 -9.0\nbracket_0 = 8.9 9.0 -9.1 -9.0", "garbled"),
+])
+def test_missing_or_garbled_bracket_refused(tmp_path, line, words):
+    copy_with_log(tmp_path, line)
+    with pytest.raises(model.BenchError, match=words):
+        model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
+
+
+def test_missing_log_refused(tmp_path):
+    copy_with_log(tmp_path)
+    with pytest.raises(model.BenchError, match="cannot read"):
+        model.arbiter_zones(tmp_path, [("arbiter_mc1", 1)], MC_START)
+
+
+def test_open_bracket_refused(tmp_path):
+    _, (low1, high1, low2, high2) = copy_with_log(tmp_path)
+    write_log(tmp_path, "arbiter_mc0", [bracket_line(0, (low1 - 0.2, high1, low2, high2))])
+    with pytest.raises(model.BenchError, match="not closed"):
+        model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
+
+
+def test_edge_beyond_the_bracket_refused(tmp_path):
+    # q1 high at every trial: the bisection closes on the inner end of q1's bracket
+    copy_with_log(tmp_path, edges=(-20.0, -25.0))
+    with pytest.raises(model.BenchError, match="beyond"):
+        model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
+
+
+def test_trials_of_another_copy_refused(tmp_path):
+    _, bracket = copy_with_log(tmp_path)
+    rows, _ = bisection((11.0, -7.0))
+    write_copy(tmp_path, 0, rows)
+    with pytest.raises(model.BenchError, match="disagree"):
+        model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
 
 
 def test_trials_without_their_applied_skews_refused(tmp_path):
-    applied = np.array([-20.0, -8.1, -7.9, 0.0, 7.9, 8.1, 20.0])
-    q2 = np.array([1.2, 1.2, 0.0, 0.0, 0.0, 0.0, 0.0])
-    q1 = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.2, 1.2])
-    write_trials(tmp_path, applied[:-1], applied, q1, q2)
+    rows, _ = copy_with_log(tmp_path)
+    applied = (tmp_path / "arbiter_applied_0.csv").read_text().splitlines()
+    (tmp_path / "arbiter_applied_0.csv").write_text("\n".join(applied[:-1]) + "\n")
     with pytest.raises(model.BenchError, match="applied"):
-        model.arbiter_zones(tmp_path, 1)
+        model.arbiter_zones(tmp_path, [("arbiter_mc0", 1)], MC_START)
+
+
+# Parameter file
+
+def copy_edges(count, seed=3):
+    rng = np.random.default_rng(seed)
+    points, widths = 1.1 * rng.standard_normal(count), 9.0 + 1.4 * rng.standard_normal(count)
+    return np.column_stack([points - widths, points + widths])
+
+
+def written_parameters(path, edges):
+    rng = np.random.default_rng(1)
+    zone = {"dead_zone_ps": 9.2, "decision_point_ps": 0.4, "arbiter_edges_ps": edges}
+    return model.parameter_file(path, "tt", 27.0, 100 + rng.standard_normal((12, 8)),
+                                150 + rng.standard_normal((12, 8)), rng.standard_normal(24), 1.003, 0.6, zone,
+                                "test set")
+
+
+def test_parameter_file_carries_the_copies(tmp_path):
+    edges = copy_edges(32)
+    parameters = written_parameters(tmp_path / "model_tt.json", edges)
+    assert parameters.arbiter_edges_ps == pytest.approx(edges, abs=1e-4)
+    assert parameters.dead_zone_ps == 9.2 and parameters.decision_point_ps == 0.4
+
+
+def test_parameter_file_with_too_few_copies_refused(tmp_path):
+    with pytest.raises(model.BenchError, match="fewer than 30"):
+        written_parameters(tmp_path / "model_tt.json", copy_edges(29))

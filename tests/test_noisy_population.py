@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
 from atrloopkey import puf, rates  # noqa: E402
 from atrloopkey.rates import FLAG  # noqa: E402
-from test_puf import parameter_data  # noqa: E402
+from test_puf import arbiter_copies, parameter_data  # noqa: E402
 
 
 def within_binomial(count, trials, probability, sigmas=4.0):
@@ -55,7 +56,7 @@ def uniform_elements(spread_s=0.0, jitter=0.0, rows=12):
     offsets = np.random.default_rng(9).standard_normal(rows)
     offsets = (offsets - offsets.mean()) / offsets.std(ddof=1) * spread_s
     data["launch_offset_ps"] = offsets.tolist()
-    data["decision_point_sigma_ps"] = 0.0
+    data["arbiter_edges_ps"] = [[-8.0, 8.0]] * 32
     return puf.parameters_from(data)
 
 
@@ -66,6 +67,17 @@ def test_mismatch_flags_follow_the_normal_tail():
     expected = stats.norm.cdf(8.0 / 5.0) - stats.norm.cdf(-8.0 / 5.0)
     assert within_binomial(int((outcome == FLAG).sum()), 4000, expected)
     assert within_binomial(int((outcome == 1).sum()), 4000, stats.norm.cdf(-8.0 / 5.0))
+
+
+def test_half_width_spread_reaches_the_tail():
+    # s of 5 ps against a half-width of N(8, 2) ps: a bit reads 1 when 5 z1 < -(8 + 2 z2)
+    parameters = dataclasses.replace(uniform_elements(spread_s=5.0),
+                                     arbiter_edges_ps=arbiter_copies(point_sigma=0.0, width_sigma=2.0))
+    instances = puf.draw_instances(parameters, 20000, np.random.default_rng(1))
+    outcome = puf.references(parameters, instances, puf.word_bits([0x1234]))
+    ones = int((outcome == 1).sum())
+    assert within_binomial(ones, 20000, stats.norm.cdf(-8.0 / math.hypot(5.0, 2.0)))
+    assert not within_binomial(ones, 20000, stats.norm.cdf(-8.0 / 5.0))
 
 
 def test_noise_flags_follow_the_normal_tail():
@@ -176,10 +188,28 @@ def test_uniformity_and_uniqueness():
 
 def test_bit_failure_probabilities():
     enrolled = np.array([[1, FLAG, 0], [0, 1, 1]])
-    readouts = np.array([[[[1, 0]], [[0, 0]], [[FLAG, 0]]], [[[0, 0]], [[1, 0]], [[1, 1]]]])
-    probability = rates.bit_failure_probabilities(enrolled, readouts)
+    # probabilities of 1, 0 and the flag for each readout, one static state
+    chances = np.array([[[[0.5, 0.3, 0.2]], [[0.1, 0.1, 0.8]], [[0.6, 0.3, 0.1]]],
+                        [[[0.0, 1.0, 0.0]], [[0.9, 0.05, 0.05]], [[0.25, 0.7, 0.05]]]])
+    probability = rates.bit_failure_probabilities(enrolled, chances)
     assert probability.shape == (2, 1, 2)
-    assert probability[0, 0].tolist() == [0.5, 0.5]
-    assert probability[1, 0].tolist() == [0.0, 0.5]
+    assert probability[0, 0] == pytest.approx([0.5, 0.7])
+    assert probability[1, 0] == pytest.approx([0.0, 0.1])
     with pytest.raises(rates.RateError):
-        rates.bit_failure_probabilities(enrolled, readouts, bits=3)
+        rates.bit_failure_probabilities(enrolled, chances, bits=3)
+
+
+@pytest.mark.parametrize("change", ["sum", "negative", "shape", "nan"])
+def test_bit_failure_probabilities_refuse_garbled(change):
+    enrolled = np.array([[1, 0], [0, 1]])
+    chances = np.full((2, 2, 1, 3), 1 / 3)
+    if change == "sum":
+        chances[0, 0, 0] = (0.5, 0.5, 0.5)
+    elif change == "negative":
+        chances[0, 0, 0] = (-0.1, 0.6, 0.5)
+    elif change == "shape":
+        chances = chances[..., :2]
+    else:
+        chances[1, 1, 0, 2] = np.nan
+    with pytest.raises(rates.RateError):
+        rates.bit_failure_probabilities(enrolled, chances)

@@ -23,6 +23,16 @@ CROSSED = [1] * 32
 ODD = [1, 0, 0, 0, 0, 1, 1] + [0] * 25
 
 
+def arbiter_copies(count=32, seed=7, point_sigma=1.2, width_sigma=1.0, correlation=0.5):
+    """Edges (lower, upper) of arbiter copies around a half-width of 8 ps, with exactly the given
+    sigmas and correlation of decision point and half-width."""
+    normals = np.random.default_rng(seed).standard_normal((count, 2))
+    normals = (normals - normals.mean(axis=0)) @ np.linalg.inv(np.linalg.cholesky(np.cov(normals, rowvar=False))).T
+    points = point_sigma * normals[:, 0]
+    widths = 8.0 + width_sigma * (correlation * normals[:, 0] + math.sqrt(1 - correlation**2) * normals[:, 1])
+    return np.column_stack([points - widths, points + widths])
+
+
 def parameter_data(rows=12, seed=5, jitter=0.6):
     """A typical-corner-like parameter set, all of it valid."""
     rng = np.random.default_rng(seed)
@@ -32,7 +42,7 @@ def parameter_data(rows=12, seed=5, jitter=0.6):
         "return": (150 + 2 * rng.standard_normal((rows, 8))).tolist(),
         "launch_offset_ps": (3 * rng.standard_normal(rows)).tolist(),
         "skew_gain": 1.0, "jitter_ps": jitter, "dead_zone_ps": 8.0,
-        "decision_point_ps": 0.0, "decision_point_sigma_ps": 1.2,
+        "decision_point_ps": 0.0, "arbiter_edges_ps": arbiter_copies().tolist(),
         "source": "test set",
     }
 
@@ -173,9 +183,11 @@ def test_decide_refuses_short_phases():
 
 
 def test_decide_at_the_controller_limits():
-    assert (puf.N_MIN, puf.N_MAX) == (4, 6)
-    assert puf.decide(phases_with({6: 9.0}), *EDGES) == (0, 6)
-    assert puf.decide(phases_with({7: 9.0}), *EDGES) == (FLAG, 6)
+    assert (puf.N_MIN, puf.N_MAX) == puf.READOUT_WINDOW == (4, 4)
+    assert puf.decide(phases_with({4: 9.0}), *EDGES) == (0, 4)
+    assert puf.decide(phases_with({3: 9.0, 5: 9.0}), *EDGES) == (FLAG, 4)
+    assert puf.decide(phases_with({6: 9.0}), *EDGES, n_min=4, n_max=6) == (0, 6)
+    assert puf.decide(phases_with({7: 9.0}), *EDGES, n_min=4, n_max=6) == (FLAG, 6)
 
 
 # Parameter files
@@ -206,6 +218,13 @@ def spoil(data, key, value):
     ("stage", [[100.0] * 8] * 7, "fewer than 8"),
     ("return", [[150.0] * 8] * 11 + [[150.0] * 7 + [0.0]], "not positive"),
     ("stage", [[100.0] * 7] * 12, "shape"),
+    ("arbiter_edges_ps", None, "missing arbiter_edges_ps"),
+    ("arbiter_edges_ps", [[-8.0, 8.0]] * 29, "fewer than 30"),
+    ("arbiter_edges_ps", [[-8.0, 8.0, 0.0]] * 32, "shape"),
+    ("arbiter_edges_ps", [-8.0, 8.0] * 32, "shape"),
+    ("arbiter_edges_ps", [[-8.0, 8.0]] * 31 + [[float("nan"), 8.0]], "NaN"),
+    ("arbiter_edges_ps", [[-8.0, 8.0]] * 31 + [[-8.0, "eight"]], "not a table"),
+    ("arbiter_edges_ps", [[-8.0, 8.0]] * 31 + [[1.0, -1.0]], "copy 31 has its lower edge above"),
 ])
 def test_refused_file(tmp_path, key, value, message):
     data = spoil(parameter_data(), key, value)
@@ -248,7 +267,35 @@ def test_instances_follow_monte_carlo():
     assert np.cov(rows, rowvar=False) == pytest.approx(np.cov(parameters.stage, rowvar=False), abs=0.15)
     assert drawn.ret.std(axis=0) == pytest.approx(parameters.ret.std(axis=0, ddof=1), rel=0.05)
     assert drawn.launch_offset_ps.std() == pytest.approx(parameters.launch_offset_ps.std(ddof=1), rel=0.05)
-    assert drawn.decision_point_ps.std() == pytest.approx(1.2, rel=0.05)
+
+
+def test_edges_follow_the_copies():
+    parameters = puf.parameters_from(parameter_data())
+    drawn = puf.draw_instances(parameters, 20000, np.random.default_rng(8))
+    lower, upper = puf.dead_zones(parameters, drawn)
+    points, widths = (lower + upper) / 2, (upper - lower) / 2
+    assert points.mean() == pytest.approx(0.0, abs=0.03)
+    assert points.std() == pytest.approx(1.2, rel=0.03)
+    assert widths.mean() == pytest.approx(8.0, abs=0.03)
+    assert widths.std() == pytest.approx(1.0, rel=0.03)
+    assert np.corrcoef(points, widths)[0, 1] == pytest.approx(0.5, abs=0.03)
+
+
+def test_edges_without_spread_are_the_copies():
+    data = parameter_data()
+    data["arbiter_edges_ps"] = [[-7.0, 9.0]] * 30
+    drawn = puf.draw_instances(puf.parameters_from(data), 50, np.random.default_rng(2))
+    assert np.all(drawn.lower_ps == -7.0) and np.all(drawn.upper_ps == 9.0)
+
+
+def test_edges_drawn_the_wrong_way_round_refused():
+    # half-widths of 0 to 2 ps: a normal law with their mean and sigma goes below zero
+    data = parameter_data()
+    widths = np.linspace(0.0, 2.0, 32)
+    data["arbiter_edges_ps"] = np.column_stack([-widths, widths]).tolist()
+    parameters = puf.parameters_from(data)
+    with pytest.raises(puf.ParameterError, match="lower edge .* above its upper edge"):
+        puf.draw_instances(parameters, 1000, np.random.default_rng(3))
 
 
 def test_pair_keeps_mismatch():
@@ -263,6 +310,8 @@ def test_pair_keeps_mismatch():
     cold_instances, hot_instances = puf.draw_pair(cold, hot, 8, np.random.default_rng(6))
     assert hot_instances.stage - cold_instances.stage == pytest.approx(np.full((8, 32, 8), 5.0), abs=1e-6)
     assert np.array_equal(hot_instances.launch_offset_ps, cold_instances.launch_offset_ps)
+    assert np.array_equal(hot_instances.lower_ps, cold_instances.lower_ps)
+    assert np.array_equal(hot_instances.upper_ps, cold_instances.upper_ps)
 
     cold_references, hot_references = puf.pair_references(cold, hot, instances=32, challenges=32, seed=3)
     assert temperature_flips(cold_references, hot_references) == 0

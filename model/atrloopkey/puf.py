@@ -15,10 +15,10 @@ COLUMNS = (
 )
 KEYS = (
     "corner", "temperature_c", "columns", "stage", "return", "launch_offset_ps",
-    "skew_gain", "jitter_ps", "dead_zone_ps", "decision_point_ps", "decision_point_sigma_ps",
-    "source",
+    "skew_gain", "jitter_ps", "dead_zone_ps", "decision_point_ps", "arbiter_edges_ps", "source",
 )
 MINIMUM_ROWS = 8
+MINIMUM_COPIES = 30
 
 # Static noise of the elements: a 2 by 2 covariance (ps^2) of each element's rising and
 # falling delay offsets, for the element on each output rail
@@ -26,8 +26,14 @@ FLICKER_ELEMENTS = ("switch", "buffer", "parity", "gate")
 SIDES = ("a", "b")
 # output rail of each column pair, straight_a, straight_b, crossed_ab, crossed_ba
 COLUMN_SIDES = (0, 1, 1, 0)
-N_MIN = 4
-N_MAX = 6
+
+# Windows (N_min, N_max) of the product's readouts, chosen on the model bench's sweep. A key
+# store enrols in a window at least as strict as the one it reads in, and the controller's
+# inputs allow counts of 1 to 7.
+ENROLMENT_WINDOW = (4, 4)
+READOUT_WINDOW = (4, 4)
+N_MIN, N_MAX = READOUT_WINDOW
+LARGEST_COUNT = 7
 
 # Skew gain per pass of each sign-off corner, the model bench's figure in the CI sign-off run of
 # 1da5a63, for benches that predict a transistor case without running the gain deck
@@ -70,9 +76,31 @@ def _samples(name, values, width=None):
     return array
 
 
+def _edges(values):
+    """The arbiter copies' (lower, upper) edges, refused unless at least MINIMUM_COPIES valid rows."""
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError("arbiter_edges_ps is not a table of numbers") from None
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise ParameterError(f"arbiter_edges_ps has shape {table.shape}, not rows of lower and upper edge")
+    if table.shape[0] < MINIMUM_COPIES:
+        raise ParameterError(f"arbiter_edges_ps has {table.shape[0]} arbiter copies, fewer than {MINIMUM_COPIES}")
+    if not np.all(np.isfinite(table)):
+        raise ParameterError("arbiter_edges_ps holds NaN or an infinite value")
+    swapped = np.flatnonzero(table[:, 0] > table[:, 1])
+    if swapped.size:
+        raise ParameterError(f"arbiter_edges_ps copy {swapped[0]} has its lower edge above its upper edge")
+    return table
+
+
 @dataclasses.dataclass
 class Parameters:
-    """One corner and temperature: Monte Carlo samples of the elements, gain, jitter and arbiter."""
+    """One corner and temperature: Monte Carlo samples of the elements, gain, jitter and arbiter.
+
+    dead_zone_ps and decision_point_ps are the nominal arbiter's. arbiter_edges_ps holds the
+    lower and upper edge of every mismatch copy in phi, from which the instances draw theirs.
+    """
 
     corner: str
     temperature_c: float
@@ -83,7 +111,7 @@ class Parameters:
     jitter_ps: float
     dead_zone_ps: float
     decision_point_ps: float
-    decision_point_sigma_ps: float
+    arbiter_edges_ps: np.ndarray
     source: str = ""
     flicker_ps: dict = None
 
@@ -101,13 +129,14 @@ class Parameters:
                 raise ParameterError(f"{name} holds a delay that is not positive: {table[table <= 0][0]:g} ps")
         self.launch_offset_ps = _samples("launch_offset_ps", self.launch_offset_ps)
 
-        for name in ("skew_gain", "jitter_ps", "dead_zone_ps", "decision_point_ps", "decision_point_sigma_ps"):
+        for name in ("skew_gain", "jitter_ps", "dead_zone_ps", "decision_point_ps"):
             setattr(self, name, _number(name, getattr(self, name)))
         if self.skew_gain <= 0:
             raise ParameterError(f"skew_gain must be positive, not {self.skew_gain:g}")
-        for name in ("jitter_ps", "dead_zone_ps", "decision_point_sigma_ps"):
+        for name in ("jitter_ps", "dead_zone_ps"):
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} is negative: {getattr(self, name):g}")
+        self.arbiter_edges_ps = _edges(self.arbiter_edges_ps)
         if self.flicker_ps is not None:
             self.flicker_ps = _flicker(self.flicker_ps)
 
@@ -149,9 +178,8 @@ def parameters_from(data, where="parameters"):
             corner=data["corner"], temperature_c=data["temperature_c"],
             stage=data["stage"], ret=data["return"], launch_offset_ps=data["launch_offset_ps"],
             skew_gain=data["skew_gain"], jitter_ps=data["jitter_ps"], dead_zone_ps=data["dead_zone_ps"],
-            decision_point_ps=data["decision_point_ps"],
-            decision_point_sigma_ps=data["decision_point_sigma_ps"], source=data["source"],
-            flicker_ps=data.get("flicker_ps"))
+            decision_point_ps=data["decision_point_ps"], arbiter_edges_ps=data["arbiter_edges_ps"],
+            source=data["source"], flicker_ps=data.get("flicker_ps"))
     except ParameterError as error:
         raise ParameterError(f"{where}: {error}") from None
 
@@ -357,7 +385,8 @@ class Instances:
     stage: np.ndarray              # (count, 32, 8) ps
     ret: np.ndarray                # (count, 8) ps
     launch_offset_ps: np.ndarray   # (count,)
-    decision_point_ps: np.ndarray  # (count,)
+    lower_ps: np.ndarray           # (count,) dead-zone edges in phi
+    upper_ps: np.ndarray           # (count,)
 
     def __len__(self):
         return len(self.launch_offset_ps)
@@ -367,6 +396,27 @@ def _normal(samples, size, rng):
     samples = np.asarray(samples, dtype=float)
     covariance = np.atleast_2d(np.cov(samples, rowvar=False))
     return rng.multivariate_normal(samples.mean(axis=0), covariance, size=size)
+
+
+def _edge_draws(parameters, normals):
+    """Lower and upper edges from pairs of standard normals (z1, z2), with the copies' joint law.
+
+    lower = m_l + sigma_l z1 and upper = m_u + sigma_u (rho z1 + sqrt(1 - rho^2) z2).
+    """
+    copies = parameters.arbiter_edges_ps
+    mean = copies.mean(axis=0)
+    sigma = copies.std(axis=0, ddof=1)
+    rho = float(np.corrcoef(copies, rowvar=False)[0, 1]) if np.all(sigma > 0) else 0.0
+    lower = mean[0] + sigma[0] * normals[:, 0]
+    upper = mean[1] + sigma[1] * (rho * normals[:, 0] + math.sqrt(max(0.0, 1 - rho * rho)) * normals[:, 1])
+
+    # Edges drawn the wrong way round are refused, since no copy has them and the normal law
+    # does not hold there.
+    swapped = np.flatnonzero(lower > upper)
+    if swapped.size:
+        raise ParameterError(f"{parameters.corner} at {parameters.temperature_c:g} C: instance {swapped[0]} draws its "
+                             f"lower edge {lower[swapped[0]]:.3f} ps above its upper edge {upper[swapped[0]]:.3f} ps")
+    return lower, upper
 
 
 def _draw(files, count, rng):
@@ -382,16 +432,16 @@ def _draw(files, count, rng):
     stage = _normal(np.hstack([p.stage for p in files]), (count, STAGES), rng)
     ret = _normal(np.hstack([p.ret for p in files]), count, rng)
     offset = _normal(np.column_stack([p.launch_offset_ps for p in files]), count, rng)
-    arbiter = rng.standard_normal(count)
+    arbiter = rng.standard_normal((count, 2))
 
-    return [
-        Instances(
+    drawn = []
+    for index, parameters in enumerate(files):
+        lower, upper = _edge_draws(parameters, arbiter)
+        drawn.append(Instances(
             stage=stage[..., index * width:(index + 1) * width],
             ret=ret[:, index * width:(index + 1) * width],
-            launch_offset_ps=offset[:, index],
-            decision_point_ps=p.decision_point_ps + p.decision_point_sigma_ps * arbiter)
-        for index, p in enumerate(files)
-    ]
+            launch_offset_ps=offset[:, index], lower_ps=lower, upper_ps=upper))
+    return drawn
 
 
 def draw_instances(parameters, count, rng):
@@ -400,7 +450,8 @@ def draw_instances(parameters, count, rng):
     Every stage and the return element are drawn from a multivariate normal with the mean and
     covariance of their Monte Carlo rows, so the eight delays of an element keep their
     correlation, and stages are independent. s is drawn from N(mean, sigma) of the launch
-    offset samples and the decision point from N(decision_point_ps, decision_point_sigma_ps).
+    offset samples, and the two dead-zone edges from a bivariate normal with the mean and
+    covariance of the arbiter copies' edges.
     """
     return _draw([parameters], count, rng)[0]
 
@@ -409,8 +460,9 @@ def draw_pair(cold, hot, count, rng):
     """The same instances at two temperatures, (cold instances, hot instances).
 
     The columns of the two files are stacked and drawn from one multivariate normal, so that
-    each instance keeps its mismatch and its correlation across temperature. The decision
-    point takes one normal draw per instance, scaled by each file's sigma.
+    each instance keeps its mismatch and its correlation across temperature. The dead-zone
+    edges take one pair of normal draws per instance for both files. The arbiter copies run at
+    the corner only, so both files carry the same copies and an instance keeps its edges.
     """
     return tuple(_draw([cold, hot], count, rng))
 
@@ -435,9 +487,8 @@ def clean_phases(parameters, instances, challenges, n_max=N_MAX, offsets=None):
 
 
 def dead_zones(parameters, instances):
-    """Lower and upper edge of each instance's dead zone, ps."""
-    return (instances.decision_point_ps - parameters.dead_zone_ps,
-            instances.decision_point_ps + parameters.dead_zone_ps)
+    """Lower and upper edge of each instance's dead zone, ps, as drawn from the parameters' copies."""
+    return instances.lower_ps, instances.upper_ps
 
 
 def references(parameters, instances, challenges, n_min=N_MIN, n_max=N_MAX):
@@ -555,14 +606,14 @@ def noisy_readouts(parameters, instances, challenges, states, draws, rng, flicke
     return result, oscillations / result.size
 
 
-def key_store(enrolment, readout, instances, challenges, states, draws, seed, flicker=True, n_min=N_MIN,
-              n_max=N_MAX):
+def key_store(enrolment, readout, instances, challenges, states, draws, seed, flicker=True,
+              enrolment_window=ENROLMENT_WINDOW, readout_window=READOUT_WINDOW):
     """One noisy enrolment (instances, challenges), later readouts (instances, challenges, states, draws)
     and the readouts' mean oscillation of the read.
 
     instances is a count, or a pair (enrolment instances, readout instances) of the same mismatch,
-    for example from draw_pair. Challenges, instances, enrolment noise and readout noise come from
-    separate streams of the seed.
+    for example from draw_pair. Each window is (N_min, N_max). Challenges, instances, enrolment
+    noise and readout noise come from separate streams of the seed.
     """
     streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
     bits = challenges if np.ndim(challenges) == 2 else draw_challenges(_positive("challenges", challenges),
@@ -571,7 +622,8 @@ def key_store(enrolment, readout, instances, challenges, states, draws, seed, fl
         enrolled_instances, read_instances = instances
     else:
         enrolled_instances = read_instances = draw_instances(readout, _positive("instances", instances), streams[1])
-    enrolled = noisy_readouts(enrolment, enrolled_instances, bits, 1, 1, streams[2], flicker, n_min, n_max)[0][..., 0, 0]
+    enrolled = noisy_readouts(enrolment, enrolled_instances, bits, 1, 1, streams[2], flicker,
+                              *enrolment_window)[0][..., 0, 0]
     readouts, oscillation = noisy_readouts(readout, read_instances, bits, _positive("states", states),
-                                           _positive("draws", draws), streams[3], flicker, n_min, n_max)
+                                           _positive("draws", draws), streams[3], flicker, *readout_window)
     return enrolled, readouts, oscillation

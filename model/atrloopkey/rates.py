@@ -131,24 +131,37 @@ def uniqueness(enrolled):
     return float(distance.mean()), float(distance.std(ddof=1))
 
 
-def bit_failure_probabilities(enrolled, readouts, bits=None):
-    """P(readout wrong or flagged) of each unmasked bit, (instances, states, bits), over the readouts' draws.
+def bit_failure_probabilities(enrolled, outcome_probabilities, bits=None):
+    """P(readout wrong or flagged) of each unmasked bit, (instances, states, bits).
 
-    readouts is (instances, challenges, states, draws). Each instance contributes its first
-    unmasked bits in challenge order, as many as the instance with the fewest has, or bits.
+    outcome_probabilities is (instances, challenges, states, 3), the probabilities of a readout
+    deciding 1, deciding 0 and flagging, for example from probability.outcome_probabilities.
+    Each instance contributes its first unmasked bits in challenge order, as many as the
+    instance with the fewest has, or bits.
     """
     enrolled = outcomes("enrolled outcomes", enrolled)
-    readouts = outcomes("readouts", readouts)
-    if readouts.ndim != 4 or readouts.shape[:2] != enrolled.shape:
-        raise RateError(f"readouts must be (instances, challenges, states, draws) of {enrolled.shape}")
+    try:
+        chances = np.asarray(outcome_probabilities, dtype=float)
+    except (TypeError, ValueError):
+        raise RateError("the outcome probabilities are not a rectangular array of numbers") from None
+    if chances.ndim != 4 or chances.shape[:2] != enrolled.shape or chances.shape[3] != 3:
+        raise RateError(f"outcome probabilities must be (instances, challenges, states, 3) of {enrolled.shape}, "
+                        f"not {chances.shape}")
+    if not np.isfinite(chances).all() or (chances < 0).any() or (chances > 1 + 1e-9).any():
+        raise RateError("an outcome probability is not a number between 0 and 1")
+    if not np.allclose(chances.sum(axis=3), 1, atol=1e-6):
+        raise RateError("the outcome probabilities of a readout do not sum to 1")
     decided = enrolled != FLAG
     available = int(decided.sum(axis=1).min())
     wanted = available if bits is None else bits
     if wanted < 1 or wanted > available:
         raise RateError(f"an instance has {available} unmasked bits, so {wanted} cannot be taken")
-    bad = (readouts != enrolled[:, :, None, None]) | (readouts == FLAG)
-    probability = bad.mean(axis=3)
-    result = np.empty((len(enrolled), readouts.shape[2], wanted))
+
+    # a bit enrolled as 1 fails on a 0 or a flag, one enrolled as 0 on a 1 or a flag
+    other = np.where(enrolled == 1, 1, 0)
+    bad = np.take_along_axis(chances, other[:, :, None, None], axis=3)[..., 0] + chances[..., 2]
+    bad = np.minimum(bad, 1.0)
+    result = np.empty((len(enrolled), chances.shape[2], wanted))
     for instance in range(len(enrolled)):
-        result[instance] = probability[instance, decided[instance]][:wanted].T
+        result[instance] = bad[instance, decided[instance]][:wanted].T
     return result

@@ -10,6 +10,8 @@ module puf_ctrl_reset_tb;
   logic        rst_n = 1'bx;
   logic        start = 1'bx;
   logic [31:0] challenge = 'x;
+  logic [2:0]  n_min = 'x;
+  logic [2:0]  n_max = 'x;
   logic        launch;
   logic [31:0] sel;
   logic        par;
@@ -38,6 +40,8 @@ module puf_ctrl_reset_tb;
       .rst_n(rst_n),
       .start(start),
       .challenge(challenge),
+      .n_min(n_min),
+      .n_max(n_max),
       .osc(osc),
       .q1(q1),
       .q2(q2),
@@ -79,17 +83,23 @@ module puf_ctrl_reset_tb;
     end
   endtask
 
-  task automatic pulse_start(input logic [31:0] value);
+  task automatic pulse_start(input logic [31:0] value, input logic [2:0] first,
+                             input logic [2:0] last);
     @(negedge clk);
     challenge = value;
+    n_min = first;
+    n_max = last;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
     challenge = 'x;
+    n_min = 'x;
+    n_max = 'x;
   endtask
 
-  task automatic readout(input logic [31:0] value, input int label);
-    pulse_start(value);
+  task automatic readout(input logic [31:0] value, input logic [2:0] first,
+                         input logic [2:0] last, input int label);
+    pulse_start(value, first, last);
     for (int i = 0; i < 400 && done !== 1'b1; i++) @(negedge clk);
     if (done !== 1'b1) begin
       failures++;
@@ -114,9 +124,9 @@ module puf_ctrl_reset_tb;
     // A readout, then reset in the middle of the next one
     from_loop = 1'b1;
     loop.step_ps = 1.0;
-    readout(32'hC001_0001, 1);
+    readout(32'hC001_0001, 3'd4, 3'd7, 1);
     loop.step_ps = 0.1;
-    pulse_start(32'h0000_0003);
+    pulse_start(32'h0000_0003, 3'd1, 3'd7);
     repeat (7) @(posedge clk);
     #1.7ns rst_n = 1'b0;
     #0.1ns expect_cleared(4);
@@ -128,17 +138,17 @@ module puf_ctrl_reset_tb;
 
     // Reset while done is high
     loop.step_ps = -2.0;
-    readout(32'h8000_0001, 2);
+    readout(32'h8000_0001, 3'd2, 3'd2, 2);
     repeat (2) @(negedge clk);
     #0.3ns rst_n = 1'b0;
     #0.1ns expect_cleared(7);
     #2ns rst_n = 1'b1;
     loop.step_ps = 3.0;
-    readout(32'h0000_00FF, 3);
+    readout(32'h0000_00FF, 3'd6, 3'd3, 3);
 
     // Reset while osc is low, away from any clk edge, then a readout
     loop.step_ps = 0.2;
-    pulse_start(32'h0F00_00F0);
+    pulse_start(32'h0F00_00F0, 3'd3, 3'd7);
     repeat (2) @(negedge loop_osc);
     #0.6ns rst_n = 1'b0;
     #0.1ns expect_cleared(8);
@@ -150,7 +160,8 @@ module puf_ctrl_reset_tb;
     expect_cleared(10);
     expect_osc_idle(10);
     loop.step_ps = -1.0;
-    readout(32'h7000_000E, 4);
+    readout(32'h7000_000E, 3'd0, 3'd5, 4);
+    readout(32'h7000_000F, 3'd7, 3'd7, 5);
     repeat (4) @(negedge clk);
 
     $display("reset failures = %0d", failures);

@@ -30,14 +30,23 @@ path so that its latches cannot kick outa and outb.
 ## Operation
 
 At rest launch is low, both loop-gate NANDs are high and the array idles high. A start pulse
-registers the challenge and its parity, and one clock later launch rises. The first pass is a
-falling edge, the parity switch returns every edge to the route that it came along, and the NAND
-inverts it for the next pass. The arbiter's two flip-flops sample outa against outb (q1) and outb
-against outa (q2) on every rising arrival. The controller reads them at the falling edge of osc
-that follows each oscillation. From N_min = 4 on, exactly one high flip-flop is a decision
-(response = q1, outa led). At N_max = 6 without one, the bit is flagged unreliable. launch is
-run and not stop, so the loop empties within one pass of the decision. The clock domain then
-synchronises stop, copies the held result, raises done and only then clears run.
+registers the challenge, its parity and the window n_min to n_max, and one clock later launch
+rises. The first pass is a falling edge, the parity switch returns every edge to the route that
+it came along, and the NAND inverts it for the next pass. The arbiter's two flip-flops sample
+outa against outb (q1) and outb against outa (q2) on every rising arrival. The controller reads
+them at the falling edge of osc that follows each oscillation. From n_min on, exactly one high
+flip-flop is a decision (response = q1, outa led). At n_max without one, the bit is flagged
+unreliable. launch is run and not stop, so the loop empties within one pass of the decision.
+The clock domain then synchronises stop, copies the held result, raises done and only then
+clears run.
+
+The window is an input because of the static noise, which grows with n like the mismatch, so
+beyond the read that takes the white noise out of the dead zone every further read is only one
+more chance for a bit to cross. The product enrols and reads with n_min = n_max = 4, a single
+read at oscillation 4, chosen on the model's sweep of windows at every corner
+(`doc/failures.rst`, Window of a readout). Characterisation uses a wider window (4 to 7 in the
+loop bench). A window with n_min above n_max, or either at zero, is refused: done rises in the
+clock after start with unreliable set and count zero, and launch never rises.
 
 The challenge reaches the switches one clock (5 ns) before launch, and the local inverters
 settle their gate nets to within 1 % in 4.1 ns at ss_cold.
@@ -48,9 +57,11 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 | rst_n | in | asynchronous reset, active low |
 | start | in | one-cycle pulse that loads the challenge |
 | challenge[31:0] | in | challenge, one bit for each stage |
+| n_min[2:0] | in | first oscillation that may decide, 1 to 7, registered at start |
+| n_max[2:0] | in | last oscillation read before the flag, n_min to 7, registered at start |
 | done | out | high from the end of a readout to the next start |
 | response | out | the response bit, valid with done |
-| unreliable | out | no decision by N_max, valid with done |
+| unreliable | out | no decision by n_max, or a refused window, valid with done |
 | count[5:0] | out | oscillation of the decision or the flag |
 
 ## Results
@@ -146,7 +157,7 @@ Five planted faults are patches that the sign-off applies to a copy. Each must f
 | tests/faults/tgswitch_gate_nets_joined.patch | circuit, switch schematic | outb gates on the gate nets of outa, gate-net capacitors 1.7 um square | LVS of the drawn stage (signoff/stage.toml), which holds the switch as it should be |
 | tests/faults/stage_capacitor_left_out.patch | layout | the stage's capacitor on selb_b left out | stage_skew_gain (signoff/stage.toml), 0.949 at ss_cold |
 | tests/faults/loopgate_no_substrate_tie.patch | layout | substrate tie of the loop gate left out | LU.b of the rule script (signoff/loopgate.toml) |
-| tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at N_min | logic_bench |
+| tests/faults/ctrl_holdoff_off_by_one.patch | logic | hold-off compares with > in place of >=, so no decision at n_min | logic_bench |
 
 The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
@@ -182,15 +193,18 @@ bash .ci/run    # installs the Python packages, builds, runs pytest, the rule sc
 sample it first times every element of the array and the return, on both rails, rising and
 falling, in single passes at four calibration challenges (all straight, all crossed, and both
 with stage 0 flipped), all in one ngspice session. It then picks two challenges from a fixed list
-of 4096. The first is the one that the calibrated additive model (`model/atrloopkey/puf.py`, at
-the corner's skew gain) expects to leave the dead zone nearest the middle of N_min and N_max,
-and the second aims half an oscillation before N_max with the compression that the loop shows
-on small phases. Each runs from the start pulse to done. The bench prints, per case, the step
-dosc and the launch offset s in ps, the model's dosc, the loop's and the model's passes to
-decision and the energy, and then the failures, the mean energy, the largest distance of the
-latches from a rail at launch, the share of cases that decide after N_min and the largest excess
-of the passes over the agreement. It ends with the verdict of each loop row on the two samples.
-The same bench runs in CI on three samples at every corner. `make loop` is the same bench at tt on two samples. In the CI run of 847a439 the tt samples met every loop row but loop_late (one late case of six, 0.17), listed in `signoff/pending`, so `signoff sim` and `make` end with an error there when that row misses.
+of 4096, each the one that the calibrated additive model (`model/atrloopkey/puf.py`) expects to
+leave the dead zone nearest oscillation 5 of the characterisation window (n_min 4 to n_max 7), with
+the compression that the loop shows on small phases. Each runs from the start pulse to done in
+that window, and at tt the same two challenges run again in the product's window (4 alone) for
+the energy of a product readout. The bench prints, per case, the step dosc and the launch offset
+s in ps, the model's dosc, the loop's and the model's passes to decision (the model at the
+corner's skew gain) and the energy, and then the failures, the mean energy of the product
+readouts, the largest distance of the latches from a rail at launch, the share of cases that
+decide after n_min and the largest excess of the passes over the agreement. It ends with the
+verdict of each loop row on the two samples. The same bench runs in CI on three samples at every
+corner. loop_late and model_agreement are listed in `signoff/pending`, so `signoff sim` and
+`make loop` end with an error when either misses.
 
 Other targets run outside CI: `make population` (about 1.5 hours on 8 cores), `make plots` (the datasheet curves, about 100 CPU-minutes), `make flow` (the controller through the flow alone), `make crossings` (the corner crossings and their gain at a 1 ps step, about 20 minutes on 4
 cores and then 25 to 40 minutes of one core for each crossing), `make jitter-check` (the seeded transient check of the jitter estimate) and `make
