@@ -56,10 +56,10 @@ shortest loop oscillation (osc period)            4.7 ns at ff_hot
 first read                                        after oscillation n_min (4 in the product)
 flag                                              no decision by oscillation n_max (4 in the
                                                   product)
-start to done at n_max = 7                        LATENCY ns at ss_cold (limit 150 ns)
+start to done at n_max = 7                        134.5 ns at ss_cold (limit 150 ns)
 refused window, start to done                     two clk cycles, no launch
-controller timing, stock flow, 5 % derate         setup slack SETUP ns (slow Liberty corner),
-                                                  hold slack HOLD ns (fast Liberty corner)
+controller timing, stock flow, 5 % derate         setup slack 0.405 ns (slow Liberty corner),
+                                                  hold slack 0.157 ns (fast Liberty corner)
 ================================================  ==========================================
 
 A new start may be given once done is high. A start during a readout is ignored, and the
@@ -103,45 +103,48 @@ Results
 Sources are the array of 32 drawn stages, the arbiter and the loop gate from their extracted
 layouts (capacitance only), the parity switch, the isolation buffers and the controller
 boundary from their schematics (the controller through d_cosim), or the statistical model fed
-by those simulations. Every figure is from the CI sign-off run of 847a439 on a clean clone.
+by those simulations. Every figure is from the CI sign-off run of f22cb8c on a clean clone.
 
 ===============================  ================  ================================  ============  ==============================
 Row                              Limit             Figure                            Source        Conditions
 ===============================  ================  ================================  ============  ==============================
 Dead-zone half-width             4 to 12 ps        8.21 to 9.10 ps (8.32 ps at tt)   extracted     tt, ss_cold, ff_hot
-Decision-point sigma             1.5 ps            1.28 ps at outa and outb (1.03    extracted     tt, 30 samples
-                                                   ps at a and b)
+Decision-point sigma             1.5 ps            1.28 ps at outa and outb          extracted     tt, 30 samples
 Mismatch over jitter             at least 6        15.71 (tt), 15.79 (ss_cold),      extracted     40 samples a corner, white
                                                    16.43 (ff_hot)                                  jitter
-Bit-error rate                   1 %               0.59 % (tt), 1.01 % (ss_cold),    model         noisy enrolment, static
-                                                   0.25 % (ff_hot)                                 noise, missed at ss_cold
-Flag rate                        10 %              3.07 % (tt), 1.68 % (ss_cold),    model         as above
-                                                   4.64 % (ff_hot)
-Bit-error rate (stretch)         0.1 %             1.01 % at ss_cold, missed         model         as above
-Temperature flips (stretch)      5 %               1.58 %, -40 C against 85 C        model         tt
-Energy per bit                   100 pJ            45.1 pJ from start to done        extracted     tt, 3 samples
-Latency at N_max                 150 ns            119.5 ns                          extracted     ss_cold
-Whole loop, every corner         0 failures        0 of 18 cases                     extracted     3 samples by 2 cases
+Bit-error rate                   1 %               0.21 % (tt), 0.47 % (ss_cold),    model         noisy enrolment, static
+                                                   0.06 % (ff_hot)                                 noise, product windows
+Flag rate                        10 %              5.24 % (tt), 3.13 % (ss_cold),    model         as above, the larger of
+                                                   7.65 % (ff_hot)                                 enrolment and readout
+Bit-error rate (stretch)         0.1 %             0.47 % at ss_cold, missed         model         as above
+Temperature flips (stretch)      5 %               0.84 %, -40 C against 85 C        model         tt
+Energy per bit                   100 pJ            41.8 pJ from start to done        extracted     tt, product window, 3
+                                                                                                   samples by 2 cases
+Latency at the largest count     150 ns            134.5 ns, flag at count 7         extracted     ss_cold
+Whole loop, every corner         0 failures        0 of 18 cases                     extracted     3 samples by 2 cases,
+                                                                                                   window 4 to 7
 Skew gain per pass (own)         0.97 to 1.03      0.9654 (ss_cold) to 1.0365        extracted     every corner, missed
                                                    (ff_hot)
 Launch offset sigma (own)        2 ps              6.72 ps (tt), 11.48 ps            extracted     40 samples a corner, missed
                                                    (ss_cold), 4.20 ps (ff_hot)
-Cases after N_min (own)          a third           0.17 (tt), 0 (ss_cold), 0.17      extracted     3 samples by 2 cases, missed
-                                                   (ff_hot)
-Model agreement                  0 passes over     0 (tt), -2 to 2 (ss_cold),        model and     3 samples by 2 cases a
-                                 the larger of     -2 to 0 (ff_hot)                  extracted     corner, missed at ss_cold
-                                 15 % and 2
+Cases after N_min (own)          a third           0.33 (tt), 0.17 (ss_cold), 0.17   extracted     3 samples by 2 cases,
+                                                   (ff_hot)                                        missed at ss_cold, ff_hot
+Model agreement                  0 passes over     -0.25 to 0 (tt), -2 to 1.75       model and     3 samples by 2 cases a
+                                 the larger of     (ss_cold), -2 to 1.75 (ff_hot)    extracted     corner, missed at ss_cold,
+                                 15 % and 2                                                        ff_hot
 Stage alone (own)                gain 0.99 to      0.9985 to 1.0040 through eight    extracted     every corner
                                  1.01 at 20 ps     stages
 ===============================  ================  ================================  ============  ==============================
 
 The model draws 256 instances by 256 challenges from the corner's own stage and return Monte
 Carlo (100 stages and 40 return elements with the kit's mismatch sections), its measured skew
-gain, its arbiter dead zone and decision-point sigma (32 mismatch copies, taken at outa and outb
-so that the isolation buffers' mismatch is in them) and its .noise noise. Each bit is enrolled
-once with noise and masked when that readout flags, as a key store does. It is then read in
-eight static states with eight readouts each. An error is a decision against a decided
-enrolment, and a flag is an erasure that counts in the flag rate only.
+gain, its arbiter and its .noise noise. Each instance draws both dead-zone edges from the joint
+spread of 32 mismatch copies of the arbiter, each found by bisection at outa and outb so that
+the isolation buffers' mismatch is in them. Each bit is enrolled once with noise in the
+enrolment window and masked when that readout flags, as a key store does. It is then read in
+the readout window in eight static states with eight readouts each. An error is a decision
+against a decided enrolment, and a flag is an erasure. The flag rate is the larger of the share
+masked at enrolment and the share of readouts flagged.
 
 The noise has two parts. The white part, from the .noise density at 1 to 2 GHz weighted by
 impulse sensitivities, is a random walk of one step a pass. The part below the inverse of a
@@ -155,20 +158,25 @@ larger term over a readout, because it grows with n like mismatch.
 =======================================  ==============  ==============  ==============
 Model figure (model bench)               tt              ss_cold         ff_hot
 =======================================  ==============  ==============  ==============
-bit-error rate                           0.59 %          1.01 %          0.25 %
-errors, of readouts of unmasked bits     24,044 of 4.06  41,753 of 4.13  10,067 of 4.00
+bit-error rate                           0.21 %          0.47 %          0.06 %
+errors, of readouts of unmasked bits     8,336 of 3.97   19,224 of 4.06  2,156 of 3.87
                                          million         million         million
-95 % bound, bootstrap over instances     0.62 %          1.05 %          0.27 %
-flag rate (95 % bound)                   3.07 (3.15) %   1.68 (1.73) %   4.64 (4.75) %
-bit-error rate without static noise      2.3e-4          1.3e-3          2.5e-6
-bit-error rate against the noise-free    9.5e-6          2.5e-4          0
+95 % bound, bootstrap over instances     0.23 %          0.50 %          0.06 %
+flag rate (95 % bound)                   5.24 (5.44) %   3.13 (3.23) %   7.65 (7.88) %
+readout flags                            5.19 %          3.13 %          7.57 %
+masked at enrolment                      5.24 %          3.09 %          7.65 %
+bit-error rate without static noise      3.4e-5          4.0e-4          1.5e-6
+bit-error rate against the noise-free    0               6.1e-5          0
 outcome, white noise only
 static part of dosc, sigma               1.65 ps         2.81 ps         1.14 ps
-mismatch over jitter, white and static   9.07            10.30           8.84
-(11.55, 12.89, 11.42 on white alone)
-uniformity (sigma over instances)        0.529 (0.091)   0.528 (0.107)   0.522 (0.097)
-uniqueness (sigma over pairs)            0.494 (0.069)   0.494 (0.068)   0.495 (0.071)
-decision-point sigma at outa and outb    2.26 ps         2.96 ps         0.78 ps
+mismatch over jitter, white and static   9.09            10.29           8.82
+(11.57, 12.89, 11.39 on white alone)
+uniformity (sigma over instances)        0.530 (0.094)   0.528 (0.110)   0.523 (0.100)
+uniqueness (sigma over pairs)            0.493 (0.072)   0.494 (0.070)   0.495 (0.075)
+decision-point sigma at outa and outb,   1.09 ps         1.92 ps         0.80 ps
+32 arbiter copies
+half-width of the copies, mean (sigma)   8.71 (1.37) ps  9.75 (1.94) ps  8.54 (1.09) ps
+nominal half-width                       8.59 ps         9.42 ps         8.48 ps
 =======================================  ==============  ==============  ==============
 
 Window
@@ -177,12 +185,18 @@ Window
 The product enrols and reads each bit with n_min = n_max = 4, one read at oscillation 4. The
 model bench sweeps seven pairs of enrolment and readout windows at every corner, and the table
 gives the bit-error rate (95 % bound), the readout flags and the share masked at enrolment from
-the CI sign-off run of RUN.
+the CI sign-off run of f22cb8c.
 
 ===================  ==============================  ==============================  ==============================
 Enrolment, readout   tt                              ss_cold                         ff_hot
 ===================  ==============================  ==============================  ==============================
-SWEEP
+4 to 6, 4 to 6       0.60 % (0.64), 3.1 %, 3.2 %     0.97 % (1.02), 1.7 %, 1.8 %     0.26 % (0.29), 4.7 %, 4.8 %
+4 to 5, 4 to 5       0.39 % (0.42), 3.9 %, 3.9 %     0.71 % (0.75), 2.3 %, 2.2 %     0.14 % (0.16), 5.9 %, 5.9 %
+4 alone, 4 alone     0.21 % (0.23), 5.2 %, 5.2 %     0.47 % (0.50), 3.1 %, 3.1 %     0.06 % (0.06), 7.6 %, 7.6 %
+4 alone, 4 to 5      0.28 % (0.31), 3.9 %, 5.2 %     0.59 % (0.62), 2.3 %, 3.1 %     0.09 % (0.10), 5.9 %, 7.6 %
+3 alone, 3 to 4      0.15 % (0.17), 5.1 %, 6.9 %     0.42 % (0.45), 2.9 %, 4.2 %     0.03 % (0.03), 7.5 %, 10.3 %
+2 alone, 2 to 4      0.10 % (0.12), 4.9 %, 10.8 %    0.38 % (0.42), 2.6 %, 6.1 %     0.01 % (0.01), 7.5 %, 15.7 %
+2 alone, 2 to 3      0.05 % (0.05), 6.9 %, 10.8 %    0.25 % (0.27), 3.8 %, 6.1 %     0.00 % (0.00), 10.3 %, 15.7 %
 ===================  ==============================  ==============================  ==============================
 
 A wider window gives a bit whose static offset pushes it towards the other side more reads to
@@ -201,10 +215,15 @@ flag rates above include it.
 The model's passes to decision are compared with the whole loop by the loop bench in every
 sign-off run, on three instances at each corner. Each instance is timed element by element in
 four single passes, and the model predicts a case's dosc from that table at the corner's skew
-gain, with only s and the arbiter's edges taken from the loop. The first case of an instance is
-the one of a fixed list of 4096 that the model expects to leave the dead zone nearest the middle
-of N_min and N_max, and the second aims half an oscillation before N_max with the compression
-that the loop shows on small phases. In the CI run the excess read -2 to 2 passes at tt, -2 to 0 at ss_cold and -2 to 2 at ff_hot, met at ss_cold only, and 0, 0.17 and 0.33 of the cases decided after N_min. Most late cases of a few ps flagged where the model expected a decision, because in the loop the phase of a small dosc grows more slowly than dosc once past zero, which the gain bench on the nominal core does not show (``doc/failures.rst``, Phase compression in the loop). ``make population`` compares eight instances by
+gain, with only s and the arbiter's edges taken from the loop. The cases run in a
+characterisation window of 4 to 7, each the one of a fixed list of 4096 that the model expects
+to leave the dead zone nearest oscillation 5, with the compression that the loop shows on small
+phases. In the CI run the excess read -0.25 to 0 passes at tt (met), and -2 to 1.75 at ss_cold
+and ff_hot, where one case each flagged that the model expected to decide at oscillation 5.
+0.33 of the cases decided after N_min at tt and 0.17 at ss_cold and ff_hot. A case of a few ps
+still grows more slowly in the loop than its dosc once past zero (``doc/failures.rst``, Phase
+compression in the loop, Cases in the characterisation window).
+``make population`` compares eight instances by
 sixteen random challenges at ss_cold in ``doc/population.rst``.
 
 Key store
@@ -225,14 +244,17 @@ probability.py`` gives the probability of each outcome by a forward recursion of
 density over the reads. The bits of a key share their static state, so the key failure is the
 mean over states of the exact Poisson-binomial tail over bits given each state.
 
-=========================  =============  ==========  ====================  ==============
-Readout                    Bit wrong or   Challenges  Readout of a key      Key failure
-                           flagged
-=========================  =============  ==========  ====================  ==============
-KEYTABLE
-=========================  =============  ==========  ====================  ==============
+=========================  =============  ==========  ================  ==============  ==============
+Readout                    Bit wrong or   Challenges  Readout of a key  Key failure     Worst of the
+                           flagged                                      (mean)          32 instances
+=========================  =============  ==========  ================  ==============  ==============
+tt, -40 C, 1.2 V           3.7 %          803         51 us             1.5e-31         3.9e-29
+tt, 85 C, 1.2 V            3.2 %          803         52 us             5.2e-28         1.3e-25
+ss, -40 C, 1.08 V          6.0 %          801         73 us             6.6e-13         1.7e-10
+ff, 85 C, 1.32 V           6.4 %          813         42 us             2.8e-10         7.3e-8
+=========================  =============  ==========  ================  ==============  ==============
 
-The table is from the CI sign-off run of RUN. Challenges count the ones masked at enrolment.
+The table is from the CI sign-off run of f22cb8c. Challenges count the ones masked at enrolment.
 ff at 85 C and 1.32 V binds, because its dead zone is widest against the mismatch. The readout of a key is its challenges times the mean readout, 25 ns of
 clocking and 2 n + 1 passes.
 
@@ -252,9 +274,10 @@ Curves
 
 .. figure:: rates_nmax.png
 
-   Bit-error and flag rates of the model against N_max, with N_min = 4, at each corner, against
-   a noisy enrolment with static noise (model bench parameter files of the CI sign-off run of
-   9bb5b27, ``doc/plots.py --model``, 128 instances by 256 challenges).
+   Bit-error and flag rates of the model against n_max, with enrolment and readout both in the
+   window 4 to n_max, at each corner, the flag rate the larger of enrolment and readout (model
+   bench parameter files of the CI sign-off run of f22cb8c, ``doc/plots.py --model``, 128
+   instances by 256 challenges, so the figures at 4 differ from the bench's 256 instances).
 
 .. figure:: arbiter_layout.png
 
@@ -306,8 +329,8 @@ buffer each, because the PUF needs a 32-bit challenge, and one dbuf (1.0 um and 
 a read at oscillation 10. A wider buffer adds load to the switch and time to every pass. The
 window is now an input of at most 7 oscillations, and the product reads once at 4, for the
 bit-error rate. The drawn stage's extracted loads take 134 ps a stage at tt in place of 97 ps,
-and the latency at n_max = 7 reads LATENCY ns at ss_cold against 150 ns (latency bench in the
-CI sign-off run of RUN, extracted stage).
+and the latency at n_max = 7 reads 134.5 ns at ss_cold against 150 ns (latency bench in the
+CI sign-off run of f22cb8c, extracted stage).
 
 The arbiter's master-latch NAND pull-downs are widened (2.0 um in the data NAND and 3.9 um in
 the clock NAND) and its input inverters are 0.26 um long with 2.0 um nMOS. These widths set the

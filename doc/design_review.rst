@@ -315,14 +315,17 @@ fix that the design carries, and the run or test that covers it now.
      - serious
      - n_min and n_max are inputs of each readout, and the product's pair is chosen on the model
        bench's sweep at every corner: enrolment and readout both at 4 alone.
-     - The sweep printed by the model bench, rows bit_error_rate and flag_rate, the logic bench.
+     - The sweep printed by the model bench, rows bit_error_rate and flag_rate (0.47 % at
+       ss_cold and 7.65 % at ff_hot in the CI sign-off run of f22cb8c), the logic bench.
    * - 39
      - In a narrow product window every decided case lies within the two passes that agreement
        allows, so the row could not fail.
      - serious
      - The loop bench's chosen cases run in a characterisation window of 4 to 7, and the
        product window's cases run at tt for the energy row only.
-     - ``benches/loop.py`` (rows model_agreement, loop_late, energy_per_bit).
+     - ``benches/loop.py`` (rows model_agreement, loop_late, energy_per_bit). In the CI
+       sign-off run of f22cb8c the row failed at ss_cold and ff_hot (1.75 passes), so it can
+       fail, and it stays pending after three attempts.
    * - 40
      - The one-way crossing of the drawn stage adds a nominal offset that the gain rows read as
        gain.

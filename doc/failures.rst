@@ -505,7 +505,7 @@ The controller therefore takes n_min and n_max as inputs of each readout, and th
 sweeps window pairs at every corner. The table is that sweep in the model bench runs at each
 corner (``signoff sim signoff/atrloopkey.toml model --corner C``, 256 instances by 256
 challenges, 8 static states by 8 readouts, each instance's two edges drawn from the 32 arbiter
-copies) on the sources of COMMIT, and the CI sign-off run of COMMIT prints the same sweep. Each
+copies) in the CI sign-off run of f22cb8c, the same as the runs at each corner while designing. Each
 cell gives the bit-error rate with its 95 % bound, then the readout flags and the share masked
 at enrolment.
 
@@ -559,7 +559,18 @@ three decided at the read that the model expected.
 
 The third aims at a crossing at oscillation 5, because a case of a few ps decides later in the
 loop than the model expects and a larger dosc is compressed less. It ran as the CI sign-off run
-of RUN at every corner, which read ATTEMPT3.
+of f22cb8c at every corner. At tt both rows were met, passes_excess -0.25, 0 and 0 and a late
+share of 0.33. At ss_cold and ff_hot passes_excess read -2 to 1.75 and the late share 0.17. In
+each of the two misses one case flagged where the model expected oscillation 5, with a model
+dosc of -2.33 ps against 0.22 ps measured (ss_cold, sample 3, 0x1bbd0fbc, read -1.21 to 2.39 ps
+over seven oscillations) and 2.49 ps against 1.01 ps (ff_hot, sample 3, 0x75539f57, read 0.97
+to 8.84 ps). In ss_cold sample 1 the calibration read s at 13.3 to 18.9 ps, beyond the
+dead-zone edge, so no word of the list had a crossing after N_min, and the choice fell on the
+first two words of the list, which decided at oscillation 4. The launch offset (pending) thus
+costs that sample both of its late cases.
+
+After three attempts both rows stay pending with this run's figures. The model's dosc still
+misses a small dosc by up to 2.6 ps, and a late case needs a small dosc.
 
 Arbiter copies that dropped unsettled trials
 --------------------------------------------
@@ -578,7 +589,7 @@ as fast as the applied one, so a single mean offset made every half-width about 
 A test has unsettled trials beside an edge, which the old extractor put 12 ps away. The arbiter
 bench itself stops on a trial that is still settling at its reads (2.7 and 2.9 ns), so it never
 had this fault. With the brackets the copies read 1.09 ps at tt, 1.92 ps at ss_cold and 0.80 ps
-at ff_hot (model bench runs on the sources of COMMIT). The tt figure lies 0.19 ps under the
+at ff_hot (model bench in the CI sign-off run of f22cb8c). The tt figure lies 0.19 ps under the
 arbiter bench's 1.28 ps, which is within the spread of a sigma over 30 and 32 samples (about
 13 %), so the gap is closed.
 
@@ -600,9 +611,10 @@ outcome by a forward recursion of the walk's density over the reads, with normal
 edges. It agrees with counts of 20,000 draws within their binomial spread, with the closed-form
 tail on a window of one read, and with scipy's bivariate normal on two reads to 1e-10.
 
-Sized on the exact probabilities in the product's windows, the key store needs a repetition code
-of three inside one BCH(255,131,17), 765 response bits in place of 1143. Its key failure is
-2.8e-10 at ff, 85 C and 1.32 V, which binds, 6.6e-13 at ss, -40 C and 1.08 V, and far lower at tt
-(model bench runs on the sources of COMMIT, 32 instances by 2048 challenges by 8 static states).
-The repetition code of three inside three BCH(127,50,13), the code before, reads 1.5e-15 at
-ff_hot in the same runs.
+The key store was re-sized on the exact probabilities in the product's windows, by
+``keystore.size_code`` on the bits of all three corners together in a sizing run outside the
+benches, to a repetition code of three inside one BCH(255,131,17), 765 response bits in place
+of 1143. Its key failure is 2.8e-10 at ff, 85 C and 1.32 V, which binds, 6.6e-13 at ss, -40 C
+and 1.08 V, and below 1e-27 at tt (model bench in the CI sign-off run of f22cb8c, 32 instances
+by 2048 challenges by 8 static states). The repetition code of three inside three
+BCH(127,50,13), the code before, read 1.5e-15 at ff_hot in that sizing run.

@@ -66,38 +66,57 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The figures below are from the sign-off run of the CI job on commit 847a439 (`signoff run` of
+The figures below are from the sign-off run of the CI job on commit f22cb8c (`signoff run` of
 the four configurations on a clean clone, 8 cores). The 32 stages of the switch array, the
 arbiter and the loop gate are simulated from their extracted layouts (capacitance only), and
 the parity switch, the isolation buffers and the controller boundary from their schematics. The
-model rows are the model bench's figures in the same run.
+model rows are the model bench's figures in the same run, in the product's windows (enrolment
+and readout at oscillation 4 alone).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Dead-zone half-width | 4 to 12 ps | 8.21 to 9.10 ps (8.32 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter behind the drawn last stage | met |
-| Decision-point sigma | at most 1.5 ps | 1.28 ps at outa and outb (1.03 ps at a and b, printed beside it) | tt, 30 samples | met |
+| Decision-point sigma | at most 1.5 ps | 1.28 ps at outa and outb | tt, 30 samples | met |
 | Single-pass mismatch over jitter | at least 6 | 15.71 (tt), 15.79 (ss_cold), 16.43 (ff_hot) | 40 samples a corner, white jitter | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
-| Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner | met |
-| Energy per bit | at most 100 pJ | 45.1 pJ from the start pulse to done | tt, mean of 3 samples | met |
-| Latency at the maximum count | at most 150 ns | 119.5 ns | ss_cold, no mismatch, N_max = 6 | met |
-| Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus | met |
+| Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner, window 4 to 7 | met |
+| Energy per bit | at most 100 pJ | 41.8 pJ from the start pulse to done | tt, product window, mean of 3 samples by 2 challenges | met |
+| Latency at the maximum count | at most 150 ns | 134.5 ns | ss_cold, no mismatch, flag at count 7 | met |
+| Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus, every window and every refused one | met |
 | Skew gain per pass (own row) | 0.97 to 1.03 | 0.9857 to 1.0328 (tt), 0.9654 to 1.0203 (ss_cold), 0.9954 to 1.0365 (ff_hot) | nominal core, 5 and 20 ps, every corner | missed, pending |
 | Launch offset sigma (own row) | at most 2 ps | 6.72 ps (tt), 11.48 ps (ss_cold), 4.20 ps (ff_hot) | 40 samples a corner | missed, pending |
 | Latches at rail at launch (own row) | at most 10 mV | 0.080 to 0.087 mV | every loop case | met |
-| Cases after N_min (own row) | at least a third | 0.17 (tt), 0 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases | missed, pending |
+| Cases after N_min (own row) | at least a third | 0.33 (tt), 0.17 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases, window 4 to 7 | met at tt, missed, pending after three attempts |
 | Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.21 to 9.10 ps, DRC clean, LVS match, 536 um2 | extracted, behind the drawn stage, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Stage alone (signoff/stage.toml) | gain 0.99 to 1.01 through eight stages at 20 ps | 0.9985 to 1.0040, DRC clean, LVS match, 1401 um2 drawn, 1355 um2 at its pitch | extracted, every corner | SIGNOFF PASS |
 | Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
-| Flow, setup slack | at least 0 ns | 0.394 ns (slow), 0.979 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
-| Flow, hold slack | at least 0 ns | 0.098 ns (slow), 0.160 ns (fast) | 5 % derate | met |
+| Flow, setup slack | at least 0 ns | 0.405 ns (slow), 0.982 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
+| Flow, hold slack | at least 0 ns | 0.282 ns (slow), 0.157 ns (fast) | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
-| Bit-error rate (model) | at most 1 % | 0.59 % (tt), 1.01 % (ss_cold), 0.25 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | missed at ss_cold, pending |
-| Flag rate (model) | at most 10 % | 3.07 % (tt), 1.68 % (ss_cold), 4.64 % (ff_hot) | same population | met |
-| Bit-error rate, stretch (model) | at most 0.1 % | 1.01 % at ss_cold | same population | missed, printed |
-| Temperature flips, stretch (model) | at most 5 % | 1.58 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | 0 (tt), -2 to 2 (ss_cold), -2 to 0 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner | met at tt and ff_hot, missed by one oscillation at ss_cold, pending after three attempts |
+| Bit-error rate (model) | at most 1 % | 0.21 % (tt), 0.47 % (ss_cold), 0.06 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
+| Flag rate (model) | at most 10 % | 5.24 % (tt), 3.13 % (ss_cold), 7.65 % (ff_hot) | same population, the larger of enrolment and readout flags | met |
+| Bit-error rate, stretch (model) | at most 0.1 % | 0.47 % at ss_cold | same population | missed, printed |
+| Temperature flips, stretch (model) | at most 5 % | 0.84 % | tt, the same instances at -40 C and 85 C | met |
+| Model agreement | excess at most 0 passes | -0.25 to 0 (tt), -2 to 1.75 (ss_cold), -2 to 1.75 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner, window 4 to 7 | met at tt, missed by one case at ss_cold and ff_hot, pending after three attempts |
+
+The window was chosen on the model bench's sweep of enrolment and readout windows at every
+corner. Each cell gives the bit-error rate with its 95 % bound, then the readout flags and the
+share masked at enrolment (model bench in the CI sign-off run of f22cb8c).
+
+| Enrolment, readout | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4 to 6, 4 to 6 | 0.60 % (0.64), 3.1 %, 3.2 % | 0.97 % (1.02), 1.7 %, 1.8 % | 0.26 % (0.29), 4.7 %, 4.8 % |
+| 4 to 5, 4 to 5 | 0.39 % (0.42), 3.9 %, 3.9 % | 0.71 % (0.75), 2.3 %, 2.2 % | 0.14 % (0.16), 5.9 %, 5.9 % |
+| **4 alone, 4 alone (product)** | 0.21 % (0.23), 5.2 %, 5.2 % | 0.47 % (0.50), 3.1 %, 3.1 % | 0.06 % (0.06), 7.6 %, 7.6 % |
+| 4 alone, 4 to 5 | 0.28 % (0.31), 3.9 %, 5.2 % | 0.59 % (0.62), 2.3 %, 3.1 % | 0.09 % (0.10), 5.9 %, 7.6 % |
+| 3 alone, 3 to 4 | 0.15 % (0.17), 5.1 %, 6.9 % | 0.42 % (0.45), 2.9 %, 4.2 % | 0.03 % (0.03), 7.5 %, 10.3 % |
+| 2 alone, 2 to 4 | 0.10 % (0.12), 4.9 %, 10.8 % | 0.38 % (0.42), 2.6 %, 6.1 % | 0.01 % (0.01), 7.5 %, 15.7 % |
+| 2 alone, 2 to 3 | 0.05 % (0.05), 6.9 %, 10.8 % | 0.25 % (0.27), 3.8 %, 6.1 % | 0.00 % (0.00), 10.3 %, 15.7 % |
+
+ss_cold binds the errors and ff_hot the flags. "4 alone, 4 alone" keeps both with margin at
+every corner. No pair reaches the stretch row of 0.1 % at ss_cold (`doc/failures.rst`, Window
+of a readout).
 
 The drawn stage (`layout/stage.tcl`, picture in `doc/stage_layout.png`) is 77.0 um wide at a
 pitch of 17.6 um, 1355 um2 at its pitch. Thirty-two of them abut into two folded half-columns
@@ -110,41 +129,45 @@ The model rows read the same in `signoff sim signoff/atrloopkey.toml model --cor
 bench (`benches/model.py`) simulates 25 chains of four stages and 40 return elements with the
 kit's mismatch sections, at the corner and at the enrolment condition of its process (27 C and
 1.2 V, and -40 C and 85 C at tt), an eight-stage nominal gain chain, the arbiter (nominal and 32
-mismatch copies, found by bisection at outa and outb) and the .noise of every element, white at
-1 to 2 GHz and per device from the inverse of ten years up. Its decks run side by side, one
-ngspice thread each. It writes the parameters to `model_C.json` and draws the population with
-`model/atrloopkey`. The rates count against one noisy enrolment with its flagged bits masked,
-with static noise drawn afresh for each key readout, and the bench prints beside them the event
-counts, a 95 % bootstrap bound over instances, the rates without static noise and against the
-noise-free outcome, uniformity and uniqueness.
+mismatch copies, each found by bisection at outa and outb) and the .noise of every element,
+white at 1 to 2 GHz and per device from the inverse of ten years up. Its decks run side by
+side, one ngspice thread each. It writes the parameters to `model_C.json` and draws the
+population with `model/atrloopkey`, each instance with both dead-zone edges drawn from the
+copies' joint spread. The rates count against one noisy enrolment with its flagged bits
+masked, with static noise drawn afresh for each key readout, and the bench prints beside them
+the event counts, a 95 % bootstrap bound over instances, the rates without static noise and
+against the noise-free outcome, uniformity and uniqueness.
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bit-error rate (95 % bound) | 0.59 % (0.62 %) | 1.01 % (1.05 %) | 0.25 % (0.27 %) |
-| Errors, of readouts of unmasked bits | 24,044 of 4.06 million | 41,753 of 4.13 million | 10,067 of 4.00 million |
-| Flag rate (95 % bound) | 3.07 % (3.15 %) | 1.68 % (1.73 %) | 4.64 % (4.75 %) |
-| Bit-error rate without static noise | 2.3e-4 | 1.3e-3 | 2.5e-6 |
-| Bit-error rate against the noise-free outcome, white noise only | 9.5e-6 | 2.5e-4 | 0 |
+| Bit-error rate (95 % bound) | 0.21 % (0.23 %) | 0.47 % (0.50 %) | 0.06 % (0.06 %) |
+| Errors, of readouts of unmasked bits | 8,336 of 3.97 million | 19,224 of 4.06 million | 2,156 of 3.87 million |
+| Flag rate, the larger of enrolment and readout (95 % bound) | 5.24 % (5.44 %) | 3.13 % (3.23 %) | 7.65 % (7.88 %) |
+| Readout flags, share masked at enrolment | 5.19 %, 5.24 % | 3.13 %, 3.09 % | 7.57 %, 7.65 % |
+| Bit-error rate without static noise | 3.4e-5 | 4.0e-4 | 1.5e-6 |
+| Bit-error rate against the noise-free outcome, white noise only | 0 | 6.1e-5 | 0 |
 | Static part of dosc, sigma | 1.65 ps | 2.81 ps | 1.14 ps |
 | White jitter a pass | 1.37 ps | 2.46 ps | 0.90 ps |
-| Mismatch over jitter, white and static (white alone) | 9.07 (11.55) | 10.30 (12.89) | 8.84 (11.42) |
-| Decision-point sigma of the 32 arbiter copies, at outa and outb | 2.26 ps | 2.96 ps | 0.78 ps |
-| Uniformity | 0.529 | 0.528 | 0.522 |
-| Uniqueness | 0.494 | 0.494 | 0.495 |
+| Mismatch over jitter, white and static (white alone) | 9.09 (11.57) | 10.29 (12.89) | 8.82 (11.39) |
+| Decision-point sigma of the 32 arbiter copies, at outa and outb | 1.09 ps | 1.92 ps | 0.80 ps |
+| Half-width of the copies, mean and sigma (nominal) | 8.71 and 1.37 ps (8.59 ps) | 9.75 and 1.94 ps (9.42 ps) | 8.54 and 1.09 ps (8.48 ps) |
+| Uniformity | 0.530 | 0.528 | 0.523 |
+| Uniqueness | 0.493 | 0.494 | 0.495 |
 
 The drawn stage is slower than the schematic array with its old wire loads (130 ps a stage at
 tt and 218 ps at ss_cold in the model bench, against 104 and 169 ps), so the jitter and the
-static noise of a pass grew with it, and the bit-error rate at ss_cold went from 0.78 % to
-1.01 %. The model's 32 arbiter copies read a decision-point sigma well above the arbiter bench's
-1.28 ps, and the cause has not been found (`signoff/pending`).
+static noise of a pass grew with it. The model's arbiter copies now take their edges from their
+bisection brackets, and their decision-point sigma at tt lies within the spread of a sigma over
+30 samples of the arbiter bench's 1.28 ps (`doc/failures.rst`, Arbiter copies that dropped
+unsettled trials).
 
-The key store is a repetition code of three inside three blocks of BCH(127,50,13), 1143
-response bits for a 128-bit key, about 1200 challenges with the masked ones. Enrolled at 27 C
-and 1.2 V and read at each process's extremes, the key failure estimate reads 0 at every
-extreme of the CI run of 847a439, with 3.2 to 6.2 % of the enrolled bits coming back wrong or
-flagged (6.2 % at ss, -40 C and 1.08 V). With every bit counted as at least 0.5 / 65 wrong the
-bound is 2.6e-8 at ss, -40 C and 1.08 V and below 2.3e-12 elsewhere. Reading a key takes 62 to
-108 us. `doc/datasheet.rst` gives the sizing and its bound from the run of 9bb5b27.
+The key store is a repetition code of three inside one BCH(255,131,17), 765 response bits for a
+128-bit key, 801 to 813 challenges with the masked ones. Enrolled at 27 C and 1.2 V and read at
+each process's extremes, each bit's probability of a wrong or flagged readout is computed
+exactly over the white noise in each static state, and the key failure is 2.8e-10 at ff, 85 C
+and 1.32 V (the binding condition), 6.6e-13 at ss, -40 C and 1.08 V and below 1e-27 at tt
+(model bench in the CI sign-off run of f22cb8c, 32 instances by 2048 challenges by 8 static
+states). Reading a key takes 42 to 73 us. `doc/datasheet.rst` gives the table.
 
 `make population` runs eight instances by sixteen random challenges at ss_cold through the
 calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the datasheet.
@@ -167,13 +190,11 @@ estimate (0.77 and 0.76 at tt, 0.92 and 1.00 at ss_cold, 1.01 and 1.02 at ff_hot
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job on 847a439 took 59.6 minutes of wall time and 371 CPU-minutes on 8 cores (GNU time
-of `.ci/run` on a clean clone, with nothing else on the machine), just within the 60 minutes
-aimed at. In it the sign-off's spec check took 54.6 minutes. The drawn stage's extraction made
-every bench slower than on the schematic array (43.4 minutes and 286 CPU-minutes for 9bb5b27).
-The calibrated loop bench is the largest part, then the model bench, whose 32 arbiter copies
-take most of its time, and the gain bench at ss_cold. The planted switch fault is now caught by
-the stage's LVS, which saves the three model runs that its flag-rate catch had cost.
+The CI job on f22cb8c took 53.2 minutes of wall time and 339 CPU-minutes on 8 cores (GNU time
+of `.ci/run` on a clean clone, with nothing else on the machine). In it the sign-off's spec
+check took 49.5 minutes. The calibrated loop bench is the largest part, now with its cases in a
+window to 7 and the product readouts at tt, then the model bench, whose 32 arbiter copies take
+most of its time, and the gain bench at ss_cold.
 
 ## Set-up
 
