@@ -1331,8 +1331,8 @@ def rates_at_corner(parameters, seed):
             enrolled, (errors, decided, flags, every), rows = scored(parameters, seed, enrolment, readout)
             tag = window_tag(enrolment, readout)
             rows["ber_upper95"] = rates.bootstrap_upper(errors, decided, seed)
-            rows["uniformity"] = rates.uniformity(enrolled)[0]
-            rows["uniqueness"] = rates.uniqueness(enrolled)[0]
+            rows["uniformity"], uniformity_sigma = rates.uniformity(enrolled)
+            rows["uniqueness"], uniqueness_sigma = rates.uniqueness(enrolled)
             figures.update({f"sweep_{tag}_{name}": value for name, value in rows.items()})
             if (enrolment, readout) != product:
                 continue
@@ -1349,8 +1349,8 @@ def rates_at_corner(parameters, seed):
                                                                           seed)
             figures["flag_rate_upper95"] = max(figures["readout_flag_rate_upper95"],
                                                figures["enrolment_flag_rate_upper95"])
-            figures["uniformity"], figures["uniformity_sigma"] = rates.uniformity(enrolled)
-            figures["uniqueness"], figures["uniqueness_sigma"] = rates.uniqueness(enrolled)
+            figures.update({"uniformity": rows["uniformity"], "uniformity_sigma": uniformity_sigma,
+                            "uniqueness": rows["uniqueness"], "uniqueness_sigma": uniqueness_sigma})
 
         _, _, quiet = scored(parameters, seed, *product, flicker=False)
         figures["ber_no_static"] = quiet["ber"]
@@ -1374,8 +1374,7 @@ def readout_chances(parameters, instances, challenges, states, rng, window):
     lower, upper = puf.dead_zones(parameters, instances)
     result = np.empty((len(instances), len(challenges), states, 3))
     for state in range(states):
-        offsets = puf.flicker_offsets(parameters.flicker_ps, len(instances), rng)
-        clean = puf.clean_phases(parameters, instances, challenges, window[1], offsets)
+        clean = puf.state_phases(parameters, instances, challenges, window[1], rng)
         result[:, :, state] = probability.outcome_probabilities(
             clean, lower[:, None], upper[:, None], parameters.jitter_ps, parameters.skew_gain, *window)
     return result

@@ -575,6 +575,17 @@ def static_sigma(flicker, challenge):
     return float(np.sqrt(variance))
 
 
+def state_phases(parameters, instances, challenges, n_max, rng, flicker=True):
+    """Noise-free phases (instances, challenges, n_max) of one static state, whose offsets are drawn
+    once for every element of an instance, or none without flicker."""
+    offsets = None
+    if flicker:
+        if parameters.flicker_ps is None:
+            raise ParameterError(f"{parameters.corner} has no flicker_ps for its static noise")
+        offsets = flicker_offsets(parameters.flicker_ps, len(instances), rng)
+    return clean_phases(parameters, instances, challenges, n_max, offsets)
+
+
 def noisy_readouts(parameters, instances, challenges, states, draws, rng, flicker=True, n_min=N_MIN, n_max=N_MAX):
     """Outcomes (instances, challenges, states, draws) and their mean oscillation of the read.
 
@@ -587,12 +598,7 @@ def noisy_readouts(parameters, instances, challenges, states, draws, rng, flicke
     result = np.empty((len(instances), len(challenges), states, draws), dtype=np.int8)
     oscillations = 0.0
     for state in range(states):
-        offsets = None
-        if flicker:
-            if parameters.flicker_ps is None:
-                raise ParameterError(f"{parameters.corner} has no flicker_ps for its static noise")
-            offsets = flicker_offsets(parameters.flicker_ps, len(instances), rng)
-        clean = clean_phases(parameters, instances, challenges, n_max, offsets)
+        clean = state_phases(parameters, instances, challenges, n_max, rng, flicker)
 
         # in blocks of instances to bound the memory of the noise draws
         block = 32
