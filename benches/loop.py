@@ -54,6 +54,20 @@ CASE_GAIN = 0.933  # 0.87 an oscillation
 CASE_TARGET = 5.0
 BENCH_CASES = 2
 
+# Cases against the launch offset, not chosen by their crossing. Each aims at a dosc of
+# AGAINST_DOSC against the instance's own s, so that phi(n) keeps the sign of s for many
+# oscillations, and a loop whose s reaches beyond a dead-zone edge decides against dosc. The
+# calibrated dosc of such a word has missed the loop's own by up to 7 ps, so the first word
+# comes from the list and each further one is a near neighbour of the last, chosen by the
+# calibrated change that the last case's own dosc still needed. A flip of two bits at most
+# NEIGHBOUR_SPAN apart moves the routes through the stages between them alone, and the
+# calibration predicts that change to about 1.6 ps, where a pair 16 stages apart missed by
+# 11 ps. The cases stop at a dosc against s of at most AGAINST_CLOSE. Every case is judged.
+AGAINST_DOSC = 0.5
+AGAINST_CLOSE = 1.0
+AGAINST_CASES = 3
+NEIGHBOUR_SPAN = 2
+
 # At tt the same words run again in the product's readout window, for the energy of a product
 # readout. Their outcomes are printed but judge no row.
 PRODUCT_CORNER = "tt"
@@ -373,6 +387,8 @@ def main(population=False):
         for phase_k, q1, q2 in results[-1]["reads"]:
             edges.add(phase_k, q1, q2)
 
+    against = against_cases(folder, calibration, doscs, offset_by_parity, half)
+
     product = []
     if os.environ.get("SIGNOFF_CORNER", "") == PRODUCT_CORNER:
         for index, values in enumerate(results):
@@ -380,7 +396,7 @@ def main(population=False):
 
     # Every case is predicted with every read of the instance, the case's own included, since
     # only s and the arbiter's edges come from the case.
-    return report(folder, results, calibration, edges, started, product)
+    return report(folder, results, calibration, edges, started, product, against)
 
 
 def population_shots(folder, edges, calibration, offset_by_parity, rng, half, started):
@@ -412,6 +428,43 @@ def choose_case(words, doscs, offset_by_parity, lower, upper, gain=1.0):
     offsets = np.array([offset_by_parity[parity(word)] for word in words])
     n = puf.crossing_oscillation(offsets, doscs, lower, upper, gain)
     return words[int(np.argmin(np.abs(n - CASE_TARGET)))]
+
+
+def against_cases(folder, calibration, doscs, offset_by_parity, half):
+    """Cases of a dosc against s, refined on each case's own dosc and s."""
+    word = against_case(CHOICE_LIST, doscs, offset_by_parity)
+    results = []
+    for attempt in range(AGAINST_CASES):
+        results.append(run_case(folder, f"_against{attempt}", word, half))
+        last = results[-1]
+        wanted = -np.sign(last["offset_ps"]) * AGAINST_DOSC
+        step = wanted - last["dosc_ps"]
+        print(f"note: case_against{attempt} {word:#010x} dosc {last['dosc_ps']:.3f} ps s {last['offset_ps']:.3f} ps, "
+              f"{step:+.3f} ps from the aim")
+        if 0 < -np.sign(last["offset_ps"]) * last["dosc_ps"] <= AGAINST_CLOSE:
+            break
+        tried = {result["word"] for result in results}
+        word = neighbour(word, step, calibration, tried)
+    return results
+
+
+def neighbour(word, step, calibration, tried=()):
+    """The near two-bit neighbour of word, of the same parity, whose calibrated dosc changes nearest step."""
+    flips = [word ^ (1 << first) ^ (1 << second) for first in range(STAGES)
+             for second in range(first + 1, min(first + NEIGHBOUR_SPAN, STAGES - 1) + 1)]
+    flips = [flip for flip in flips if flip not in tried]
+    change = calibration.dosc(flips) - calibration.dosc([word])[0]
+    return flips[int(np.argmin(np.abs(change - step)))]
+
+
+def against_case(words, doscs, offset_by_parity):
+    """The word whose calibrated dosc has the other sign than its parity's s, nearest AGAINST_DOSC."""
+    offsets = np.array([offset_by_parity[parity(word)] for word in words])
+    against = -np.sign(offsets) * np.asarray(doscs)
+    miss = np.where(against > 0, np.abs(against - AGAINST_DOSC), np.inf)
+    if not np.isfinite(miss).any():
+        raise LoopError("no word of the list has a dosc against the launch offset")
+    return words[int(np.argmin(miss))]
 
 
 def oscillation_reads(waves, half, count):
@@ -524,7 +577,7 @@ def outcome_of(values):
     return outcome, decided, wrong
 
 
-def report(folder, results, calibration, edges, started, product=()):
+def report(folder, results, calibration, edges, started, product=(), against=()):
     lower, upper = edges.estimate()
     print(f"edge_lower_ps = {lower:.4g}")
     print(f"edge_upper_ps = {upper:.4g}")
@@ -584,6 +637,22 @@ def report(folder, results, calibration, edges, started, product=()):
               f"{values['window'][1]} outcome {loop_outcome} at oscillation {int(values['count'])}, {sign}")
         print(f"product_energy_pj_case{index} = {values['energy_pj']:.4g}")
         product_energies.append(values["energy_pj"])
+
+    # cases against s, judged by the same rule
+    against_failures = 0
+    for index, values in enumerate(against):
+        loop_outcome, decided, wrong = outcome_of(values)
+        against_failures += int(not values["finished"]) + int(wrong)
+        sign = "other sign than dosc" if wrong else ("sign of dosc" if decided else "no decision")
+        print(f"note: case_against{index} challenge {values['word']:#010x} parity {parity(values['word'])} outcome "
+              f"{loop_outcome} at oscillation {int(values['count'])}, {sign}")
+        print(f"dosc_ps_case_against{index} = {values['dosc_ps']:.4g}")
+        print(f"model_dosc_ps_case_against{index} = {calibration.dosc([values['word']])[0]:.4g}")
+        print(f"s_ps_case_against{index} = {values['offset_ps']:.4g}")
+        print("note: case_against{} reads {}".format(
+            index, " ".join(f"{phase_k:.2f}:{q1}{q2}" for phase_k, q1, q2 in values["reads"])))
+    if against:
+        print(f"against_failures = {against_failures}")
 
     print(f"note: the whole bench took {time.monotonic() - started:.0f} s")
     print(f"late_cases = {late}")

@@ -97,6 +97,57 @@ def test_choice_uses_the_offset_of_its_parity():
     assert loop.choose_case(words[::-1], doscs[::-1], offsets, -9.0, 9.0) == 0x3
 
 
+def test_against_case_takes_the_other_sign_in_either_order():
+    # s = 10 ps for even words, so only negative doscs lie against it
+    offsets = {0: 10.0, 1: -10.0}
+    words = [0x3, 0x5, 0x6, 0x9]
+    doscs = np.array([0.6, -4.0, -0.6, -1.9])
+    assert loop.against_case(words, doscs, offsets) == 0x6
+    assert loop.against_case(words[::-1], doscs[::-1], offsets) == 0x6
+
+
+def test_against_case_uses_the_offset_of_its_parity():
+    # the same dosc lies against s of one parity and with s of the other
+    offsets = {0: 10.0, 1: -10.0}
+    words = [0x3, 0x1]
+    doscs = np.array([-0.5, -0.5])
+    assert loop.against_case(words, doscs, offsets) == 0x3
+    offsets = {0: -10.0, 1: 10.0}
+    assert loop.against_case(words, doscs, offsets) == 0x1
+
+
+def test_against_case_refuses_a_list_with_no_word_against():
+    with pytest.raises(loop.LoopError):
+        loop.against_case([0x3, 0x5], np.array([1.0, 2.0]), {0: 10.0, 1: -10.0})
+
+
+class Additive:
+    """Calibration stand-in whose dosc is the sum of the word's set bits times their index."""
+
+    def dosc(self, words):
+        return np.array([float(sum(index for index in range(32) if (word >> index) & 1)) for word in words])
+
+
+def test_neighbour_takes_the_nearest_change_of_either_sign():
+    # only bits 0 and 1 of 0 add 1, only bits 1 and 2 of 0x6 take away 3
+    assert loop.neighbour(0x0, 1.2, Additive()) == 0x3
+    assert loop.neighbour(0x6, -3.0, Additive()) == 0x0
+
+
+def test_neighbour_keeps_the_parity_and_skips_tried_words():
+    # bits 2 and 3 add 5, then bits 1 and 3 add 4 ahead of bits 2 and 4 with 6
+    word = loop.neighbour(0x0, 5.0, Additive(), tried={0xC})
+    assert word == 0xA
+    assert loop.parity(word) == 0
+
+
+def test_neighbour_flips_only_near_bits():
+    # neighbours one apart add odd sums and two apart even ones, and 0x21 (bits 0 and 5) is
+    # never offered for 5
+    flipped = [loop.neighbour(0x0, step, Additive()) for step in (1.0, 3.0, 4.0, 5.0, 61.0, 60.0)]
+    assert flipped == [0x3, 0x6, 0xA, 0xC, 0xC0000000, 0xA0000000]
+
+
 def test_crossing_with_gain_lands_on_the_edge():
     # the model's own phase at the predicted crossing is the edge, from either side
     for offset, dosc, edge in ((1.0, 2.0, 9.0), (-2.0, -1.8, -8.0), (3.0, -2.5, -8.0)):
