@@ -25,11 +25,11 @@ xisolateb outb b vdd vss isobuf
 * device under test
 xdut a b q1 q2 vdd vss arbiter
 
-* parity switch, straight, into a launched loop gate as in the core
-xparity outa outb fba fbb vss vdd vss tgswitch
-xgate fba fbb vdd vdd loopa loopb vdd vss loopgate
-cfba fba vss 12.6f
-cfbb fbb vss 12.6f
+* launched loop gate, its return route and the parity switch, straight, as in the core
+xgate outa outb vdd vdd gatea gateb vdd vss loopgate
+croutea gatea vss 12.6f
+crouteb gateb vss 12.6f
+xparity gatea gateb loopa loopb vss vdd vss tgswitch
 
 * controller buffers on the array outputs and the arbiter outputs
 xosca osca outa vddd vss sg13g2_buf_1

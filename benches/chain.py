@@ -23,21 +23,26 @@ INSTANTS = (-3.0, -2.5, -2.0, -1.5, -1.25, -1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 
 # Nets inside the drawn stage are reached by their flattened names (xstage1.sa), because ngspice
 # joins a top-level node of that name to the net of the instance.
 ELEMENTS = {
-    "gate": {"a": ("ina", None), "b": ("inb", None)},
+    "gate": {"a": ("gatea", None), "b": ("gateb", None)},
     "switch": {"a": ("xstage1.sa", "a1"), "b": ("xstage1.sb", "b1")},
     "first": {"a": ("xstage1.xbufa_mid", None), "b": ("xstage1.xbufb_mid", None)},
     "second": {"a": ("a2", None), "b": ("b2", None)},
-    "parity": {"a": ("fba", "outb"), "b": ("fbb", "outa")},
+    "parity": {"a": ("ina", "gateb"), "b": ("inb", "gatea")},
 }
 
 PASSES = (2, 3)
 PROBE = ("a3", "b3")
 
+# The loop gate's a half drives path b through the crossed parity switch. Its sensitivity is
+# taken against its own path, so that the sign follows the direction of its edge as for every
+# other element.
+CROSSED = {"gate"}
+
 # Drive: src rises on even edges, which is a falling pass at the array (pass 3). The edges are
-# far apart, so that the window of one edge (six transitions of the slowest node, about 2 ns at
-# ss_cold) ends before the next edge starts.
+# far apart, so that the window of one edge (three transitions either side of its crossing, and
+# the parity switch's rising output takes 0.7 ns at ss_cold) ends before the next edge starts.
 FIRST_EDGE = 400e-12
-HALF_PERIOD = 2.5e-9
+HALF_PERIOD = 4.0e-9
 RAMP = 50e-12
 SETTLE_EDGES = 6
 
@@ -283,7 +288,8 @@ def sensitivities(folder, head, cells, vdd, timing):
         if element is None:
             floor.append(skew)
         else:
-            gamma[element, pass_number, index] = skew / (2 * CHARGE)
+            sign = -1 if element in CROSSED else 1
+            gamma[element, pass_number, index] = sign * skew / (2 * CHARGE)
     return gamma, floor
 
 

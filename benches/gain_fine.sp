@@ -137,8 +137,9 @@ foreach skew_ps 5 -5 20 -20
   let skew2 = rise_b1 - rise_a1
   let skew3 = fall_b2 - fall_a2
   let skew4 = rise_b2 - rise_a2
-  * odd parity, so the route launched at ina ends at outb on the first pass
-  let gain1 = -skew1 / skew0
+  * The parity switch crosses ahead of the odd array, so the route launched at launcha ends
+  * at outa on the first pass.
+  let gain1 = skew1 / skew0
   let gain2 = skew2 / skew1
   let gain3 = skew3 / skew2
   let gain4 = skew4 / skew3

@@ -55,7 +55,7 @@ def stage_nets(path, select, caps):
 def idle_nodes(challenge, parity, prefix, caps):
     core = f"{prefix}xcore"
     array = f"{core}.xsor"
-    nodes = [(f"{core}.{net}", 1) for net in ("ina", "inb", "fba", "fbb")]
+    nodes = [(f"{core}.{net}", 1) for net in ("gatea", "gateb", "ina", "inb")]
     nodes += [(f"{prefix}outa", 1), (f"{prefix}outb", 1)]
     for index in range(STAGES):
         if index:

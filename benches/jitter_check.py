@@ -14,11 +14,11 @@ import chain  # noqa: E402
 
 # element inputs on the chain, for the .noise copies
 INPUTS = {
-    "gate": {"a": "fba", "b": "fbb"},
+    "gate": {"a": "outa", "b": "outb"},
     "switch": {"a": "a1", "b": "b1"},
     "first": {"a": "xstage1.sa", "b": "xstage1.sb"},
     "second": {"a": "xstage1.xbufa_mid", "b": "xstage1.xbufb_mid"},
-    "parity": {"a": "outb", "b": "outa"},
+    "parity": {"a": "gateb", "b": "gatea"},
 }
 
 # Sample time of the random sources, well below the time constant of the fastest node, and
@@ -222,15 +222,16 @@ along its edge is weighted by the impulse sensitivity of the skew between the pa
 instants, and the variance is the sum over the instants of (S / 2) gamma^2 dt. The sensitivities
 come from the nominal chain of benches/chain.spice, where a charge of +0.1 fC on one path and
 -0.1 fC on the other is put on an element's node at one instant of each edge (benches/chain.py,
-tables benches/chain_*.txt). The chain is built as the core: the last array stage, the arbiter
-behind its two isolation buffers, the crossed parity switch with 12.6 fF of return route on
-each path, the loop gate and four array stages. Every array stage is the drawn stage, and the
-wiring inside and between stages comes with its extraction.
+tables benches/chain_*.txt). The chain is built as the core. The last array stage drives the
+launched loop gate, the arbiter behind its two isolation buffers and the controller's
+oscillator buffers. The loop gate drives 12.6 fF of return route on each path into the crossed
+parity switch, and the parity switch drives four array stages. Every array
+stage is the drawn stage, and the wiring inside and between stages comes with its extraction.
 
 This check runs the same chain again with a seeded random current (ngspice trrandom, gaussian,
-held for {sample:g} ps) on every element node of both paths: the loop gate output, the parity
-switch output, and in stage 1 the switch output (xstage1.sa), the middle node of the buffer
-(xstage1.xbufa_mid) and the stage output. Each current follows the element's own .noise
+held for {sample:g} ps) on every element node of both paths: the loop gate output (gatea), the
+parity switch output (ina), and in stage 1 the switch output (xstage1.sa), the middle node of
+the buffer (xstage1.xbufa_mid) and the stage output (a2). Each current follows the element's own .noise
 density along its edge, so the transient sees the noise that the estimate assumes, and nothing
 outside the instants of the estimate. The densities are scaled by {scale:g} to lift the skew
 above the simulator's timing floor, and the measured sigma is divided by {root:g}. We drive

@@ -84,6 +84,12 @@ class LoopError(Exception):
     pass
 
 
+# The uic start of a timed run rings for a few ps, and at tt the array outputs, which drive the
+# loop gate, dip below half the supply and come back within 10 ps. Launch follows at about
+# 5.8 ns, so every crossing is taken from 100 ps on.
+SETTLED = 100e-12
+
+
 def bits(word):
     return [(word >> index) & 1 for index in range(STAGES)]
 
@@ -133,7 +139,7 @@ def challenge_lines(word, window=CHARACTERISATION):
     return lines + ["alterparam lead = 0.2n", "reset"]
 
 
-TIMED = ("v(xcore.ina) v(xcore.inb) ARRAY_NETS v(outa) v(outb) v(xcore.fba) v(xcore.fbb) "
+TIMED = ("v(xcore.ina) v(xcore.inb) ARRAY_NETS v(outa) v(outb) v(xcore.gatea) v(xcore.gateb) "
          "v(q1) v(q2) v(launch)")
 
 
@@ -191,13 +197,14 @@ def read_waves(path):
 
 
 def crossing(waves, node, level, rising, count):
-    """Time of the count-th crossing of level, rising or falling, by linear interpolation."""
+    """Time of the count-th crossing of level after SETTLED, rising or falling, by linear interpolation."""
     t, v = waves["time"], waves[node]
     above = v > level
     if rising:
         found = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         found = np.nonzero(above[:-1] & ~above[1:])[0]
+    found = found[t[found] >= SETTLED]
     if len(found) < count:
         raise LoopError(f"{node} crosses {'up' if rising else 'down'} only {len(found)} times, not {count}")
     k = found[count - 1]
@@ -223,7 +230,8 @@ def element_delays(waves, word, half):
     """Delays (ps) of every element that the run's two routes pass, as {(element, column): value}.
 
     Pass 2 rises through the array and pass 3 falls. Element 32 is the return element, from the
-    array output through the parity switch and the loop gate to the next pass's input.
+    array output through the loop gate, the return route and the parity switch to the next
+    pass's input.
     """
     challenge = bits(word)
     delays = {}

@@ -2,6 +2,7 @@
 * drivers and loads are bench parts, taken from their schematics
 .include $ROOT/build/xschem/tgswitch.spice
 .include $ROOT/build/xschem/dbuf.spice
+.include $ROOT/build/xschem/isobuf.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
@@ -13,35 +14,44 @@ vgnd vss 0 0
 xlaunch launch vddd vddd vss sg13g2_buf_8
 
 * Feedback sources. Path b follows path a by skew on the first two edges and leads it by
-* skew on the last two, so every edge direction is seen with both signs.
+* skew on the last two, so every edge direction is seen with both signs. The edges are 1.5 ns
+* apart because at ss_cold the isolation buffer on fba and fbb ends its own transition about
+* 800 ps after the feedback edge, and its kick back would enter the next measurement.
 .param skew=20p tedge=50p rsource=2k
-vsrca srca vss pwl(0 0 200p 0 {200p+tedge} {vdd} 700p {vdd} {700p+tedge} 0
-+ 1200p 0 {1200p+tedge} {vdd} 1700p {vdd} {1700p+tedge} 0)
-vsrcb srcb vss pwl(0 0 {200p+skew} 0 {200p+skew+tedge} {vdd} {700p+skew} {vdd} {700p+skew+tedge} 0
-+ {1200p-skew} 0 {1200p-skew+tedge} {vdd} {1700p-skew} {vdd} {1700p-skew+tedge} 0)
+vsrca srca vss pwl(0 0 200p 0 {200p+tedge} {vdd} 1700p {vdd} {1700p+tedge} 0
++ 3200p 0 {3200p+tedge} {vdd} 4700p {vdd} {4700p+tedge} 0)
+vsrcb srcb vss pwl(0 0 {200p+skew} 0 {200p+skew+tedge} {vdd} {1700p+skew} {vdd} {1700p+skew+tedge} 0
++ {3200p-skew} 0 {3200p-skew+tedge} {vdd} {4700p-skew} {vdd} {4700p-skew+tedge} 0)
 rsrca srca fbsrca {rsource}
 rsrcb srcb fbsrcb {rsource}
 
 * last array stage on each path, as in the core
 xfba fbsrca fba vdd vss dbuf
 xfbb fbsrcb fbb vdd vss dbuf
-cfba fba vss 5f
-cfbb fbb vss 5f
+
+* isolation and oscillator buffers
+xisolatea fba arbitera vdd vss isobuf
+xisolateb fbb arbiterb vdd vss isobuf
+xosca osca fba vddd vss sg13g2_buf_1
+xoscb oscb fbb vddd vss sg13g2_buf_1
 
 * device under test
 xdut fba fbb launch launch ina inb vdd vss loopgate
 
-* first array stage, straight, with its wire load
-xstage ina inb outa outb vss vdd vss tgswitch
+* return route and the parity switch, straight
+cina ina vss 12.6f
+cinb inb vss 12.6f
+xparity ina inb paritya parityb vss vdd vss tgswitch
+
+* first array stage, straight
+xstage paritya parityb outa outb vss vdd vss tgswitch
 xnexta outa nexta vdd vss dbuf
 xnextb outb nextb vdd vss dbuf
-cina ina vss 1f
-cinb inb vss 1f
 
 .control
 set num_threads=1
 save fba fbb ina inb
-tran 1p 2.2n
+tran 1p 6.2n
 
 let half = @vsup[dc] / 2
 let gain_min = 1e3

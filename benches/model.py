@@ -24,6 +24,9 @@ COLUMNS = puf.COLUMNS
 
 # Monte Carlo sizes and the population
 RETURN_COPIES = 40
+# The return copy's edges are spaced as for a chain of four stages, because the loop gate's
+# slow rising output into the return route and the parity switch takes about two stage delays.
+RETURN_SPAN = 4
 ARBITER_COPIES = 32
 ARBITER_CHUNK = 8
 INSTANCES = 256
@@ -413,15 +416,16 @@ xisolatea outa arbitera vdd vss isobuf
 xisolateb outb arbiterb vdd vss isobuf
 xosca osca outa vddd vss sg13g2_buf_1
 xoscb oscb outb vddd vss sg13g2_buf_1
-* parity switch, its select from a kit buffer
-xpardrive par par_source vddd vss sg13g2_buf_2
-xparity outa outb fba fbb par vdd vss tgswitch
-cfba fba vss 12.6f
-cfbb fbb vss 12.6f
 * launch net held by one strong kit buffer, as at the controller boundary
 rlaunch launch_source launch_in 200
 xlaunch launch launch_in vddd vss sg13g2_buf_8
-xgate fba fbb launch launch ina inb vdd vss loopgate
+xgate outa outb launch launch gatea gateb vdd vss loopgate
+* return route
+croutea gatea vss 12.6f
+crouteb gateb vss 12.6f
+* parity switch, its select from a kit buffer
+xpardrive par par_source vddd vss sg13g2_buf_2
+xparity gatea gateb ina inb par vdd vss tgswitch
 * first array stage as the load, and the second stage's input wire after it
 xfirst ina inb fa fb vss vdd vss stage
 cfa fa vss 4f
@@ -432,7 +436,7 @@ cfb fb vss 4f
 
 def return_deck(runner, header, conditions):
     vdd = runner.setting.vdd
-    half = half_period(runner.setting, 2)
+    half = half_period(runner.setting, RETURN_SPAN)
     launch, fall = 0.1e-9, 0.1e-9 + half
     rise = fall + half
     body = [".option noopiter", RETURN_COPY, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
@@ -445,9 +449,10 @@ def return_deck(runner, header, conditions):
     for copy in range(RETURN_COPIES):
         body.append(f"x{copy} src launch_source par_source vdd vddd vss returncopy")
         prefix = f"x{copy}"
-        levels += [(f"{prefix}.{node}", vdd) for node in "la lb pa pb outa outb arbitera arbiterb fba fbb".split()]
+        levels += [(f"{prefix}.{node}", vdd) for node in "la lb pa pb outa outb arbitera arbiterb".split()]
         levels += [(f"{prefix}.{node}", 0.0) for node in
-                   "xshapea.mid xshapeb.mid xisolatea.mid xisolateb.mid launch xlaunch.net1 ina inb fa fb".split()]
+                   "xshapea.mid xshapeb.mid xisolatea.mid xisolateb.mid launch xlaunch.net1 gatea gateb ina inb fa "
+                   "fb".split()]
         levels += stage_levels(f"{prefix}.xlast", vdd, False)
         # the first stage rests with its inputs low behind the launched gate
         levels += stage_levels(f"{prefix}.xfirst", vdd, False, inputs_high=False)
@@ -510,12 +515,13 @@ def gain_copy(bits, vdd):
     end = stages
     lines += [f"xisolatea a{end} arbitera vdd vss isobuf", f"xisolateb b{end} arbiterb vdd vss isobuf",
               f"xosca osca a{end} vddd vss sg13g2_buf_1", f"xoscb oscb b{end} vddd vss sg13g2_buf_1",
-              f"xpardrive par {'high' if parity else 'low'} vddd vss sg13g2_buf_2",
-              f"xparity a{end} b{end} fba fbb par vdd vss tgswitch", "cfba fba vss 12.6f", "cfbb fbb vss 12.6f",
               "rlaunch launch_source launch_in 200", "xlaunch launch launch_in vddd vss sg13g2_buf_8",
-              "xgate fba fbb launch launch ina inb vdd vss loopgate",
+              f"xgate a{end} b{end} launch launch gatea gateb vdd vss loopgate",
+              "croutea gatea vss 12.6f", "crouteb gateb vss 12.6f",
+              f"xpardrive par {'high' if parity else 'low'} vddd vss sg13g2_buf_2",
+              "xparity gatea gateb ina inb par vdd vss tgswitch",
               "xfirst ina inb fa fb low vdd vss stage", "cfa fa vss 4f", "cfb fb vss 4f", ".ends gaincopy"]
-    levels += [("fba", vdd), ("fbb", vdd), ("ina", 0.0), ("inb", 0.0), ("launch", vdd), ("fa", 0.0),
+    levels += [("gatea", 0.0), ("gateb", 0.0), ("ina", 0.0), ("inb", 0.0), ("launch", vdd), ("fa", 0.0),
                ("fb", 0.0), ("par", vdd * parity)]
     levels += stage_levels("xfirst", vdd, False, inputs_high=False)
     levels += switch_levels("xparity", parity, vdd)
@@ -526,20 +532,23 @@ def gain_copy(bits, vdd):
 def element_nodes(side):
     other = "b" if side == "a" else "a"
     stage = NOISE_STAGE
-    parity_input = f"{other}{len(GAIN_BITS)}" if sum(GAIN_BITS) % 2 else f"{side}{len(GAIN_BITS)}"
+    parity_input = f"gate{other}" if sum(GAIN_BITS) % 2 else f"gate{side}"
     return {
-        "gate": (f"in{side}", f"fb{side}"),
+        "gate": (f"gate{side}", f"{side}{len(GAIN_BITS)}"),
         "switch": (f"xstage{stage}.s{side}", f"{side}{stage}"),
         "first": (f"xstage{stage}.xbuf{side}_mid", f"xstage{stage}.s{side}"),
         "second": (f"{side}{stage + 1}", f"xstage{stage}.xbuf{side}_mid"),
-        "parity": (f"fb{side}", parity_input),
+        "parity": (f"in{side}", parity_input),
     }
 
 
 def gain_deck(runner, header, half_period):
     vdd = runner.setting.vdd
     copy_text, copy_levels = gain_copy(GAIN_BITS, vdd)
-    fall, rise = 0.1e-9, 0.1e-9 + half_period
+
+    # The first edge waits 0.6 ns, so that the instants three transitions ahead of the loop
+    # gate's slow rising output (0.43 ns a transition at ff_hot) stay inside the transient.
+    fall, rise = 0.6e-9, 0.6e-9 + half_period
     body = [copy_text, "vsup vdd 0 {vdd}", "vdig vddd 0 {vddd}", "vgnd vss 0 0",
             "vhigh high vss {vddd}", "vlow low vss 0",
             "vlaunch launch_source vss {vddd}",
@@ -600,7 +609,7 @@ def element_edges(table, vdd, instants):
     """Transition of every element node and the input and node voltages at each instant.
 
     Pass 2 rises at the array and pass 3 falls. The chain's falling edge is the pass 3 edge of
-    the stages and, through the return, the pass 2 edge of the parity switch and the loop gate.
+    the stages and, through the return, the pass 2 edge of the loop gate and the parity switch.
     """
     half = vdd / 2
     crossing = {"switch": {3: 0, 2: 1}, "first": {3: 0, 2: 1}, "second": {3: 0, 2: 1},
@@ -649,6 +658,11 @@ xosca osca outa vddd vss sg13g2_buf_1
 xoscb oscb outb vddd vss sg13g2_buf_1
 xreada read1 q1 vddd vss sg13g2_buf_1
 xreadb read2 q2 vddd vss sg13g2_buf_1
+* launched loop gate, its return route and the parity switch, straight
+xgate outa outb vdd vdd gatea gateb vdd vss loopgate
+croutea gatea vss 12.6f
+crouteb gateb vss 12.6f
+xparity gatea gateb loopa loopb vss vdd vss tgswitch
 .ends arbitercopy
 """
 
@@ -865,7 +879,7 @@ vsswitcha nzswitch_a vss 0
 vsswitchb nzswitch_b vss 0
 hsswitcha nzsense_switcha vss vsswitcha 1
 hsswitchb nzsense_switchb vss vsswitchb 1
-* parity switch
+* parity switch, driven from a loop gate output
 vnzparitya nzparity_ina vss 0
 vnzparityb nzparity_inb vss 0
 xnzparitya nzparity_ina vss nzparity_a nzparity_idlea vss vdd vss tgswitch
@@ -1003,7 +1017,7 @@ def static_covariances(sensitivities, frequencies, spectra, high):
                     sensitivities, frequencies, by_pass, element, STATIC_LOW_HZ, high)) * 1e24
             except jitter.EdgeError as error:
                 raise BenchError(f"static noise: {error}") from None
-    # the return's rising column carries the parity switch's rising and the gate's falling edge,
+    # the return's rising column carries the falling edges of the gate and the parity switch,
     # which are the pass 3 edges of the estimate
     swap = np.array([[0, 1], [1, 0]])
     flicker = {
@@ -1092,7 +1106,7 @@ def element_results(setting, conditions):
         tag = condition.tag
         scaled = dataclasses.replace(setting, vdd=condition.vdd)
         stage = stage_delays(folder, tag, condition.vdd, half_period(scaled, CHAIN_STAGES))
-        ret, offsets = return_delays(folder, tag, condition.vdd, half_period(scaled, 2))
+        ret, offsets = return_delays(folder, tag, condition.vdd, half_period(scaled, RETURN_SPAN))
         results[condition] = (stage, ret, offsets)
     return results
 

@@ -92,10 +92,10 @@ vgnd vss 0 0
 vref ref vss 0 ac 1
 
 * loop gate with launch high, driven on its feedback input
-vnzgatea nzgate_fba vss 0
-vnzgateb nzgate_fbb vss 0
-xnzgatea nzgate_fba vss vdd vdd nzgate_a nzgate_idlea vdd vss loopgate
-xnzgateb vss nzgate_fbb vdd vdd nzgate_idleb nzgate_b vdd vss loopgate
+vnzgatea nzgate_ina vss 0
+vnzgateb nzgate_inb vss 0
+xnzgatea nzgate_ina vss vdd vdd nzgate_a nzgate_idlea vdd vss loopgate
+xnzgateb vss nzgate_inb vdd vdd nzgate_idleb nzgate_b vdd vss loopgate
 vsgatea nzgate_a vss 0
 vsgateb nzgate_b vss 0
 hsgatea nzsense_gatea vss vsgatea 1
@@ -111,7 +111,7 @@ vsswitchb nzswitch_b vss 0
 hsswitcha nzsense_switcha vss vsswitcha 1
 hsswitchb nzsense_switchb vss vsswitchb 1
 
-* parity switch, driven from an array output
+* parity switch, driven from a loop gate output
 vnzparitya nzparity_ina vss 0
 vnzparityb nzparity_inb vss 0
 xnzparitya nzparity_ina vss nzparity_a nzparity_idlea vss vdd vss tgswitch
@@ -147,7 +147,7 @@ hssecondb nzsense_secondb vss vssecondb 1
 .control
 set num_threads=1
 save v(vdd) v(outa) v(outb)
-+ v(xcore.ina) v(xcore.inb) v(xcore.fba) v(xcore.fbb)
++ v(xcore.gatea) v(xcore.gateb) v(xcore.ina) v(xcore.inb)
 + v(xcore.xsor.a16) v(xcore.xsor.b16) v(xcore.xsor.xstage16.sa) v(xcore.xsor.xstage16.sb)
 + v(xcore.xsor.xstage16.xbufa_mid) v(xcore.xsor.xstage16.xbufb_mid) v(xcore.xsor.a17) v(xcore.xsor.b17)
 
@@ -205,22 +205,22 @@ compose instants values 0 0.5 1 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5 3.75 4 4.25 
 let instants = instants - 3
 let count = length(instants)
 
-meas tran mid_gate_a_2 when v(xcore.ina)=$&half rise=1 td=300p
-meas tran tr_gate_a_2 trig v(xcore.ina) val=$&low rise=1 td=300p targ v(xcore.ina) val=$&high rise=1 td=300p
-meas tran mid_gate_b_2 when v(xcore.inb)=$&half rise=1 td=300p
-meas tran tr_gate_b_2 trig v(xcore.inb) val=$&low rise=1 td=300p targ v(xcore.inb) val=$&high rise=1 td=300p
-meas tran mid_gate_a_3 when v(xcore.ina)=$&half fall=2 td=300p
-meas tran tr_gate_a_3 trig v(xcore.ina) val=$&high fall=2 td=300p targ v(xcore.ina) val=$&low fall=2 td=300p
-meas tran mid_gate_b_3 when v(xcore.inb)=$&half fall=2 td=300p
-meas tran tr_gate_b_3 trig v(xcore.inb) val=$&high fall=2 td=300p targ v(xcore.inb) val=$&low fall=2 td=300p
+meas tran mid_gate_a_2 when v(xcore.gatea)=$&half rise=1 td=300p
+meas tran tr_gate_a_2 trig v(xcore.gatea) val=$&low rise=1 td=300p targ v(xcore.gatea) val=$&high rise=1 td=300p
+meas tran mid_gate_b_2 when v(xcore.gateb)=$&half rise=1 td=300p
+meas tran tr_gate_b_2 trig v(xcore.gateb) val=$&low rise=1 td=300p targ v(xcore.gateb) val=$&high rise=1 td=300p
+meas tran mid_gate_a_3 when v(xcore.gatea)=$&half fall=2 td=300p
+meas tran tr_gate_a_3 trig v(xcore.gatea) val=$&high fall=2 td=300p targ v(xcore.gatea) val=$&low fall=2 td=300p
+meas tran mid_gate_b_3 when v(xcore.gateb)=$&half fall=2 td=300p
+meas tran tr_gate_b_3 trig v(xcore.gateb) val=$&high fall=2 td=300p targ v(xcore.gateb) val=$&low fall=2 td=300p
 let in_gate_a_2 = vector(count)
 let node_gate_a_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_gate_a_2 + instants[k] * tr_gate_a_2
-  meas tran value find v(xcore.fba) at=$&at
+  meas tran value find v(outa) at=$&at
   let in_gate_a_2[k] = value
-  meas tran value find v(xcore.ina) at=$&at
+  meas tran value find v(xcore.gatea) at=$&at
   let node_gate_a_2[k] = value
   let k = k + 1
 end
@@ -229,9 +229,9 @@ let node_gate_b_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_gate_b_2 + instants[k] * tr_gate_b_2
-  meas tran value find v(xcore.fbb) at=$&at
+  meas tran value find v(outb) at=$&at
   let in_gate_b_2[k] = value
-  meas tran value find v(xcore.inb) at=$&at
+  meas tran value find v(xcore.gateb) at=$&at
   let node_gate_b_2[k] = value
   let k = k + 1
 end
@@ -240,9 +240,9 @@ let node_gate_a_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_gate_a_3 + instants[k] * tr_gate_a_3
-  meas tran value find v(xcore.fba) at=$&at
+  meas tran value find v(outa) at=$&at
   let in_gate_a_3[k] = value
-  meas tran value find v(xcore.ina) at=$&at
+  meas tran value find v(xcore.gatea) at=$&at
   let node_gate_a_3[k] = value
   let k = k + 1
 end
@@ -251,9 +251,9 @@ let node_gate_b_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_gate_b_3 + instants[k] * tr_gate_b_3
-  meas tran value find v(xcore.fbb) at=$&at
+  meas tran value find v(outb) at=$&at
   let in_gate_b_3[k] = value
-  meas tran value find v(xcore.inb) at=$&at
+  meas tran value find v(xcore.gateb) at=$&at
   let node_gate_b_3[k] = value
   let k = k + 1
 end
@@ -417,23 +417,23 @@ while k < count
   let k = k + 1
 end
 
-* With par = 1 the parity switch returns outb to fba and outa to fbb.
-meas tran mid_parity_a_2 when v(xcore.fba)=$&half fall=1 td=300p
-meas tran tr_parity_a_2 trig v(xcore.fba) val=$&high fall=1 td=300p targ v(xcore.fba) val=$&low fall=1 td=300p
-meas tran mid_parity_b_2 when v(xcore.fbb)=$&half fall=1 td=300p
-meas tran tr_parity_b_2 trig v(xcore.fbb) val=$&high fall=1 td=300p targ v(xcore.fbb) val=$&low fall=1 td=300p
-meas tran mid_parity_a_3 when v(xcore.fba)=$&half rise=1 td=300p
-meas tran tr_parity_a_3 trig v(xcore.fba) val=$&low rise=1 td=300p targ v(xcore.fba) val=$&high rise=1 td=300p
-meas tran mid_parity_b_3 when v(xcore.fbb)=$&half rise=1 td=300p
-meas tran tr_parity_b_3 trig v(xcore.fbb) val=$&low rise=1 td=300p targ v(xcore.fbb) val=$&high rise=1 td=300p
+* With par = 1 the parity switch crosses, so ina follows gateb and inb follows gatea.
+meas tran mid_parity_a_2 when v(xcore.ina)=$&half rise=1 td=300p
+meas tran tr_parity_a_2 trig v(xcore.ina) val=$&low rise=1 td=300p targ v(xcore.ina) val=$&high rise=1 td=300p
+meas tran mid_parity_b_2 when v(xcore.inb)=$&half rise=1 td=300p
+meas tran tr_parity_b_2 trig v(xcore.inb) val=$&low rise=1 td=300p targ v(xcore.inb) val=$&high rise=1 td=300p
+meas tran mid_parity_a_3 when v(xcore.ina)=$&half fall=2 td=300p
+meas tran tr_parity_a_3 trig v(xcore.ina) val=$&high fall=2 td=300p targ v(xcore.ina) val=$&low fall=2 td=300p
+meas tran mid_parity_b_3 when v(xcore.inb)=$&half fall=2 td=300p
+meas tran tr_parity_b_3 trig v(xcore.inb) val=$&high fall=2 td=300p targ v(xcore.inb) val=$&low fall=2 td=300p
 let in_parity_a_2 = vector(count)
 let node_parity_a_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_parity_a_2 + instants[k] * tr_parity_a_2
-  meas tran value find v(outb) at=$&at
+  meas tran value find v(xcore.gateb) at=$&at
   let in_parity_a_2[k] = value
-  meas tran value find v(xcore.fba) at=$&at
+  meas tran value find v(xcore.ina) at=$&at
   let node_parity_a_2[k] = value
   let k = k + 1
 end
@@ -442,9 +442,9 @@ let node_parity_b_2 = vector(count)
 let k = 0
 while k < count
   let at = mid_parity_b_2 + instants[k] * tr_parity_b_2
-  meas tran value find v(outa) at=$&at
+  meas tran value find v(xcore.gatea) at=$&at
   let in_parity_b_2[k] = value
-  meas tran value find v(xcore.fbb) at=$&at
+  meas tran value find v(xcore.inb) at=$&at
   let node_parity_b_2[k] = value
   let k = k + 1
 end
@@ -453,9 +453,9 @@ let node_parity_a_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_parity_a_3 + instants[k] * tr_parity_a_3
-  meas tran value find v(outb) at=$&at
+  meas tran value find v(xcore.gateb) at=$&at
   let in_parity_a_3[k] = value
-  meas tran value find v(xcore.fba) at=$&at
+  meas tran value find v(xcore.ina) at=$&at
   let node_parity_a_3[k] = value
   let k = k + 1
 end
@@ -464,9 +464,9 @@ let node_parity_b_3 = vector(count)
 let k = 0
 while k < count
   let at = mid_parity_b_3 + instants[k] * tr_parity_b_3
-  meas tran value find v(outa) at=$&at
+  meas tran value find v(xcore.gatea) at=$&at
   let in_parity_b_3[k] = value
-  meas tran value find v(xcore.fbb) at=$&at
+  meas tran value find v(xcore.inb) at=$&at
   let node_parity_b_3[k] = value
   let k = k + 1
 end

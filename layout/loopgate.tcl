@@ -31,92 +31,92 @@ proc pin {name layer x1 y1 x2 y2 class use} {
 }
 
 # columns, as distance from the axis
-set launch_gate {0.19 0.32}
-set fb_gate {0.70 0.83}
-set middle_contact {0.43 0.59}
-set outer_contact {0.94 1.10}
-set active_edge 1.17
-set launch_pad 0.255
-set fb_pad 0.765
+set launch_gate {0.19 0.69}
+set fb_gate {1.07 1.57}
+set middle_contact {0.80 0.96}
+set outer_contact {1.68 1.84}
+set active_edge 1.91
+set launch_pad 0.44
+set fb_pad 1.32
 
 # rows
 set n_bottom 0.00
-set n_top 0.74
-set p_bottom 1.40
-set p_top 2.52
-set pad_bottom 0.97
-set pad_top 1.13
+set n_top 2.96
+set p_bottom 3.62
+set p_top 5.86
+set pad_bottom 3.19
+set pad_top 3.35
 
 # nMOS row
 rect ndiff [expr {-$active_edge}] $n_bottom $active_edge $n_top
 foreach gate [list $launch_gate $fb_gate] {
     mirrored nfet [lindex $gate 0] $n_bottom [lindex $gate 1] $n_top
 }
-rect ndc -0.08 0.07 0.08 0.67
-mirrored ndc [lindex $outer_contact 0] 0.07 [lindex $outer_contact 1] 0.67
+rect ndc -0.08 0.07 0.08 2.89
+mirrored ndc [lindex $outer_contact 0] 0.07 [lindex $outer_contact 1] 2.89
 
 # pMOS row in its well
-rect nwell -1.70 1.07 1.70 3.60
+rect nwell -2.30 3.29 2.30 6.94
 rect pdiff [expr {-$active_edge}] $p_bottom $active_edge $p_top
 foreach gate [list $launch_gate $fb_gate] {
     mirrored pfet [lindex $gate 0] $p_bottom [lindex $gate 1] $p_top
 }
-rect pdc -0.08 1.47 0.08 2.45
-mirrored pdc [lindex $middle_contact 0] 1.47 [lindex $middle_contact 1] 2.45
-mirrored pdc [lindex $outer_contact 0] 1.47 [lindex $outer_contact 1] 2.45
+rect pdc -0.08 3.69 0.08 5.79
+mirrored pdc [lindex $middle_contact 0] 3.69 [lindex $middle_contact 1] 5.79
+mirrored pdc [lindex $outer_contact 0] 3.69 [lindex $outer_contact 1] 5.79
 
 # gate poly, end caps and contact pads between the rows
 foreach gate [list $launch_gate $fb_gate] {
     lassign $gate left right
     mirrored poly $left -0.18 $right $n_bottom
     mirrored poly $left $n_top $right $p_bottom
-    mirrored poly $left $p_top $right 2.70
+    mirrored poly $left $p_top $right 6.04
 }
 foreach centre [list $launch_pad $fb_pad] {
-    mirrored poly [expr {$centre - 0.15}] 0.90 [expr {$centre + 0.15}] 1.20
     mirrored pc [expr {$centre - 0.08}] $pad_bottom [expr {$centre + 0.08}] $pad_top
-    mirrored metal1 [expr {$centre - 0.15}] 0.91 [expr {$centre + 0.15}] 1.23
+    mirrored metal1 [expr {$centre - 0.15}] 3.17 [expr {$centre + 0.15}] 3.49
 }
 
 # substrate tie under the vss rail
-rect psd -1.40 -1.00 1.40 -0.70
-rect psc -1.33 -0.93 1.33 -0.77
+rect psd -2.00 -1.00 2.00 -0.70
+rect psc -1.93 -0.93 1.93 -0.77
 
 # well tie under the vdd rail
-rect nsd -1.40 3.00 1.40 3.30
-rect nsc -1.33 3.07 1.33 3.23
+rect nsd -2.00 6.34 2.00 6.64
+rect nsc -1.93 6.41 1.93 6.57
 
 # Supply rails and straps. The vss and vdd straps run up the axis between the two paths.
-rect metal1 -1.70 -1.05 1.70 -0.65
-rect metal1 -1.70 2.95 1.70 3.35
-rect metal1 -0.13 -0.65 0.13 0.72
-rect metal1 -0.13 1.42 0.13 2.95
-mirrored metal1 0.89 1.42 1.15 2.95
+rect metal1 -2.30 -1.05 2.30 -0.65
+rect metal1 -2.30 6.29 2.30 6.69
+rect metal1 -0.13 -0.65 0.13 2.94
+rect metal1 -0.13 3.64 0.13 6.29
+mirrored metal1 1.63 3.64 1.89 6.29
 
-# outputs: pMOS middle drain to nMOS outer drain on Metal2
-mirrored metal1 0.89 0.02 1.15 0.72
-mirrored metal1 0.38 1.42 0.64 2.50
-mirrored via1 0.41 1.465 0.61 1.665
-mirrored via1 0.92 0.065 1.12 0.265
-mirrored metal2 0.41 0.02 0.61 1.71
-mirrored metal2 0.41 0.02 1.165 0.31
+# Outputs: pMOS middle drain to nMOS outer drain on Metal2. The jog is at the top of the nMOS
+# row to keep the output wire short.
+mirrored metal1 1.63 0.02 1.89 2.94
+mirrored metal1 0.75 3.64 1.01 5.84
+mirrored via1 0.78 3.685 0.98 3.885
+mirrored via1 1.66 2.695 1.86 2.895
+mirrored metal2 0.78 2.65 0.98 3.93
+mirrored metal2 0.78 2.65 1.865 2.94
 
 # vss shield on Metal2 between the two outputs
-rect via1 -0.10 0.065 0.10 0.265
-rect metal2 -0.10 0.02 0.10 1.76
+rect via1 -0.10 2.695 0.10 2.895
+rect metal2 -0.10 2.65 0.10 3.98
 
 # ports
-pin vdd metal1 -1.70 2.95 1.70 3.35 inout power
-pin vss metal1 -1.70 -1.05 1.70 -0.65 inout ground
-pin fba metal1 [expr {-$fb_pad - 0.15}] 0.91 [expr {-$fb_pad + 0.15}] 1.23 input signal
-pin fbb metal1 [expr {$fb_pad - 0.15}] 0.91 [expr {$fb_pad + 0.15}] 1.23 input signal
-pin ina metal2 -0.61 0.40 -0.41 1.40 output signal
-pin inb metal2 0.41 0.40 0.61 1.40 output signal
+pin vdd metal1 -2.30 6.29 2.30 6.69 inout power
+pin vss metal1 -2.30 -1.05 2.30 -0.65 inout ground
+pin fba metal1 [expr {-$fb_pad - 0.15}] 3.17 [expr {-$fb_pad + 0.15}] 3.49 input signal
+pin fbb metal1 [expr {$fb_pad - 0.15}] 3.17 [expr {$fb_pad + 0.15}] 3.49 input signal
+pin ina metal2 -0.98 2.96 -0.78 3.62 output signal
+pin inb metal2 0.78 2.96 0.98 3.62 output signal
 
 # launcha and launchb stay apart in the cell. The level above joins them with one launch
 # wire across the axis, from one buffer.
-pin launcha metal1 [expr {-$launch_pad - 0.15}] 0.91 [expr {-$launch_pad + 0.15}] 1.23 input signal
-pin launchb metal1 [expr {$launch_pad - 0.15}] 0.91 [expr {$launch_pad + 0.15}] 1.23 input signal
+pin launcha metal1 [expr {-$launch_pad - 0.15}] 3.17 [expr {-$launch_pad + 0.15}] 3.49 input signal
+pin launchb metal1 [expr {$launch_pad - 0.15}] 3.17 [expr {$launch_pad + 0.15}] 3.49 input signal
 
 select top cell
 drc on

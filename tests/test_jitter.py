@@ -158,6 +158,18 @@ def test_bench_case():
     assert sum(result[f"jitter_share_{element}_pct"] for element in jitter.EDGES_PER_PASS) == pytest.approx(100)
 
 
+def test_bench_case_return_directions():
+    # The parity switch drives the array and the loop gate drives the parity switch, so both
+    # nodes rise with the array in pass 2 and fall in pass 3.
+    table = jitter.parse_table((CASES / "jitter_chain_tt.txt").read_text())
+    count = len(jitter.instants(table, "the table"))
+    for element in ("gate", "parity"):
+        rising = sum(table[f"gamma_{element}_2_{index}"] for index in range(count))
+        falling = sum(table[f"gamma_{element}_3_{index}"] for index in range(count))
+        assert rising < 0 < falling
+        assert jitter.RISING[2][element] and not jitter.RISING[3][element]
+
+
 def test_bench_case_garbled():
     with pytest.raises(jitter.EdgeError):
         jitter.parse((CASES / "jitter_garbled.txt").read_text())

@@ -70,6 +70,18 @@ def test_reads_refuse_a_missing_arrival():
         loop.oscillation_reads(waves, HALF, 5)
 
 
+def test_crossing_skips_the_ringing_start():
+    # outa dips below half the supply in the first 10 ps, then rises for real at 1 ns
+    time = np.arange(0, 2e-9, STEP)
+    level = np.where(time < 10e-12, 0.5, np.where(time < 1e-9, 1.2, 1.2))
+    level = np.where((time >= 0.5e-9) & (time < 1e-9), 0.0, level)
+    waves = {"time": time, "outa": level}
+    assert loop.crossing(waves, "outa", HALF, True, 1) == pytest.approx(1e-9, abs=2 * STEP)
+    assert loop.crossing(waves, "outa", HALF, False, 1) == pytest.approx(0.5e-9, abs=2 * STEP)
+    with pytest.raises(loop.LoopError):
+        loop.crossing(waves, "outa", HALF, True, 2)
+
+
 def test_crossing_oscillation_known_answers():
     # s = 2, dosc = 1, upper edge 9: leaves at n = 7; negative dosc leaves through the lower edge
     assert puf.crossing_oscillation(2.0, 1.0, -8.0, 9.0) == pytest.approx(7.0)

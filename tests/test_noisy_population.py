@@ -113,6 +113,10 @@ def test_static_offsets_share_their_buffer():
     assert covariance[rise, columns.index("crossed_ba_rise")] == pytest.approx(0.09, rel=0.04)
     assert abs(covariance[rise, columns.index("straight_b_rise")]) < 0.003
     assert np.cov(ret, rowvar=False)[rise, rise] == pytest.approx(0.07, rel=0.02)
+    # the return's crossed_ab enters on rail a through the same gate half as straight_a
+    returns = np.cov(ret, rowvar=False)
+    assert returns[rise, columns.index("crossed_ab_rise")] == pytest.approx(0.05, rel=0.04)
+    assert abs(returns[rise, columns.index("crossed_ba_rise")]) < 0.003
     # stages are independent
     assert abs(np.cov(stage[:, 3, rise], stage[:, 4, rise])[0, 1]) < 0.003
 

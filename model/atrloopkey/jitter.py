@@ -10,8 +10,8 @@ EDGES_PER_PASS = {"gate": 1, "switch": 32, "first": 32, "second": 32, "parity": 
 
 # direction of each element's node, pass 2 rising and pass 3 falling at the array
 RISING = {
-    2: {"gate": True, "switch": True, "first": False, "second": True, "parity": False},
-    3: {"gate": False, "switch": False, "first": True, "second": False, "parity": True},
+    2: {"gate": True, "switch": True, "first": False, "second": True, "parity": True},
+    3: {"gate": False, "switch": False, "first": True, "second": False, "parity": False},
 }
 
 SIDES = ("a", "b")

@@ -26,6 +26,9 @@ FLICKER_ELEMENTS = ("switch", "buffer", "parity", "gate")
 SIDES = ("a", "b")
 # output rail of each column pair, straight_a, straight_b, crossed_ab, crossed_ba
 COLUMN_SIDES = (0, 1, 1, 0)
+# Input rail of each column pair. The return element's loop gate sits ahead of its parity
+# switch, so a return column takes the gate half of the rail that it enters on.
+COLUMN_INPUT_SIDES = (0, 1, 0, 1)
 
 # Windows (N_min, N_max) of the product's readouts, chosen on the model bench's sweep. A key
 # store enrols in a window at least as strict as the one it reads in, and the controller's
@@ -537,18 +540,19 @@ def _pairs(covariance, shape, rng):
 def flicker_offsets(flicker, count, rng):
     """Static delay offsets (count, 32, 8) of the stages and (count, 8) of the return element.
 
-    Each of a stage's four switch paths and two buffers, and each of the return element's four
-    parity paths and two loop-gate halves, gets its own draw. A column is the switch path plus
-    the buffer (or gate half) of the rail that it drives.
+    Each of a stage's four switch paths and two buffers, and each of the return element's two
+    loop-gate halves and four parity paths, gets its own draw. A stage column is the switch
+    path plus the buffer of the rail that it drives, and a return column the gate half of the
+    rail that it enters on plus the parity path.
     """
     flicker = _flicker(flicker)
-    def element(name, stages):
+    def element(name, stages, drive_sides):
         switch = np.stack([_pairs(flicker["switch" if name == "buffer" else "parity"][SIDES[side]],
                                   (count, *stages), rng) for side in COLUMN_SIDES], axis=-2)
         drive = np.stack([_pairs(flicker[name][side], (count, *stages), rng) for side in SIDES], axis=-2)
-        return (switch + drive[..., list(COLUMN_SIDES), :]).reshape(*switch.shape[:-2], len(COLUMNS))
+        return (switch + drive[..., list(drive_sides), :]).reshape(*switch.shape[:-2], len(COLUMNS))
 
-    return element("buffer", (STAGES,)), element("gate", ())
+    return element("buffer", (STAGES,), COLUMN_SIDES), element("gate", (), COLUMN_INPUT_SIDES)
 
 
 def static_sigma(flicker, challenge):
@@ -559,13 +563,15 @@ def static_sigma(flicker, challenge):
     for path, side in enumerate(COLUMN_SIDES):
         pair = slice(2 * path, 2 * path + 2)
         stage_cov[:, pair, pair] = flicker["switch"][SIDES[side]] + flicker["buffer"][SIDES[side]]
-        ret_cov[pair, pair] = flicker["parity"][SIDES[side]] + flicker["gate"][SIDES[side]]
+        ret_cov[pair, pair] = flicker["parity"][SIDES[side]] + flicker["gate"][SIDES[COLUMN_INPUT_SIDES[path]]]
     # paths sharing a buffer or gate half share its offset
     for first in range(4):
         for second in range(4):
             if first != second and COLUMN_SIDES[first] == COLUMN_SIDES[second]:
                 side = SIDES[COLUMN_SIDES[first]]
                 stage_cov[:, 2 * first:2 * first + 2, 2 * second:2 * second + 2] = flicker["buffer"][side]
+            if first != second and COLUMN_INPUT_SIDES[first] == COLUMN_INPUT_SIDES[second]:
+                side = SIDES[COLUMN_INPUT_SIDES[first]]
                 ret_cov[2 * first:2 * first + 2, 2 * second:2 * second + 2] = flicker["gate"][side]
     weights = route_weights(challenge)
     signs = np.array([1.0, 1.0, -1.0, -1.0])
