@@ -13,13 +13,12 @@ code-offset key store with a repetition code inside a BCH code (Key store, below
 
 ::
 
-             launch (one sg13g2_buf_8)          c[31:0]
-  puf_ctrl ───────────► loopgate ──ina/inb──► 32 x stage ──outa/outb──┬──► isobuf ──► arbiter ──q1,q2──► puf_ctrl
-    ▲  ▲                   ▲               (drawn: tgswitch,          │
-    │  │                   │                dbuf on each path)        │
-    │  └── par ──────────┐ └──fba/fbb── tgswitch (sel = par) ◄────────┤
-    │                    └────────────────────────────────────────────┘
-    └──────────────────── osc (outa through a kit buffer, outb loaded alike) ◄┘
+             launch (one sg13g2_buf_8)        par                 c[31:0]
+  puf_ctrl ───────────► loopgate ──gatea/gateb──► tgswitch ──ina/inb──► 32 x stage ──outa/outb──┬──► isobuf ──► arbiter ──q1,q2──► puf_ctrl
+    ▲                      ▲      (return route)  (sel = par)           (drawn: tgswitch,       │
+    │                      │                                             dbuf on each path)     │
+    │                      └────────────────────────────────────────────────────────────────────┤
+    └──────────────────── osc (outa through a kit buffer, outb loaded alike) ◄──────────────────┘
 
 Ports
 -----
@@ -72,8 +71,9 @@ Operation
 
 At rest launch is low, both loop-gate NANDs are high and the array idles high. start registers
 the challenge and its parity, and one clock later launch rises. The first pass is a falling
-edge. At the end of every pass the parity switch returns each edge to the route that it came
-along, and the NAND inverts it for the next pass, so an oscillation is two passes. The arbiter
+edge. The parity switch at the head of the array undoes an odd number of crossings, so at the
+end of every pass each edge returns to the NAND of the route that it came along, and the NAND
+inverts it for the next pass. An oscillation is two passes. The arbiter
 holds two flip-flops that sample outa against outb (q1) and outb against outa (q2) on every
 rising arrival. Both stay low while the phase is inside the dead zone.
 
@@ -81,8 +81,8 @@ The controller reads q1 and q2 at the falling edge of osc that follows each osci
 n_min on, exactly one high flip-flop is a decision, and response is q1. At n_max without one the
 bit is flagged. launch is run and not stop, so the loop empties within one pass of the
 decision, and the clk domain then synchronises stop, copies the held result, raises done and
-only then clears run. A readout takes 2 count + 1 passes of about 4.3 ns at tt, so a product
-readout at oscillation 4 takes about 39 ns of oscillation and ends within the next clock cycles.
+only then clears run. A readout takes 2 count + 1 passes of about 4.6 ns at tt, so a product
+readout at oscillation 4 takes about 41 ns of oscillation and ends within the next clock cycles.
 
 The window is an input because of the static noise. Noise below the inverse of a readout's time
 stays put over the readout and grows with n like the mismatch, so once the white noise has
@@ -103,35 +103,37 @@ Results
 Sources are the array of 32 drawn stages, the arbiter and the loop gate from their extracted
 layouts (capacitance only), the parity switch, the isolation buffers and the controller
 boundary from their schematics (the controller through d_cosim), or the statistical model fed
-by those simulations. Every figure is from the CI sign-off run of f22cb8c on a clean clone.
+by those simulations. Every figure is from the sign-off benches on the code of 618b5e2.
 
 ===============================  ================  ================================  ============  ==============================
 Row                              Limit             Figure                            Source        Conditions
 ===============================  ================  ================================  ============  ==============================
-Dead-zone half-width             4 to 12 ps        8.21 to 9.10 ps (8.32 ps at tt)   extracted     tt, ss_cold, ff_hot
-Decision-point sigma             1.5 ps            1.28 ps at outa and outb          extracted     tt, 30 samples
-Mismatch over jitter             at least 6        15.71 (tt), 15.79 (ss_cold),      extracted     40 samples a corner, white
-                                                   16.43 (ff_hot)                                  jitter
-Bit-error rate                   1 %               0.21 % (tt), 0.47 % (ss_cold),    model         noisy enrolment, static
-                                                   0.06 % (ff_hot)                                 noise, product windows
-Flag rate                        10 %              5.24 % (tt), 3.13 % (ss_cold),    model         as above, the larger of
-                                                   7.65 % (ff_hot)                                 enrolment and readout
-Bit-error rate (stretch)         0.1 %             0.47 % at ss_cold, missed         model         as above
-Temperature flips (stretch)      5 %               0.84 %, -40 C against 85 C        model         tt
-Energy per bit                   100 pJ            41.8 pJ from start to done        extracted     tt, product window, 3
+Dead-zone half-width             4 to 12 ps        8.17 to 9.10 ps (8.32 ps at tt)   extracted     tt, ss_cold, ff_hot
+Decision-point sigma             1.5 ps            1.37 ps at outa and outb          extracted     tt, 30 samples
+Mismatch over jitter             at least 6        13.57 (tt), 14.48 (ss_cold),      extracted     40 samples a corner, white
+                                                   13.51 (ff_hot)                                  jitter
+Bit-error rate                   1 %               0.25 % (tt), 0.49 % (ss_cold),    model         noisy enrolment, static
+                                                   0.07 % (ff_hot)                                 noise, product windows
+Flag rate                        10 %              5.24 % (tt), 3.19 % (ss_cold),    model         as above, the larger of
+                                                   7.57 % (ff_hot)                                 enrolment and readout
+Bit-error rate (stretch)         0.1 %             0.49 % at ss_cold, missed         model         as above
+Temperature flips (stretch)      5 %               0.83 %, -40 C against 85 C        model         tt
+Energy per bit                   100 pJ            42.2 pJ from start to done        extracted     tt, product window, 3
                                                                                                    samples by 2 cases
 Latency at the largest count     150 ns            134.5 ns, flag at count 7         extracted     ss_cold
 Whole loop, every corner         0 failures        0 of 18 cases                     extracted     3 samples by 2 cases,
                                                                                                    window 4 to 7
-Skew gain per pass (own)         0.97 to 1.03      0.9654 (ss_cold) to 1.0365        extracted     every corner, missed
-                                                   (ff_hot)
-Launch offset sigma (own)        2 ps              6.72 ps (tt), 11.48 ps            extracted     40 samples a corner, missed
-                                                   (ss_cold), 4.20 ps (ff_hot)
-Cases after N_min (own)          a third           0.33 (tt), 0.17 (ss_cold), 0.17   extracted     3 samples by 2 cases,
+Whole loop against s (own)       0 failures        0 of 24 cases                     extracted     3 samples a corner, up to
+                                                                                                   3 cases each
+Skew gain per pass (own)         0.97 to 1.03      0.9513 (ss_cold) to 1.0266 (tt)   extracted     every corner, missed at
+                                                                                                   ss_cold
+Launch offset sigma (own)        2 ps              1.82 ps (tt), 3.56 ps             extracted     40 samples a corner, missed
+                                                   (ss_cold), 1.09 ps (ff_hot)                     at ss_cold
+Cases after N_min (own)          a third           0.33 (tt), 0 (ss_cold), 0.17      extracted     3 samples by 2 cases,
                                                    (ff_hot)                                        missed at ss_cold, ff_hot
-Model agreement                  0 passes over     -0.25 to 0 (tt), -2 to 1.75       model and     3 samples by 2 cases a
-                                 the larger of     (ss_cold), -2 to 1.75 (ff_hot)    extracted     corner, missed at ss_cold,
-                                 15 % and 2                                                        ff_hot
+Model agreement                  0 passes over     1.75 to 3.75 (tt), 0 to 4         model and     3 samples by 2 cases a
+                                 the larger of     (ss_cold), -2 to 3.75 (ff_hot)    extracted     corner, missed at every
+                                 15 % and 2                                                        corner
 Stage alone (own)                gain 0.99 to      0.9985 to 1.0040 through eight    extracted     every corner
                                  1.01 at 20 ps     stages
 ===============================  ================  ================================  ============  ==============================
@@ -151,32 +153,32 @@ impulse sensitivities, is a random walk of one step a pass. The part below the i
 readout to N_min, integrated per device from the inverse of ten years, stays put for a whole
 readout, so it is a static offset of every element's rising and falling delay. It adds in
 amplitude over the instants of an edge, and the two edges of a device are taken as moving
-together. The static part of dosc reads 1.65 ps (tt), 2.81 ps (ss_cold) and 1.14 ps (ff_hot)
-under a random challenge. Against the white jitter of 1.37, 2.46 and 0.90 ps a pass it is the
+together. The static part of dosc reads 1.68 ps (tt), 2.80 ps (ss_cold) and 1.17 ps (ff_hot)
+under a random challenge. Against the white jitter of 1.42, 2.49 and 0.94 ps a pass it is the
 larger term over a readout, because it grows with n like mismatch.
 
 =======================================  ==============  ==============  ==============
 Model figure (model bench)               tt              ss_cold         ff_hot
 =======================================  ==============  ==============  ==============
-bit-error rate                           0.21 %          0.47 %          0.06 %
-errors, of readouts of unmasked bits     8,336 of 3.97   19,224 of 4.06  2,156 of 3.87
+bit-error rate                           0.25 %          0.49 %          0.07 %
+errors, of readouts of unmasked bits     9,890 of 3.97   19,828 of 4.06  2,583 of 3.88
                                          million         million         million
-95 % bound, bootstrap over instances     0.23 %          0.50 %          0.06 %
-flag rate (95 % bound)                   5.24 (5.44) %   3.13 (3.23) %   7.65 (7.88) %
-readout flags                            5.19 %          3.13 %          7.57 %
-masked at enrolment                      5.24 %          3.09 %          7.65 %
-bit-error rate without static noise      3.4e-5          4.0e-4          1.5e-6
-bit-error rate against the noise-free    0               6.1e-5          0
+95 % bound, bootstrap over instances     0.27 %          0.52 %          0.08 %
+flag rate (95 % bound)                   5.24 (5.41) %   3.19 (3.32) %   7.57 (7.81) %
+readout flags                            5.15 %          3.19 %          7.51 %
+masked at enrolment                      5.24 %          3.19 %          7.57 %
+bit-error rate without static noise      4.0e-5          4.0e-4          5.2e-7
+bit-error rate against the noise-free    0               3.4e-5          0
 outcome, white noise only
-static part of dosc, sigma               1.65 ps         2.81 ps         1.14 ps
-mismatch over jitter, white and static   9.09            10.29           8.82
-(11.57, 12.89, 11.39 on white alone)
-uniformity (sigma over instances)        0.530 (0.094)   0.528 (0.110)   0.523 (0.100)
-uniqueness (sigma over pairs)            0.493 (0.072)   0.494 (0.070)   0.495 (0.075)
-decision-point sigma at outa and outb,   1.09 ps         1.92 ps         0.80 ps
+static part of dosc, sigma               1.68 ps         2.80 ps         1.17 ps
+mismatch over jitter, white and static   8.64            9.88            8.37
+(10.94, 12.31, 10.73 on white alone)
+uniformity (sigma over instances)        0.522 (0.101)   0.522 (0.086)   0.521 (0.108)
+uniqueness (sigma over pairs)            0.494 (0.071)   0.494 (0.068)   0.495 (0.075)
+decision-point sigma at outa and outb,   1.66 ps         2.36 ps         1.23 ps
 32 arbiter copies
-half-width of the copies, mean (sigma)   8.71 (1.37) ps  9.75 (1.94) ps  8.54 (1.09) ps
-nominal half-width                       8.59 ps         9.42 ps         8.48 ps
+half-width of the copies, mean (sigma)   8.68 (1.13) ps  9.76 (1.56) ps  8.47 (0.92) ps
+nominal half-width                       8.72 ps         9.41 ps         8.46 ps
 =======================================  ==============  ==============  ==============
 
 Window
@@ -185,18 +187,18 @@ Window
 The product enrols and reads each bit with n_min = n_max = 4, one read at oscillation 4. The
 model bench sweeps seven pairs of enrolment and readout windows at every corner, and the table
 gives the bit-error rate (95 % bound), the readout flags and the share masked at enrolment from
-the CI sign-off run of f22cb8c.
+the model bench on 618b5e2.
 
 ===================  ==============================  ==============================  ==============================
 Enrolment, readout   tt                              ss_cold                         ff_hot
 ===================  ==============================  ==============================  ==============================
-4 to 6, 4 to 6       0.60 % (0.64), 3.1 %, 3.2 %     0.97 % (1.02), 1.7 %, 1.8 %     0.26 % (0.29), 4.7 %, 4.8 %
-4 to 5, 4 to 5       0.39 % (0.42), 3.9 %, 3.9 %     0.71 % (0.75), 2.3 %, 2.2 %     0.14 % (0.16), 5.9 %, 5.9 %
-4 alone, 4 alone     0.21 % (0.23), 5.2 %, 5.2 %     0.47 % (0.50), 3.1 %, 3.1 %     0.06 % (0.06), 7.6 %, 7.6 %
-4 alone, 4 to 5      0.28 % (0.31), 3.9 %, 5.2 %     0.59 % (0.62), 2.3 %, 3.1 %     0.09 % (0.10), 5.9 %, 7.6 %
-3 alone, 3 to 4      0.15 % (0.17), 5.1 %, 6.9 %     0.42 % (0.45), 2.9 %, 4.2 %     0.03 % (0.03), 7.5 %, 10.3 %
-2 alone, 2 to 4      0.10 % (0.12), 4.9 %, 10.8 %    0.38 % (0.42), 2.6 %, 6.1 %     0.01 % (0.01), 7.5 %, 15.7 %
-2 alone, 2 to 3      0.05 % (0.05), 6.9 %, 10.8 %    0.25 % (0.27), 3.8 %, 6.1 %     0.00 % (0.00), 10.3 %, 15.7 %
+4 to 6, 4 to 6       0.65 % (0.69), 3.1 %, 3.3 %     0.93 % (0.98), 1.9 %, 1.8 %     0.34 % (0.36), 4.7 %, 4.7 %
+4 to 5, 4 to 5       0.44 % (0.47), 3.9 %, 4.0 %     0.74 % (0.79), 2.4 %, 2.3 %     0.18 % (0.20), 5.8 %, 5.8 %
+4 alone, 4 alone     0.25 % (0.27), 5.1 %, 5.2 %     0.49 % (0.52), 3.2 %, 3.2 %     0.07 % (0.08), 7.5 %, 7.6 %
+4 alone, 4 to 5      0.34 % (0.36), 3.9 %, 5.2 %     0.60 % (0.63), 2.4 %, 3.2 %     0.11 % (0.13), 5.8 %, 7.6 %
+3 alone, 3 to 4      0.15 % (0.16), 5.1 %, 7.2 %     0.41 % (0.45), 3.0 %, 4.2 %     0.03 % (0.04), 7.5 %, 10.2 %
+2 alone, 2 to 4      0.07 % (0.08), 5.1 %, 10.9 %    0.28 % (0.30), 3.0 %, 6.4 %     0.01 % (0.01), 7.5 %, 15.7 %
+2 alone, 2 to 3      0.04 % (0.05), 7.0 %, 10.9 %    0.20 % (0.22), 4.1 %, 6.4 %     0.00 % (0.01), 10.3 %, 15.7 %
 ===================  ==============================  ==============================  ==============================
 
 A wider window gives a bit whose static offset pushes it towards the other side more reads to
@@ -207,10 +209,15 @@ bits at a readout but errs more at ss_cold, and the narrower pairs mask more tha
 bits at ff_hot. No pair reaches the stretch row of 0.1 % at ss_cold, because the static part of
 dosc is about 5 % of its sigma at every corner (``doc/failures.rst``, Window of a readout).
 
-The launch offset s misses its own 2 ps row at every corner. It holds the loop gate's launch
-mismatch and the whole parity switch, and it enters every challenge of an instance alike, so
-it moves bits only where dosc is small. The model carries it as measured, and the error and
-flag rates above include it.
+The launch offset s holds only the loop gate's launch input against its feedback input, since
+the launched edge passes the parity switch and the return route like every later edge. Its
+own 2 ps row reads 1.82 ps at tt and 1.09 ps at ff_hot, and misses at ss_cold with 3.56 ps.
+The single-pass bench takes s as the skew after pass 1 less the skew that pass 3 adds, which
+also holds the skew gain's pull on the skew after pass 2. Over the 40 ss_cold samples s
+follows 0.45 ps - 0.055 times that skew with a residual of 2.04 ps, the gate's own part, and
+the residual is 1.29 ps at tt and 0.94 ps at ff_hot. s enters every challenge of an instance
+alike, so it moves bits only where dosc is small. The model carries it as measured, and the
+error and flag rates above include it.
 
 The model's passes to decision are compared with the whole loop by the loop bench in every
 sign-off run, on three instances at each corner. Each instance is timed element by element in
@@ -218,11 +225,16 @@ four single passes, and the model predicts a case's dosc from that table at the 
 gain, with only s and the arbiter's edges taken from the loop. The cases run in a
 characterisation window of 4 to 7, each the one of a fixed list of 4096 that the model expects
 to leave the dead zone nearest oscillation 5, with the compression that the loop shows on small
-phases. In the CI run the excess read -0.25 to 0 passes at tt (met), and -2 to 1.75 at ss_cold
-and ff_hot, where one case each flagged that the model expected to decide at oscillation 5.
-0.33 of the cases decided after N_min at tt and 0.17 at ss_cold and ff_hot. A case of a few ps
-still grows more slowly in the loop than its dosc once past zero (``doc/failures.rst``, Phase
-compression in the loop, Cases in the characterisation window).
+phases. On 618b5e2 the excess read 1.75 to 3.75 passes at tt, 0 to 4 at ss_cold and -2 to 3.75
+at ff_hot. Nine of the eighteen cases flagged where the model expected a decision, with a loop
+dosc of 0.1 to 1.9 ps in size where the calibration gave 2.1 to 3.3 ps, and three decided two to
+three oscillations later than expected. 0.33 of the cases
+decided after N_min at tt, 0 at ss_cold and 0.17 at ff_hot. A case of a few ps still grows more
+slowly in the loop than its dosc once past zero (``doc/failures.rst``, Phase compression in the
+loop, Cases in the characterisation window). Beside them every instance runs up to three cases
+aimed at a dosc of 0.5 ps against its own s, for the sign rule alone (``doc/failures.rst``,
+Decisions that follow the launch offset). All 24 of them either flagged or decided with the
+sign of their dosc.
 ``make population`` compares eight instances by
 sixteen random challenges at ss_cold in ``doc/population.rst``.
 
@@ -244,19 +256,20 @@ probability.py`` gives the probability of each outcome by a forward recursion of
 density over the reads. The bits of a key share their static state, so the key failure is the
 mean over states of the exact Poisson-binomial tail over bits given each state.
 
-=========================  =============  ==========  ================  ==============  ==============
-Readout                    Bit wrong or   Challenges  Readout of a key  Key failure     Worst of the
-                           flagged                                      (mean)          32 instances
-=========================  =============  ==========  ================  ==============  ==============
-tt, -40 C, 1.2 V           3.7 %          803         51 us             1.5e-31         3.9e-29
-tt, 85 C, 1.2 V            3.2 %          803         52 us             5.2e-28         1.3e-25
-ss, -40 C, 1.08 V          6.0 %          801         73 us             6.6e-13         1.7e-10
-ff, 85 C, 1.32 V           6.4 %          813         42 us             2.8e-10         7.3e-8
-=========================  =============  ==========  ================  ==============  ==============
+=========================  ==========  ================  ==============  ==============
+Readout                    Challenges  Readout of a key  Key failure     Worst of the
+                                                         (mean)          32 instances
+=========================  ==========  ================  ==============  ==============
+tt, -40 C, 1.2 V           805         52 us             4.4e-37         1.1e-34
+tt, 85 C, 1.2 V            805         53 us             2.5e-50         6.4e-48
+ss, -40 C, 1.08 V          802         73 us             7.0e-11         1.8e-8
+ff, 85 C, 1.32 V           814         43 us             6.9e-21         1.7e-18
+=========================  ==========  ================  ==============  ==============
 
-The table is from the CI sign-off run of f22cb8c. Challenges count the ones masked at enrolment.
-ff at 85 C and 1.32 V binds, because its dead zone is widest against the mismatch. The readout of a key is its challenges times the mean readout, 25 ns of
-clocking and 2 n + 1 passes.
+The table is from the model bench on 618b5e2. Challenges count the ones masked at enrolment.
+ss at -40 C and 1.08 V binds.
+The readout of a key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1
+passes.
 
 Curves
 ------
@@ -276,8 +289,9 @@ Curves
 
    Bit-error and flag rates of the model against n_max, with enrolment and readout both in the
    window 4 to n_max, at each corner, the flag rate the larger of enrolment and readout (model
-   bench parameter files of the CI sign-off run of f22cb8c, ``doc/plots.py --model``, 128
-   instances by 256 challenges, so the figures at 4 differ from the bench's 256 instances).
+   bench parameter files of the CI sign-off run of f22cb8c, the core with the parity switch on
+   the return route, not drawn again since, ``doc/plots.py --model``, 128 instances by 256
+   challenges, so the figures at 4 differ from the bench's 256 instances).
 
 .. figure:: arbiter_layout.png
 
@@ -285,7 +299,7 @@ Curves
 
 .. figure:: loopgate_layout.png
 
-   Drawn loop gate, 15.8 um2 (``make pictures``).
+   Drawn loop gate, 36.8 um2 (``make pictures``).
 
 .. figure:: stage_layout.png
 
@@ -298,11 +312,12 @@ Floorplan
 
 The stage is drawn by ``layout/stage.tcl`` with its four 17 um cap_cmim gate-net capacitors,
 two on each side of the axis. Thirty-two stages abut into two half-columns of sixteen, each
-16 x 17.6 um = 282 um tall and 77 um wide, folded so that the array ends beside the loop gate.
+16 x 17.6 um = 282 um tall and 77 um wide, folded so that the array ends beside its start.
 The two half-columns stand 80 um apart, so the turn at the top is 80 um of Metal3 on each path
-(11.2 fF) and the return from the parity switch to the loop gate about 90 um (12.6 fF on each
-of fba and fbb). Those two loads are figured from the stage's drawn width and pitch and stand in
-``spice/core.spice`` and ``spice/sor.py``, since the core itself is not drawn.
+(11.2 fF). The loop gate sits under the last stage, and the return from its outputs to the
+parity switch under the first stage is about 90 um (12.6 fF on each of gatea and gateb). Those
+two loads are figured from the stage's drawn width and pitch and stand in ``spice/core.spice``
+and ``spice/sor.py``, since the core itself is not drawn.
 
 =====================================  ==============================================
 Block                                  Area
@@ -310,14 +325,14 @@ Block                                  Area
 stage                                  1355 um2 at its pitch (77.0 by 17.6 um)
 switch array, 32 stages                43,400 um2 (two half-columns of 77 by 282 um)
 arbiter                                536 um2 (58.3 by 9.2 um)
-loop gate                              15.8 um2 (3.4 by 4.65 um)
+loop gate                              36.8 um2 (4.60 by 7.99 um)
 core floorplan                         about 49,000 um2 (157 by 312 um)
 =====================================  ==============================================
 
 The core floorplan puts the end block in a strip of 30 um under the two half-columns. The parity
-switch takes one stage slot there (it is the same switch with its four capacitors, not drawn
-on its own yet), and the arbiter, the isolation buffers and the loop gate take a row of 9.2 um
-beside it.
+switch takes one stage slot there under the first stage (it is the same switch with its four
+capacitors, not drawn on its own yet), and the arbiter, the isolation buffers and the loop gate
+take a row of 9.2 um under the last stage.
 
 What the port changes
 ---------------------
@@ -329,17 +344,21 @@ buffer each, because the PUF needs a 32-bit challenge, and one dbuf (1.0 um and 
 a read at oscillation 10. A wider buffer adds load to the switch and time to every pass. The
 window is now an input of at most 7 oscillations, and the product reads once at 4, for the
 bit-error rate. The drawn stage's extracted loads take 134 ps a stage at tt in place of 97 ps,
-and the latency at n_max = 7 reads 134.5 ns at ss_cold against 150 ns (latency bench in the
-CI sign-off run of f22cb8c, extracted stage).
+and the latency at n_max = 7 reads 134.5 ns at ss_cold against 150 ns (latency bench on
+618b5e2, extracted stage).
 
 The arbiter's master-latch NAND pull-downs are widened (2.0 um in the data NAND and 3.9 um in
 the clock NAND) and its input inverters are 0.26 um long with 2.0 um nMOS. These widths set the
 dead-zone half-width near 8.5 ps, between the 4 ps that noise needs and the 12 ps that the
 latency allows, and hold the decision-point sigma at the arbiter's own inputs to about 1.0 ps.
 
-The loop is gated by two NAND gates launched low, so the first pass is a falling edge. Parity
-feedback goes through one more switch of the same cell (sel = challenge parity), so each edge
-returns along its own route. The controller holds the result, in place of the source's
+The loop is gated by two NAND gates launched low, so the first pass is a falling edge. Each
+edge returns along its own route through one more switch of the same cell (sel = challenge
+parity), which sits between the loop gate and the array. There the launched edge passes it and
+the return route as every later edge does, so the launch offset s holds only the NAND's launch
+input against its feedback input. The NAND's devices are 0.5 um long (nMOS 2.96 um, pMOS
+2.24 um) to keep that mismatch small, and its narrow pMOS keeps the load on outa and outb light
+for the arbiter's isolation buffers. The controller holds the result, in place of the source's
 isolation gates.
 
 The two paths are isolated, which the source does not report. In every switch the two gates
@@ -351,4 +370,4 @@ its own on each path (isobuf: 1.0 um pMOS and 8.0 um nMOS into its middle node, 
 and 1.0 um nMOS out, all 0.26 um long, which read lower than both minimum length and 0.4 um).
 The strong pull-down and pull-up pass the rising edge that the arbiter decides on quickly,
 while the weak ones let the falling edge take about 0.55 ns at tt, which no decision waits for. With it the
-decision point reads 1.28 ps at outa and outb, the ends of the paths, over 30 tt samples.
+decision point reads 1.37 ps at outa and outb, the ends of the paths, over 30 tt samples.

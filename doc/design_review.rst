@@ -7,8 +7,9 @@ three cases (R1 to R3). Nothing in either was simulated. A second round (13 to 2
 first whole loop, whose sign-off run showed that the two rings lock, and the plan's change for
 it. A third round (22 to 35) read the built loop, its model and its figures, and then the plan
 that followed from it. A fourth round (36 to 46) read the drawn stage's sign-off run, the model
-bench's own files and a sweep of the controller's window. The table keeps each failing case, the
-fix that the design carries, and the run or test that covers it now.
+bench's own files and a sweep of the controller's window. Row 47 came from a run of the whole
+loop outside the benches. The table keeps each failing case, the fix that the design carries,
+and the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +156,9 @@ fix that the design carries, and the run or test that covers it now.
      - serious
      - The launch net carries no capacitor and is held by one sg13g2_buf_8 at the loop gate's
        axis, because each feedback edge kicks it through its NAND.
-     - Row launch_offset_sigma (singlepass), still missed and pending because the parity switch
-       and the NAND's feedback input add to s, and the loop gate's own row in
-       ``signoff/loopgate.toml``.
+     - Row launch_offset_sigma (singlepass), met at tt and ff_hot and still missed and pending at
+       ss_cold, where the NAND's feedback input and the skew gain's pull add to s, and the loop
+       gate's own row in ``signoff/loopgate.toml``.
    * - 18
      - A skew-gain window of 0.9 to 1.1 lets the count at n = 10 fall to 4.4 steps.
      - serious
@@ -275,7 +276,7 @@ fix that the design carries, and the run or test that covers it now.
      - A straight column of drawn stages leaves a long return wire behind the parity switch.
      - serious
      - Two folded half-columns of sixteen, with the turn (80 um, 11.2 fF on each path) and the
-       return (90 um, 12.6 fF on each of fba and fbb) figured from the drawn stage's width and
+       return (90 um, 12.6 fF on each of gatea and gateb) figured from the drawn stage's width and
        pitch. The core itself is not drawn, so these two loads are Metal3 arithmetic.
      - ``spice/sor.py``, ``spice/core.spice``, the latency and gain benches.
    * - 34
@@ -369,3 +370,10 @@ fix that the design carries, and the run or test that covers it now.
      - Not done here. The stage's own gain is to be lowered until the offset-free gain at
        ff_hot is about 1.015.
      - Open, rows skew_gain_max and crossings_gain in ``signoff/pending``.
+   * - 47
+     - At ss_cold the loop decided with s, not dosc, once s passed a dead-zone edge against a
+       small dosc.
+     - serious
+     - Parity switch ahead of the array, route on the loop-gate outputs, 0.5 um loop-gate
+       devices.
+     - Row loop_against_offset.

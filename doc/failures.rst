@@ -156,9 +156,8 @@ from 3.09 to 6.72 ps at tt, from 5.18 to 11.48 ps at ss_cold and from 2.02 to 4.
 switch, a schematic tgswitch, drives about two and a half times the wire that it drove, and the
 model bench's return element (parity switch, route and loop gate) reads a delay sigma of
 4.35 ps at tt. That is the likely cause, though no run with the old route on the drawn array
-has tested it. A buffer between the parity switch and the return route, or a drawn
-end block that puts the parity switch beside the loop gate, are the levers. Neither has been
-tried, and the row stays in ``signoff/pending``.
+has tested it. The parity switch now sits ahead of the array (Decisions that follow the launch
+offset, below).
 
 Controller dropped a start that followed done
 ---------------------------------------------
@@ -618,3 +617,79 @@ of 1143. Its key failure is 2.8e-10 at ff, 85 C and 1.32 V, which binds, 6.6e-13
 and 1.08 V, and below 1e-27 at tt (model bench in the CI sign-off run of f22cb8c, 32 instances
 by 2048 challenges by 8 static states). The repetition code of three inside three
 BCH(127,50,13), the code before, read 1.5e-15 at ff_hot in that sizing run.
+
+Decisions that follow the launch offset
+---------------------------------------
+
+A run of the whole loop at ss_cold outside the benches (a deck that placed the controller
+boundary ahead of the core, so that its mismatch sample 2 differs from the bench's, challenge
+0xC8E4135F, window 4 to 7) returned 1 at count 4 while its own dosc read +3.45 ps. Its rising
+phase read -11.9, -8.5, -5.1, -1.8 and +1.5 ps at oscillations 1 to 5, so s was about -15 ps,
+and that instance's q1 edge lay at +0.5 ps at the arbiter's own pins. The decision followed s
+and not dosc. That run was not repeated here. The loop bench had never run such a case, because
+it chooses each challenge to leave the dead zone near oscillation 5, which needs a dosc large
+against s.
+
+The cause is the launched edge's route. With the parity switch on the return route, the
+launched edge skipped the parity switch, the 12.6 fF route that it drove and the loop gate's
+feedback input, so all three were in s, and s had a sigma of 11.48 ps at ss_cold (single-pass
+bench, 40 samples) against a dead-zone half-width of about 9.1 ps. At a read at oscillation 4,
+phi(4) = s + 4 dosc keeps the sign of s for every challenge whose dosc lies against s and is
+smaller than a quarter of the amount by which s passes the edge.
+
+The loop bench now runs up to three more cases on every instance, aimed at a dosc of 0.5 ps
+against the instance's own s, and judges them by the rule of loop_corners in the own row
+loop_against_offset (``benches/loop.py``). On the design before the change it did not show the
+fault: the nine cases of three ss_cold samples (``signoff sim signoff/atrloopkey.toml loop
+--corner ss_cold --samples 3``, run with up to four cases, of which the fourth had not finished
+when the run timed out on a loaded machine) read 0 failures. Only sample 1 had s beyond an edge
+(12.8 to 13.1 ps against edges guessed at 9.5 ps), where a failure needs the loop's own dosc
+within about 0.9 ps of zero against s, and its cases read +2.54, -1.23 and -1.17 ps, so two of
+them flagged at count 7. The row therefore guards the fault only where a case comes that close,
+and it stays as a row.
+
+The fix moves the parity switch between the loop gate and the array and hangs the return route
+on the loop gate's outputs, so that the launched edge passes both as every later edge does and
+s holds only the loop gate's launch input against its feedback input. That input then sees the
+slow edge of outa, so its devices are 0.5 um long. The steps were measured on copies of the end
+of the array (last stage, its loads, the loop gate, the parity switch and the first stage) with
+the kit's mismatch sections, 8 to 16 copies in one deck at ss_cold, in a script outside the
+benches, and the decision point by the arbiter bench at tt over 30 samples:
+
+=============================================================  ================  ===============
+Change                                                         sigma of s,       Decision-point
+                                                               ss_cold           sigma, tt
+=============================================================  ================  ===============
+parity switch on the route (the design before)                 11.48 ps (40      1.28 ps
+                                                               samples)
+parity switch ahead of the array, loop gate as drawn            6.7 ps           not run
+as above, loop gate 2.96/4.48 um by 0.5 um, route on outa       1.9 ps           1.69 ps
+route on the loop gate outputs                                  2.1 ps           1.51 ps
+loop gate pMOS 2.24 um (the design now)                         2.0 ps           1.37 ps
+=============================================================  ================  ===============
+
+Wider loop-gate devices at 0.13 um did little (2.96/4.48 um read 4.7 ps with the parity switch
+as a full stage ahead of the array), while 0.5 um and 1 um lengths read 2.0 to 2.5 ps, so the
+threshold mismatch of the feedback input against the slow edge of outa is the term. With the
+route on outa the loop gate's input and the route slowed outa enough that the isolation
+buffers' mismatch lifted the decision point over its 1.5 ps row, which the route on the gate
+outputs and the narrower pMOS undo. The rising edge of the parity switch's output now takes
+0.7 ns at ss_cold, so the impulse-sensitivity chain spaces its edges 4 ns apart.
+
+On the new core the array outputs drive the loop gate directly, and at tt and ff_hot they dip
+below half the supply for a few ps after the uic start of a timed run. The loop bench counted
+that dip as the first rising arrival, so its calibration read the same first phase (-0.39 ps)
+for every word of a tt sample and its element table missed by up to 38 ps there. It now takes
+the crossings of a timed run from 100 ps on, as the case runs did from 200 ps.
+
+With the fix the single-pass bench reads s at 1.82 ps (tt), 3.56 ps (ss_cold) and 1.09 ps
+(ff_hot) over 40 samples, where a fit on the skew after pass 2 leaves 1.29, 2.04 and 0.94 ps to
+the gate. The largest s of the 40 ss_cold samples reads 8.8 ps with a skew of -93 ps after pass
+2, and 3.2 ps once the fit's skew-gain term is taken out. The loop bench on 618b5e2
+(``signoff sim signoff/atrloopkey.toml loop`` at tt, ss_cold and ff_hot, 3 samples each) read
+0 failures in the 18 chosen cases and in the 24 cases against s, with s of -2.4 to 3.1 ps in
+those cases. Each of them flagged at count 7 or decided with the sign of its dosc, and all
+thirteen whose dosc came within 1 ps of zero flagged. The arbiter itself is unchanged, and its copies'
+half-width has a sigma of 1.56 ps at ss_cold about a mean of 9.76 ps (model bench), against an
+s sigma of 2.04 ps once the skew gain's part is taken out. launch_offset_sigma stays pending at
+ss_cold.

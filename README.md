@@ -11,13 +11,12 @@ bit that never decides. The response bits and their flags feed a code-offset key
 repetition code inside a BCH code, which `model/atrloopkey/keystore.py` sizes and implements.
 
 ```
-            launch (one sg13g2_buf_8)          c[31:0]
- puf_ctrl ───────────► loopgate ──ina/inb──► 32 x stage ──outa/outb──┬──► isobuf ──► arbiter ──q1,q2──► puf_ctrl
-   ▲  ▲                   ▲               (drawn: tgswitch,          │   (one on each path)
-   │  │                   │                dbuf on each path)        │
-   │  └── par ──────────┐ └──fba/fbb── tgswitch (sel = par) ◄────────┤
-   │                    └───────────────────────────────────────────►│
-   └──────────────── osc (outa through a kit buffer, outb loaded alike) ◄┘
+            launch (one sg13g2_buf_8)        par                 c[31:0]
+ puf_ctrl ───────────► loopgate ──gatea/gateb──► tgswitch ──ina/inb──► 32 x stage ──outa/outb──┬──► isobuf ──► arbiter ──q1,q2──► puf_ctrl
+   ▲                      ▲      (return route)  (sel = par)           (drawn: tgswitch,       │   (one on each path)
+   │                      │                                             dbuf on each path)     │
+   │                      └────────────────────────────────────────────────────────────────────┤
+   └──────────────── osc (outa through a kit buffer, outb loaded alike) ◄──────────────────────┘
 ```
 
 The two paths must stay independent, or the rings pull each other into step and the eye never
@@ -31,8 +30,11 @@ path so that its latches cannot kick outa and outb.
 
 At rest launch is low, both loop-gate NANDs are high and the array idles high. A start pulse
 registers the challenge, its parity and the window n_min to n_max, and one clock later launch
-rises. The first pass is a falling edge, the parity switch returns every edge to the route that
-it came along, and the NAND inverts it for the next pass. The arbiter's two flip-flops sample
+rises. The first pass is a falling edge. The parity switch at the head of the array undoes an
+odd number of crossings, so every edge returns to the NAND of the route that it came along, and
+the NAND inverts it for the next pass. The launched edge passes the parity switch and the
+return route as every later edge does, so only the NAND's launch input against its feedback
+input sets the launch offset s. The arbiter's two flip-flops sample
 outa against outb (q1) and outb against outa (q2) on every rising arrival. The controller reads
 them at the falling edge of osc that follows each oscillation. From n_min on, exactly one high
 flip-flop is a decision (response = q1, outa led). At n_max without one, the bit is flagged
@@ -66,53 +68,55 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 ## Results
 
-The figures below are from the sign-off run of the CI job on commit f22cb8c (`signoff run` of
-the four configurations on a clean clone, 8 cores). The 32 stages of the switch array, the
-arbiter and the loop gate are simulated from their extracted layouts (capacitance only), and
-the parity switch, the isolation buffers and the controller boundary from their schematics. The
-model rows are the model bench's figures in the same run, in the product's windows (enrolment
+The figures below are from the sign-off benches on the code of commit 618b5e2: `signoff run` of
+the arbiter, loop gate and stage configurations, and every bench of `signoff/atrloopkey.toml` at
+its corners and samples (`signoff run` and `signoff sim`), on 8 cores. The 32 stages of the switch
+array, the arbiter and the loop gate are simulated from their extracted layouts (capacitance
+only), and the parity switch, the isolation buffers and the controller boundary from their
+schematics. The model rows are the model bench's figures, in the product's windows (enrolment
 and readout at oscillation 4 alone).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Dead-zone half-width | 4 to 12 ps | 8.21 to 9.10 ps (8.32 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter behind the drawn last stage | met |
-| Decision-point sigma | at most 1.5 ps | 1.28 ps at outa and outb | tt, 30 samples | met |
-| Single-pass mismatch over jitter | at least 6 | 15.71 (tt), 15.79 (ss_cold), 16.43 (ff_hot) | 40 samples a corner, white jitter | met |
+| Dead-zone half-width | 4 to 12 ps | 8.17 to 9.10 ps (8.32 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter behind the drawn last stage | met |
+| Decision-point sigma | at most 1.5 ps | 1.37 ps at outa and outb | tt, 30 samples | met |
+| Single-pass mismatch over jitter | at least 6 | 13.57 (tt), 14.48 (ss_cold), 13.51 (ff_hot) | 40 samples a corner, white jitter | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
 | Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner, window 4 to 7 | met |
-| Energy per bit | at most 100 pJ | 41.8 pJ from the start pulse to done | tt, product window, mean of 3 samples by 2 challenges | met |
+| Whole loop against s (own row) | 0 failures | 0 of 24 cases | 3 samples at each corner, up to 3 cases aimed at a dosc of 0.5 ps against s | met |
+| Energy per bit | at most 100 pJ | 42.2 pJ from the start pulse to done | tt, product window, mean of 3 samples by 2 challenges | met |
 | Latency at the maximum count | at most 150 ns | 134.5 ns | ss_cold, no mismatch, flag at count 7 | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus, every window and every refused one | met |
-| Skew gain per pass (own row) | 0.97 to 1.03 | 0.9857 to 1.0328 (tt), 0.9654 to 1.0203 (ss_cold), 0.9954 to 1.0365 (ff_hot) | nominal core, 5 and 20 ps, every corner | missed, pending |
-| Launch offset sigma (own row) | at most 2 ps | 6.72 ps (tt), 11.48 ps (ss_cold), 4.20 ps (ff_hot) | 40 samples a corner | missed, pending |
-| Latches at rail at launch (own row) | at most 10 mV | 0.080 to 0.087 mV | every loop case | met |
-| Cases after N_min (own row) | at least a third | 0.33 (tt), 0.17 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases, window 4 to 7 | met at tt, missed, pending after three attempts |
-| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.21 to 9.10 ps, DRC clean, LVS match, 536 um2 | extracted, behind the drawn stage, every corner | SIGNOFF PASS |
-| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9998 to 1.0064, DRC clean, LVS match, 15.8 um2 | extracted, every corner | SIGNOFF PASS |
+| Skew gain per pass (own row) | 0.97 to 1.03 | 0.9792 to 1.0266 (tt), 0.9513 to 1.0227 (ss_cold), 0.9855 to 1.0250 (ff_hot) | nominal core, 5 and 20 ps, every corner | largest met, smallest missed at ss_cold, pending |
+| Launch offset sigma (own row) | at most 2 ps | 1.82 ps (tt), 3.56 ps (ss_cold), 1.09 ps (ff_hot) | 40 samples a corner | missed at ss_cold, pending |
+| Latches at rail at launch (own row) | at most 10 mV | 0.084 to 0.088 mV | every loop case | met |
+| Cases after N_min (own row) | at least a third | 0.33 (tt), 0 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases, window 4 to 7 | met at tt, missed at ss_cold and ff_hot, pending after three attempts |
+| Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.16 to 9.10 ps, DRC clean, LVS match, 536 um2 | extracted, behind the drawn stage, every corner | SIGNOFF PASS |
+| Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9977 to 1.0008, DRC clean, LVS match, 36.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Stage alone (signoff/stage.toml) | gain 0.99 to 1.01 through eight stages at 20 ps | 0.9985 to 1.0040, DRC clean, LVS match, 1401 um2 drawn, 1355 um2 at its pitch | extracted, every corner | SIGNOFF PASS |
 | Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
 | Flow, setup slack | at least 0 ns | 0.405 ns (slow), 0.982 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
 | Flow, hold slack | at least 0 ns | 0.282 ns (slow), 0.157 ns (fast) | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
-| Bit-error rate (model) | at most 1 % | 0.21 % (tt), 0.47 % (ss_cold), 0.06 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
-| Flag rate (model) | at most 10 % | 5.24 % (tt), 3.13 % (ss_cold), 7.65 % (ff_hot) | same population, the larger of enrolment and readout flags | met |
-| Bit-error rate, stretch (model) | at most 0.1 % | 0.47 % at ss_cold | same population | missed, printed |
-| Temperature flips, stretch (model) | at most 5 % | 0.84 % | tt, the same instances at -40 C and 85 C | met |
-| Model agreement | excess at most 0 passes | -0.25 to 0 (tt), -2 to 1.75 (ss_cold), -2 to 1.75 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner, window 4 to 7 | met at tt, missed by one case at ss_cold and ff_hot, pending after three attempts |
+| Bit-error rate (model) | at most 1 % | 0.25 % (tt), 0.49 % (ss_cold), 0.07 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
+| Flag rate (model) | at most 10 % | 5.24 % (tt), 3.19 % (ss_cold), 7.57 % (ff_hot) | same population, the larger of enrolment and readout flags | met |
+| Bit-error rate, stretch (model) | at most 0.1 % | 0.49 % at ss_cold | same population | missed, printed |
+| Temperature flips, stretch (model) | at most 5 % | 0.83 % | tt, the same instances at -40 C and 85 C | met |
+| Model agreement | excess at most 0 passes | 1.75 to 3.75 (tt), 0 to 4 (ss_cold), -2 to 3.75 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner, window 4 to 7 | missed at every corner, pending after three attempts |
 
 The window was chosen on the model bench's sweep of enrolment and readout windows at every
 corner. Each cell gives the bit-error rate with its 95 % bound, then the readout flags and the
-share masked at enrolment (model bench in the CI sign-off run of f22cb8c).
+share masked at enrolment (model bench on 618b5e2).
 
 | Enrolment, readout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 4 to 6, 4 to 6 | 0.60 % (0.64), 3.1 %, 3.2 % | 0.97 % (1.02), 1.7 %, 1.8 % | 0.26 % (0.29), 4.7 %, 4.8 % |
-| 4 to 5, 4 to 5 | 0.39 % (0.42), 3.9 %, 3.9 % | 0.71 % (0.75), 2.3 %, 2.2 % | 0.14 % (0.16), 5.9 %, 5.9 % |
-| **4 alone, 4 alone (product)** | 0.21 % (0.23), 5.2 %, 5.2 % | 0.47 % (0.50), 3.1 %, 3.1 % | 0.06 % (0.06), 7.6 %, 7.6 % |
-| 4 alone, 4 to 5 | 0.28 % (0.31), 3.9 %, 5.2 % | 0.59 % (0.62), 2.3 %, 3.1 % | 0.09 % (0.10), 5.9 %, 7.6 % |
-| 3 alone, 3 to 4 | 0.15 % (0.17), 5.1 %, 6.9 % | 0.42 % (0.45), 2.9 %, 4.2 % | 0.03 % (0.03), 7.5 %, 10.3 % |
-| 2 alone, 2 to 4 | 0.10 % (0.12), 4.9 %, 10.8 % | 0.38 % (0.42), 2.6 %, 6.1 % | 0.01 % (0.01), 7.5 %, 15.7 % |
-| 2 alone, 2 to 3 | 0.05 % (0.05), 6.9 %, 10.8 % | 0.25 % (0.27), 3.8 %, 6.1 % | 0.00 % (0.00), 10.3 %, 15.7 % |
+| 4 to 6, 4 to 6 | 0.65 % (0.69), 3.1 %, 3.3 % | 0.93 % (0.98), 1.9 %, 1.8 % | 0.34 % (0.36), 4.7 %, 4.7 % |
+| 4 to 5, 4 to 5 | 0.44 % (0.47), 3.9 %, 4.0 % | 0.74 % (0.79), 2.4 %, 2.3 % | 0.18 % (0.20), 5.8 %, 5.8 % |
+| **4 alone, 4 alone (product)** | 0.25 % (0.27), 5.1 %, 5.2 % | 0.49 % (0.52), 3.2 %, 3.2 % | 0.07 % (0.08), 7.5 %, 7.6 % |
+| 4 alone, 4 to 5 | 0.34 % (0.36), 3.9 %, 5.2 % | 0.60 % (0.63), 2.4 %, 3.2 % | 0.11 % (0.13), 5.8 %, 7.6 % |
+| 3 alone, 3 to 4 | 0.15 % (0.16), 5.1 %, 7.2 % | 0.41 % (0.45), 3.0 %, 4.2 % | 0.03 % (0.04), 7.5 %, 10.2 % |
+| 2 alone, 2 to 4 | 0.07 % (0.08), 5.1 %, 10.9 % | 0.28 % (0.30), 3.0 %, 6.4 % | 0.01 % (0.01), 7.5 %, 15.7 % |
+| 2 alone, 2 to 3 | 0.04 % (0.05), 7.0 %, 10.9 % | 0.20 % (0.22), 4.1 %, 6.4 % | 0.00 % (0.01), 10.3 %, 15.7 % |
 
 ss_cold binds the errors and ff_hot the flags. "4 alone, 4 alone" keeps both with margin at
 every corner. No pair reaches the stretch row of 0.1 % at ss_cold (`doc/failures.rst`, Window
@@ -140,34 +144,35 @@ against the noise-free outcome, uniformity and uniqueness.
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bit-error rate (95 % bound) | 0.21 % (0.23 %) | 0.47 % (0.50 %) | 0.06 % (0.06 %) |
-| Errors, of readouts of unmasked bits | 8,336 of 3.97 million | 19,224 of 4.06 million | 2,156 of 3.87 million |
-| Flag rate, the larger of enrolment and readout (95 % bound) | 5.24 % (5.44 %) | 3.13 % (3.23 %) | 7.65 % (7.88 %) |
-| Readout flags, share masked at enrolment | 5.19 %, 5.24 % | 3.13 %, 3.09 % | 7.57 %, 7.65 % |
-| Bit-error rate without static noise | 3.4e-5 | 4.0e-4 | 1.5e-6 |
-| Bit-error rate against the noise-free outcome, white noise only | 0 | 6.1e-5 | 0 |
-| Static part of dosc, sigma | 1.65 ps | 2.81 ps | 1.14 ps |
-| White jitter a pass | 1.37 ps | 2.46 ps | 0.90 ps |
-| Mismatch over jitter, white and static (white alone) | 9.09 (11.57) | 10.29 (12.89) | 8.82 (11.39) |
-| Decision-point sigma of the 32 arbiter copies, at outa and outb | 1.09 ps | 1.92 ps | 0.80 ps |
-| Half-width of the copies, mean and sigma (nominal) | 8.71 and 1.37 ps (8.59 ps) | 9.75 and 1.94 ps (9.42 ps) | 8.54 and 1.09 ps (8.48 ps) |
-| Uniformity | 0.530 | 0.528 | 0.523 |
-| Uniqueness | 0.493 | 0.494 | 0.495 |
+| Bit-error rate (95 % bound) | 0.25 % (0.27 %) | 0.49 % (0.52 %) | 0.07 % (0.08 %) |
+| Errors, of readouts of unmasked bits | 9,890 of 3.97 million | 19,828 of 4.06 million | 2,583 of 3.88 million |
+| Flag rate, the larger of enrolment and readout (95 % bound) | 5.24 % (5.41 %) | 3.19 % (3.32 %) | 7.57 % (7.81 %) |
+| Readout flags, share masked at enrolment | 5.15 %, 5.24 % | 3.19 %, 3.19 % | 7.51 %, 7.57 % |
+| Bit-error rate without static noise | 4.0e-5 | 4.0e-4 | 5.2e-7 |
+| Bit-error rate against the noise-free outcome, white noise only | 0 | 3.4e-5 | 0 |
+| Static part of dosc, sigma | 1.68 ps | 2.80 ps | 1.17 ps |
+| White jitter a pass | 1.42 ps | 2.49 ps | 0.94 ps |
+| Mismatch over jitter, white and static (white alone) | 8.64 (10.94) | 9.88 (12.31) | 8.37 (10.73) |
+| Decision-point sigma of the 32 arbiter copies, at outa and outb | 1.66 ps | 2.36 ps | 1.23 ps |
+| Half-width of the copies, mean and sigma (nominal) | 8.68 and 1.13 ps (8.72 ps) | 9.76 and 1.56 ps (9.41 ps) | 8.47 and 0.92 ps (8.46 ps) |
+| Uniformity | 0.522 | 0.522 | 0.521 |
+| Uniqueness | 0.494 | 0.494 | 0.495 |
 
 The drawn stage is slower than the schematic array with its old wire loads (130 ps a stage at
 tt and 218 ps at ss_cold in the model bench, against 104 and 169 ps), so the jitter and the
-static noise of a pass grew with it. The model's arbiter copies now take their edges from their
-bisection brackets, and their decision-point sigma at tt lies within the spread of a sigma over
-30 samples of the arbiter bench's 1.28 ps (`doc/failures.rst`, Arbiter copies that dropped
-unsettled trials).
+static noise of a pass grew with it. The model's arbiter copies take their edges from their
+bisection brackets and carry the loop gate and its route on outa and outb, as the arbiter bench
+does. Their decision-point sigma reads 1.66 ps at tt against the arbiter bench's 1.37 ps over 30
+samples, about one spread of a sigma over 30 samples above it (`doc/failures.rst`, Arbiter
+copies that dropped unsettled trials).
 
 The key store is a repetition code of three inside one BCH(255,131,17), 765 response bits for a
-128-bit key, 801 to 813 challenges with the masked ones. Enrolled at 27 C and 1.2 V and read at
+128-bit key, 802 to 814 challenges with the masked ones. Enrolled at 27 C and 1.2 V and read at
 each process's extremes, each bit's probability of a wrong or flagged readout is computed
-exactly over the white noise in each static state, and the key failure is 2.8e-10 at ff, 85 C
-and 1.32 V (the binding condition), 6.6e-13 at ss, -40 C and 1.08 V and below 1e-27 at tt
-(model bench in the CI sign-off run of f22cb8c, 32 instances by 2048 challenges by 8 static
-states). Reading a key takes 42 to 73 us. `doc/datasheet.rst` gives the table.
+exactly over the white noise in each static state, and the key failure is 7.0e-11 at ss, -40 C
+and 1.08 V (the binding condition), 6.9e-21 at ff, 85 C and 1.32 V and below 1e-36 at tt (model
+bench on 618b5e2, 32 instances by 2048 challenges by 8 static states). Reading a key takes 43 to
+73 us. `doc/datasheet.rst` gives the table.
 
 `make population` runs eight instances by sixteen random challenges at ss_cold through the
 calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the datasheet.
@@ -185,8 +190,11 @@ Five planted faults are patches that the sign-off applies to a copy. Each must f
 The jitter in the ratio row is an estimate from .noise, weighted by each element's impulse
 sensitivity, because ngspice has no periodic noise analysis and its devices are silent in
 transient. A seeded transient run of a short chain of drawn stages read 0.76 to 1.02 of the
-estimate (0.77 and 0.76 at tt, 0.92 and 1.00 at ss_cold, 1.01 and 1.02 at ff_hot, one seed each,
-`doc/jitter_check.rst`). The same check at tt with seeds 2, 3 and 4, run apart from the document, read 0.96 to 1.08. The corner crossings are in `doc/crossings.rst`, the design failures
+estimate on the core with the parity switch on the return route (0.77 and 0.76 at tt, 0.92 and
+1.00 at ss_cold, 1.01 and 1.02 at ff_hot, one seed each, `doc/jitter_check.rst`), and 0.96 to
+1.08 at tt with seeds 2, 3 and 4. On the chain of 618b5e2 it ran at tt and ss_cold, apart from
+the document, and read 0.96 and 1.21 at tt and 0.84 and 1.02 at ss_cold (rising and falling
+pass). It was stopped before ff_hot, so the document still holds the earlier run. The corner crossings are in `doc/crossings.rst`, the design failures
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
@@ -194,7 +202,8 @@ The CI job on f22cb8c took 53.2 minutes of wall time and 339 CPU-minutes on 8 co
 of `.ci/run` on a clean clone, with nothing else on the machine). In it the sign-off's spec
 check took 49.5 minutes. The calibrated loop bench is the largest part, now with its cases in a
 window to 7 and the product readouts at tt, then the model bench, whose 32 arbiter copies take
-most of its time, and the gain bench at ss_cold.
+most of its time, and the gain bench at ss_cold. The loop bench now runs up to three more cases
+on each sample, and the gain bench at ss_cold has 45 minutes.
 
 ## Set-up
 
@@ -218,7 +227,11 @@ of 4096, each the one that the calibrated additive model (`model/atrloopkey/puf.
 leave the dead zone nearest oscillation 5 of the characterisation window (n_min 4 to n_max 7), with
 the compression that the loop shows on small phases. Each runs from the start pulse to done in
 that window, and at tt the same two challenges run again in the product's window (4 alone) for
-the energy of a product readout. The bench prints, per case, the step dosc and the launch offset
+the energy of a product readout. Up to three more cases on each sample are not chosen by their
+crossing. They aim at a dosc of 0.5 ps against the sample's own launch offset s, where phi(n)
+keeps the sign of s longest, the first from the list and each further one a two-bit neighbour
+of the last, chosen on the calibrated change that the last case's own dosc still needed. They
+are judged by the same sign rule in the row loop_against_offset. The bench prints, per case, the step dosc and the launch offset
 s in ps, the model's dosc, the loop's and the model's passes to decision (the model at the
 corner's skew gain) and the energy, and then the failures, the mean energy of the product
 readouts, the largest distance of the latches from a rail at launch, the share of cases that
