@@ -1267,10 +1267,18 @@ def bench(setting):
                 np.corrcoef(stage[:, 0] - stage[:, 2], other_stage[:, 0] - other_stage[:, 2])[0, 1])
         cold, hot = puf.pair_references(files[own_conditions[1]], files[own_conditions[2]], INSTANCES, CHALLENGES,
                                         setting.seed)
+        cold_below, hot_below = puf.pair_sides(files[own_conditions[1]], files[own_conditions[2]], INSTANCES,
+                                               CHALLENGES, setting.seed)
         try:
             figures["temperature_flips"] = rates.temperature_flips(cold, hot)
+            changed, flagged = rates.sign_changes(cold_below, hot_below, cold, hot)
         except rates.RateError as error:
             raise BenchError(str(error)) from None
+        figures["temperature_sign_changes"] = changed / cold.size
+        if changed:
+            figures["temperature_sign_changes_flagged"] = flagged / changed
+        else:
+            notes.append("no bit's noise-free phase changes side between the two temperatures")
         readouts = [(files[own_conditions[0]], files[condition], condition) for condition in own_conditions[1:]]
     else:
         readouts = [(files[own_conditions[1]], files[own_conditions[0]], own_conditions[0])]

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from atrloopkey import puf  # noqa: E402
-from atrloopkey.rates import FLAG, bit_error_rate, flag_rate, temperature_flips  # noqa: E402
+from atrloopkey.rates import FLAG, bit_error_rate, flag_rate, sign_changes, temperature_flips  # noqa: E402
 
 # Hand-made table: straight delays are the same in every stage, crossed_ab grows by 1 ps a stage
 BASE = np.array([100.0, 101.0, 102.0, 103.0, 110.0, 111.0, 112.0, 113.0])
@@ -321,6 +321,27 @@ def test_pair_keeps_mismatch():
     alone = puf.draw_instances(hot, 32, np.random.default_rng(9))
     apart = puf.population(hot, instances=alone, challenges=32, draws=1, seed=3)[0]
     assert temperature_flips(cold_references, apart) > 0.2
+
+
+def test_sides_follow_the_references():
+    cold = puf.parameters_from(parameter_data())
+    hot_data = parameter_data(seed=8)
+    hot = puf.parameters_from(dict(hot_data, temperature_c=85))
+    cold_references, hot_references = puf.pair_references(cold, hot, instances=16, challenges=64, seed=3)
+    cold_below, hot_below = puf.pair_sides(cold, hot, instances=16, challenges=64, seed=3)
+
+    # a bit read as 1 lies below its lower edge, one read as 0 above its upper edge
+    for references, below in ((cold_references, cold_below), (hot_references, hot_below)):
+        assert below[references == 1].all()
+        assert not below[references == 0].any()
+
+    changed, flagged = sign_changes(cold_below, hot_below, cold_references, hot_references)
+    flips = temperature_flips(cold_references, hot_references) * cold_references.size
+    # every flip changes side, and a bit that changes side is either a flip or flagged
+    assert changed == round(flips) + flagged
+    assert changed > flagged > 0
+
+    assert sign_changes(cold_below, cold_below, cold_references, hot_references) == (0, 0)
 
 
 def test_pair_rows_must_match():

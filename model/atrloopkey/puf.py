@@ -528,6 +528,20 @@ def pair_references(cold, hot, instances=256, challenges=256, seed=1, n_min=N_MI
             references(hot, hot_instances, bits, n_min, n_max))
 
 
+def pair_sides(cold, hot, instances=256, challenges=256, seed=1, n=N_MAX):
+    """Whether the noise-free phi(n) lies below each instance's decision point, the midpoint of
+    its dead zone, at two temperatures, for the instances and challenges of pair_references."""
+    challenge_stream, instance_stream, _ = _streams(seed)
+    bits = draw_challenges(_positive("challenges", challenges), challenge_stream)
+    drawn = draw_pair(cold, hot, _positive("instances", instances), instance_stream)
+
+    def below(parameters, each):
+        lower, upper = dead_zones(parameters, each)
+        return clean_phases(parameters, each, bits, n)[..., n - 1] < ((lower + upper) / 2)[:, None]
+
+    return below(cold, drawn[0]), below(hot, drawn[1])
+
+
 # Static noise and a key store's readouts
 
 def _pairs(covariance, shape, rng):

@@ -61,6 +61,21 @@ def temperature_flips(cold_references, hot_references):
     return int(flips.sum()) / cold.size
 
 
+def sign_changes(cold_below, hot_below, cold_references, hot_references):
+    """Bits whose noise-free phase lies on opposite sides of the decision point at the two
+    temperatures, and how many of those are flagged at either."""
+    cold = outcomes("cold references", cold_references)
+    hot = outcomes("hot references", hot_references)
+    cold_below = np.asarray(cold_below, dtype=bool)
+    hot_below = np.asarray(hot_below, dtype=bool)
+    if not cold.shape == hot.shape == cold_below.shape == hot_below.shape:
+        raise RateError(f"references {cold.shape} and {hot.shape} and sides {cold_below.shape} and "
+                        f"{hot_below.shape} differ in shape")
+    changed = cold_below != hot_below
+    flagged = changed & ((cold == FLAG) | (hot == FLAG))
+    return int(changed.sum()), int(flagged.sum())
+
+
 # Rates against one noisy enrolment, as a key store scores them
 
 def _enrolment_and_readouts(enrolled, readouts):
