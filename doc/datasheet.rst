@@ -51,7 +51,9 @@ Parameter                                         Value
 clk period                                        5 ns
 start to launch                                   one clk cycle, the challenge settles in
                                                   4.1 ns at ss_cold
-shortest loop oscillation (osc period)            4.7 ns at ff_hot
+shortest loop oscillation (osc period)            6.28 ns at ff_hot, two passes of the
+                                                  nominal core (gain bench on 6efcd8e), the
+                                                  SDC's 4.7 ns a bound below it
 first read                                        after oscillation n_min (4 in the product)
 flag                                              no decision by oscillation n_max (4 in the
                                                   product)
@@ -103,28 +105,37 @@ Results
 Sources are the array of 32 drawn stages, the arbiter and the loop gate from their extracted
 layouts (capacitance only), the parity switch, the isolation buffers and the controller
 boundary from their schematics (the controller through d_cosim), or the statistical model fed
-by those simulations. Every figure is from the sign-off benches on the code of 618b5e2.
+by those simulations. Every figure is from the sign-off benches on the code of 618b5e2, apart
+from those that name 6efcd8e, which are from single benches on that code with the same circuit.
 
 ===============================  ================  ================================  ============  ==============================
 Row                              Limit             Figure                            Source        Conditions
 ===============================  ================  ================================  ============  ==============================
 Dead-zone half-width             4 to 12 ps        8.17 to 9.10 ps (8.32 ps at tt)   extracted     tt, ss_cold, ff_hot
-Decision-point sigma             1.5 ps            1.37 ps at outa and outb          extracted     tt, 30 samples
+Decision-point sigma             1.5 ps            1.37 ps at outa and outb          extracted     tt, 30 samples, decision
+                                                                                                   point midway between the q1
+                                                                                                   and q2 edges of the dead zone
 Mismatch over jitter             at least 6        13.57 (tt), 14.48 (ss_cold),      extracted     40 samples a corner, white
                                                    13.51 (ff_hot)                                  jitter
-Bit-error rate                   1 %               0.25 % (tt), 0.49 % (ss_cold),    model         noisy enrolment, static
-                                                   0.07 % (ff_hot)                                 noise, product windows
+Bit-error rate                   1 %               0.25 % (tt), 0.49 % (ss_cold),    model         enrolled and read at the
+                                                   0.07 % (ff_hot)                                 same corner, noisy
+                                                                                                   enrolment, static noise,
+                                                                                                   product windows
 Flag rate                        10 %              5.24 % (tt), 3.19 % (ss_cold),    model         as above, the larger of
                                                    7.57 % (ff_hot)                                 enrolment and readout
 Bit-error rate (stretch)         0.1 %             0.49 % at ss_cold, missed         model         as above
-Temperature flips (stretch)      5 %               0.83 %, -40 C against 85 C        model         tt
+Temperature flips (stretch)      5 %               0.83 %, -40 C against 85 C        model         tt, noise-free outcomes
 Energy per bit                   100 pJ            42.2 pJ from start to done        extracted     tt, product window, 3
                                                                                                    samples by 2 cases
 Latency at the largest count     150 ns            134.5 ns, flag at count 7         extracted     ss_cold
 Whole loop, every corner         0 failures        0 of 18 cases                     extracted     3 samples by 2 cases,
+                                                                                                   each chosen by the model
+                                                                                                   to leave the dead zone
+                                                                                                   near oscillation 5,
                                                                                                    window 4 to 7
 Whole loop against s (own)       0 failures        0 of 24 cases                     extracted     3 samples a corner, up to
-                                                                                                   3 cases each
+                                                                                                   3 cases each aimed at a
+                                                                                                   dosc of 0.5 ps against s
 Skew gain per pass (own)         0.97 to 1.03      0.9513 (ss_cold) to 1.0266 (tt)   extracted     every corner, missed at
                                                                                                    ss_cold
 Launch offset sigma (own)        2 ps              1.82 ps (tt), 3.56 ps             extracted     40 samples a corner, missed
@@ -181,6 +192,17 @@ half-width of the copies, mean (sigma)   8.68 (1.13) ps  9.76 (1.56) ps  8.47 (0
 nominal half-width                       8.72 ps         9.41 ps         8.46 ps
 =======================================  ==============  ==============  ==============
 
+The rows and this table enrol and read each bit at the same corner. Against an enrolment at 27 C
+and 1.2 V, as the key store enrols, a bit comes back wrong or flagged with the probabilities of
+the key-store table below, 6.29 % at ss, -40 C and 1.08 V and 6.35 % at ff, 85 C and 1.32 V, and
+the code is sized on those.
+
+A temperature flip is a bit decided at both -40 C and 85 C with opposite noise-free responses.
+A bit flagged at either temperature is not counted. The noise-free phase at oscillation 4
+changes side of the decision point between the two temperatures for 4.01 % of the bits,
+4.9 times the flips, and 79 % of those are flagged at either temperature (model bench at
+tt on 6efcd8e).
+
 Window
 ------
 
@@ -234,9 +256,9 @@ slowly in the loop than its dosc once past zero (``doc/failures.rst``, Phase com
 loop, Cases in the characterisation window). Beside them every instance runs up to three cases
 aimed at a dosc of 0.5 ps against its own s, for the sign rule alone (``doc/failures.rst``,
 Decisions that follow the launch offset). All 24 of them either flagged or decided with the
-sign of their dosc.
-``make population`` compares eight instances by
-sixteen random challenges at ss_cold in ``doc/population.rst``.
+sign of their dosc. ``make population`` compares eight instances by sixteen random challenges
+at ss_cold in ``doc/population.rst``. It was last run on the schematic array, where 2 of its 128
+cases decided against the sign of their dosc, and not on the drawn core.
 
 Key store
 ---------
@@ -256,20 +278,20 @@ probability.py`` gives the probability of each outcome by a forward recursion of
 density over the reads. The bits of a key share their static state, so the key failure is the
 mean over states of the exact Poisson-binomial tail over bits given each state.
 
-=========================  ==========  ================  ==============  ==============
-Readout                    Challenges  Readout of a key  Key failure     Worst of the
-                                                         (mean)          32 instances
-=========================  ==========  ================  ==============  ==============
-tt, -40 C, 1.2 V           805         52 us             4.4e-37         1.1e-34
-tt, 85 C, 1.2 V            805         53 us             2.5e-50         6.4e-48
-ss, -40 C, 1.08 V          802         73 us             7.0e-11         1.8e-8
-ff, 85 C, 1.32 V           814         43 us             6.9e-21         1.7e-18
-=========================  ==========  ================  ==============  ==============
+=========================  ==============  ==========  ================  ==============  ==============
+Readout                    Bit wrong or    Challenges  Readout of a key  Key failure     Worst of the
+                           flagged (mean)                                (mean)          32 instances
+=========================  ==============  ==========  ================  ==============  ==============
+tt, -40 C, 1.2 V           3.79 %          805         52 us             4.4e-37         1.1e-34
+tt, 85 C, 1.2 V            3.47 %          805         53 us             2.5e-50         6.4e-48
+ss, -40 C, 1.08 V          6.29 %          802         73 us             7.0e-11         1.8e-8
+ff, 85 C, 1.32 V           6.35 %          814         43 us             6.9e-21         1.7e-18
+=========================  ==============  ==========  ================  ==============  ==============
 
-The table is from the model bench on 618b5e2. Challenges count the ones masked at enrolment.
-ss at -40 C and 1.08 V binds.
-The readout of a key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1
-passes.
+The table is from the model bench on 6efcd8e, whose other figures read as on 618b5e2. A bit's
+chance is against its own decided enrolment, over the first 765 unmasked bits of each instance.
+Challenges count the ones masked at enrolment. ss at -40 C and 1.08 V binds. The readout of a
+key is its challenges times the mean readout, 25 ns of clocking and 2 n + 1 passes.
 
 Curves
 ------

@@ -8,8 +8,9 @@ first whole loop, whose sign-off run showed that the two rings lock, and the pla
 it. A third round (22 to 35) read the built loop, its model and its figures, and then the plan
 that followed from it. A fourth round (36 to 46) read the drawn stage's sign-off run, the model
 bench's own files and a sweep of the controller's window. Row 47 came from a run of the whole
-loop outside the benches. The table keeps each failing case, the fix that the design carries,
-and the run or test that covers it now.
+loop outside the benches, and row 48 from a reading of the documents against the benches'
+figures. The table keeps each failing case, the fix that the design carries, and the run or
+test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +378,10 @@ and the run or test that covers it now.
      - Parity switch ahead of the array, route on the loop-gate outputs, 0.5 um loop-gate
        devices.
      - Row loop_against_offset.
+   * - 48
+     - Read as errors against an enrolment at 27 C and 1.2 V, the rate rows would size the error
+       correction about ten times too weak.
+     - serious
+     - The rows say that they enrol and read at the same corner, and the datasheet gives each
+       bit's chance of a wrong or flagged readout against 27 C and 1.2 V.
+     - The model bench's bit_failure figures.

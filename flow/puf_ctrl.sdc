@@ -3,8 +3,8 @@
 # Clocks
 create_clock -name clk -period 5.0 [get_ports clk]
 
-# The osc registers take the falling edges of osc. The shortest loop period is
-# two passes at ff_hot (2 x 2.36 ns), rounded down.
+# The osc registers take the falling edges of osc. 4.7 ns is a bound below the
+# shortest loop period, two passes of 3.14 ns of the nominal core at ff_hot.
 create_clock -name osc -period 4.7 [get_ports osc]
 
 # Port drivers and loads

@@ -79,10 +79,10 @@ and readout at oscillation 4 alone).
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Dead-zone half-width | 4 to 12 ps | 8.17 to 9.10 ps (8.32 ps at tt) | tt, ss_cold, ff_hot, extracted arbiter behind the drawn last stage | met |
-| Decision-point sigma | at most 1.5 ps | 1.37 ps at outa and outb | tt, 30 samples | met |
+| Decision-point sigma | at most 1.5 ps | 1.37 ps at outa and outb | tt, 30 samples, decision point midway between the q1 and q2 edges of the dead zone | met |
 | Single-pass mismatch over jitter | at least 6 | 13.57 (tt), 14.48 (ss_cold), 13.51 (ff_hot) | 40 samples a corner, white jitter | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
-| Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner, window 4 to 7 | met |
+| Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner, each chosen by the model to leave the dead zone near oscillation 5, window 4 to 7 | met |
 | Whole loop against s (own row) | 0 failures | 0 of 24 cases | 3 samples at each corner, up to 3 cases aimed at a dosc of 0.5 ps against s | met |
 | Energy per bit | at most 100 pJ | 42.2 pJ from the start pulse to done | tt, product window, mean of 3 samples by 2 challenges | met |
 | Latency at the maximum count | at most 150 ns | 134.5 ns | ss_cold, no mismatch, flag at count 7 | met |
@@ -95,13 +95,13 @@ and readout at oscillation 4 alone).
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9977 to 1.0008, DRC clean, LVS match, 36.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Stage alone (signoff/stage.toml) | gain 0.99 to 1.01 through eight stages at 20 ps | 0.9985 to 1.0040, DRC clean, LVS match, 1401 um2 drawn, 1355 um2 at its pitch | extracted, every corner | SIGNOFF PASS |
 | Flow, routing violations | 0 | 0 | kit's stock OpenROAD flow | met |
-| Flow, setup slack | at least 0 ns | 0.405 ns (slow), 0.982 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns | met |
+| Flow, setup slack | at least 0 ns | 0.405 ns (slow), 0.982 ns (fast) | 5 % derate, clk 200 MHz, osc 4.7 ns, a bound below the shortest osc period, 6.28 ns at ff_hot (gain bench on 6efcd8e) | met |
 | Flow, hold slack | at least 0 ns | 0.282 ns (slow), 0.157 ns (fast) | 5 % derate | met |
 | Flow, derate | at least 5 % | 5 % | slow and fast Liberty | met |
-| Bit-error rate (model) | at most 1 % | 0.25 % (tt), 0.49 % (ss_cold), 0.07 % (ff_hot) | 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
-| Flag rate (model) | at most 10 % | 5.24 % (tt), 3.19 % (ss_cold), 7.57 % (ff_hot) | same population, the larger of enrolment and readout flags | met |
-| Bit-error rate, stretch (model) | at most 0.1 % | 0.49 % at ss_cold | same population | missed, printed |
-| Temperature flips, stretch (model) | at most 5 % | 0.83 % | tt, the same instances at -40 C and 85 C | met |
+| Bit-error rate (model) | at most 1 % | 0.25 % (tt), 0.49 % (ss_cold), 0.07 % (ff_hot) | enrolled and read at the same corner, 256 instances by 256 challenges, one noisy enrolment, 8 static states by 8 readouts | met |
+| Flag rate (model) | at most 10 % | 5.24 % (tt), 3.19 % (ss_cold), 7.57 % (ff_hot) | same population, enrolled and read at the same corner, the larger of enrolment and readout flags | met |
+| Bit-error rate, stretch (model) | at most 0.1 % | 0.49 % at ss_cold | same population, enrolled and read at the same corner | missed, printed |
+| Temperature flips, stretch (model) | at most 5 % | 0.83 % | tt, the same instances at -40 C and 85 C, noise-free outcomes | met |
 | Model agreement | excess at most 0 passes | 1.75 to 3.75 (tt), 0 to 4 (ss_cold), -2 to 3.75 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner, window 4 to 7 | missed at every corner, pending after three attempts |
 
 The window was chosen on the model bench's sweep of enrolment and readout windows at every
@@ -158,6 +158,17 @@ against the noise-free outcome, uniformity and uniqueness.
 | Uniformity | 0.522 | 0.522 | 0.521 |
 | Uniqueness | 0.494 | 0.494 | 0.495 |
 
+The rows and this table enrol and read each bit at the same corner. Against an enrolment at 27 C
+and 1.2 V, as the key store enrols, a bit comes back wrong or flagged with a probability of
+6.29 % at ss, -40 C and 1.08 V and 6.35 % at ff, 85 C and 1.32 V (model bench on 6efcd8e, the
+key-store table of `doc/datasheet.rst`), and the key store's code is sized on those.
+
+A temperature flip is a bit decided at both -40 C and 85 C with opposite noise-free responses.
+A bit flagged at either temperature is not counted. The noise-free phase at oscillation 4
+changes side of the decision point between the two temperatures for 4.01 % of the bits,
+4.9 times the flips, and 79 % of those are flagged at either temperature (model bench at
+tt on 6efcd8e).
+
 The drawn stage is slower than the schematic array with its old wire loads (130 ps a stage at
 tt and 218 ps at ss_cold in the model bench, against 104 and 169 ps), so the jitter and the
 static noise of a pass grew with it. The model's arbiter copies take their edges from their
@@ -175,7 +186,10 @@ bench on 618b5e2, 32 instances by 2048 challenges by 8 static states). Reading a
 73 us. `doc/datasheet.rst` gives the table.
 
 `make population` runs eight instances by sixteen random challenges at ss_cold through the
-calibrated loop bench and types out `doc/population.rst`. `doc/datasheet.rst` is the datasheet.
+calibrated loop bench and types out `doc/population.rst`. It was last run on the schematic
+array, where 2 of its 128 cases decided against the sign of their dosc, and not on the drawn
+core. On the drawn core the cases whose challenge the model did not choose for its crossing are
+the ones of the row loop_against_offset. `doc/datasheet.rst` is the datasheet.
 
 Five planted faults are patches that the sign-off applies to a copy. Each must fail its row.
 
