@@ -217,7 +217,10 @@ of `.ci/run` on a clean clone, with nothing else on the machine). In it the sign
 check took 49.5 minutes. The calibrated loop bench is the largest part, now with its cases in a
 window to 7 and the product readouts at tt, then the model bench, whose 32 arbiter copies take
 most of its time, and the gain bench at ss_cold. The loop bench now runs up to three more cases
-on each sample, and the gain bench at ss_cold has 45 minutes.
+on each sample, and the gain bench at ss_cold has 45 minutes. In a CI run of 0e26927 (2 hours
+of wall time) the nine loop samples shared the eight cores at about ten minutes a run, and the
+60-minute time-out stopped every tt sample after its calibration and four of its seven runs, so
+the loop bench now has 120 minutes and the model bench 40.
 
 ## Set-up
 
