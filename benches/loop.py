@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -75,6 +76,10 @@ PRODUCT_CORNER = "tt"
 # Population mode: challenges drawn at random for every instance
 POPULATION_CHALLENGES = 16
 
+# ngspice runs of a sample at once. signoff runs eight samples side by side, and a run holds
+# about 0.6 GB.
+WORKERS = 2
+
 # The measure of agreement: the larger of 15 % of the loop's passes and two passes.
 AGREEMENT_SHARE = 0.15
 AGREEMENT_PASSES = 2
@@ -119,6 +124,9 @@ def deck(control):
         "",
         ".control",
         "set num_threads=1",
+        "* The controller's d_cosim instance would lower trtol from 7 to 1 for the whole circuit,",
+        "* which costs a third more time. The core's own benches run at 7.",
+        "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
         "let supply = @vdd[dc]",
@@ -165,12 +173,15 @@ SHOT_STOPS = ("v(xcore.ina) < $&low", "v(xcore.ina) > $&high", "v(xcore.ina) < $
 
 
 def simulate(folder, name, control):
-    path = folder / f"{name}.sp"
+    """One ngspice run in a folder of its own, folder/name, which also takes its waveforms."""
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    path = run / f"{name}.sp"
     path.write_text(deck("\n".join(control)))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
+    with open(run / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=3600)
-    text = (folder / f"{name}.log").read_text()
+    text = (run / f"{name}.log").read_text()
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted",
                                            text, re.MULTILINE):
         raise LoopError(f"ngspice failed in {name}, see {name}.log")
@@ -353,15 +364,21 @@ def main(population=False):
     rng = np.random.default_rng(seed + 7919)
     started = time.monotonic()
 
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return sample(folder, rng, started, pool, population)
+
+
+def sample(folder, rng, started, pool, population):
     # calibration
-    control = []
-    for index, word in enumerate(CALIBRATION):
-        control += timed_run(word, f"calibration{index}", CALIBRATION_STOPS, "5p")
-    simulate(folder, "calibration", control)
+    def calibrate(index):
+        name = f"calibration{index}"
+        simulate(folder, name, timed_run(CALIBRATION[index], name, CALIBRATION_STOPS, "5p"))
+
+    list(pool.map(calibrate, range(len(CALIBRATION))))
     half = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
     runs, offsets, edges = [], {0: [], 1: []}, Edges()
     for index, word in enumerate(CALIBRATION):
-        waves = read_waves(folder / f"calibration{index}.txt")
+        waves = read_waves(folder / f"calibration{index}" / f"calibration{index}.txt")
         runs.append(element_delays(waves, word, half))
         dosc, offset, phase1 = loop_phase(waves, half)
         offsets[parity(word)].append(offset)
@@ -378,11 +395,14 @@ def main(population=False):
     if population:
         population_shots(folder, edges, calibration, offset_by_parity, rng, half, started)
         cases = [int(word) for word in rng.integers(0, 2**32, size=POPULATION_CHALLENGES, dtype=np.uint64)]
-        results = [run_case(folder, index, word, half) for index, word in enumerate(cases)]
+        results = list(pool.map(lambda index: run_case(folder, index, cases[index], half), range(len(cases))))
         return report(folder, results, calibration, edges, started)
 
-    # bench cases, each chosen with every read so far
+    # The cases against s need the calibration alone, so they run beside the bench cases.
     doscs = calibration.dosc(CHOICE_LIST)
+    against_run = pool.submit(against_cases, folder, calibration, doscs, offset_by_parity, half)
+
+    # bench cases, each chosen with every read so far
     results = []
     for index in range(BENCH_CASES):
         lower, upper = edges.estimate()
@@ -395,12 +415,14 @@ def main(population=False):
         for phase_k, q1, q2 in results[-1]["reads"]:
             edges.add(phase_k, q1, q2)
 
-    against = against_cases(folder, calibration, doscs, offset_by_parity, half)
-
     product = []
     if os.environ.get("SIGNOFF_CORNER", "") == PRODUCT_CORNER:
         for index, values in enumerate(results):
             product.append(run_case(folder, f"_product{index}", values["word"], half, puf.READOUT_WINDOW))
+
+    against, notes = against_run.result()
+    for note in notes:
+        print(note)
 
     # Every case is predicted with every read of the instance, the case's own included, since
     # only s and the arbiter's edges come from the case.
@@ -422,7 +444,7 @@ def population_shots(folder, edges, calibration, offset_by_parity, rng, half, st
             word = choose(rng, miss, want)
             predicted = offset_by_parity[want] + calibration.dosc([word])[0]
             simulate(folder, f"shot{shot}", timed_run(word, f"shot{shot}", SHOT_STOPS, "10p"))
-            waves = read_waves(folder / f"shot{shot}.txt")
+            waves = read_waves(folder / f"shot{shot}" / f"shot{shot}.txt")
             phase1 = first_phase(waves, half)
             q1, q2 = read_end(waves, half)
             edges.add(phase1, q1, q2)
@@ -439,21 +461,21 @@ def choose_case(words, doscs, offset_by_parity, lower, upper, gain=1.0):
 
 
 def against_cases(folder, calibration, doscs, offset_by_parity, half):
-    """Cases of a dosc against s, refined on each case's own dosc and s."""
+    """Cases of a dosc against s, refined on each case's own dosc and s, and their notes."""
     word = against_case(CHOICE_LIST, doscs, offset_by_parity)
-    results = []
+    results, notes = [], []
     for attempt in range(AGAINST_CASES):
         results.append(run_case(folder, f"_against{attempt}", word, half))
         last = results[-1]
         wanted = -np.sign(last["offset_ps"]) * AGAINST_DOSC
         step = wanted - last["dosc_ps"]
-        print(f"note: case_against{attempt} {word:#010x} dosc {last['dosc_ps']:.3f} ps s {last['offset_ps']:.3f} ps, "
-              f"{step:+.3f} ps from the aim")
+        notes.append(f"note: case_against{attempt} {word:#010x} dosc {last['dosc_ps']:.3f} ps "
+                     f"s {last['offset_ps']:.3f} ps, {step:+.3f} ps from the aim")
         if 0 < -np.sign(last["offset_ps"]) * last["dosc_ps"] <= AGAINST_CLOSE:
             break
         tried = {result["word"] for result in results}
         word = neighbour(word, step, calibration, tried)
-    return results
+    return results, notes
 
 
 def neighbour(word, step, calibration, tried=()):
@@ -571,7 +593,7 @@ def run_case(folder, index, word, half, window=CHARACTERISATION):
     result["word"] = word
     result["window"] = window
     count = int(result["count"]) if result["finished"] else window[1]
-    result["reads"] = oscillation_reads(read_waves(folder / f"phase_case{index}.txt"), half, count)
+    result["reads"] = oscillation_reads(read_waves(folder / f"case{index}" / f"phase_case{index}.txt"), half, count)
     return result
 
 

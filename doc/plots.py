@@ -48,7 +48,7 @@ def phases(folders, target):
     figure, axes = plt.subplots(figsize=SIZE)
     count = 0
     for folder in folders:
-        for case in sorted(folder.glob("phase_case*.txt")):
+        for case in sorted(folder.glob("case*/phase_case*.txt")):
             rise_a = rising_times(case, 1)
             rise_b = rising_times(case, 2)
             # the arrival after the decision comes from the emptying loop
