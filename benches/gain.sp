@@ -83,8 +83,7 @@ let held = vector(16)
 let slot = 0
 let index = 0
 
-* cases 0 and 1 at 1 ps are printed only, the timing noise is several percent of them
-foreach skew_ps 1 -1 5 -5 20 -20
+foreach skew_ps 5 -5 20 -20
   let value = $skew_ps * 1e-12
   alterparam skew = $&value
   reset
@@ -153,13 +152,11 @@ foreach skew_ps 1 -1 5 -5 20 -20
   echo "gain_rise4_case$&index = $&gain4"
   echo "pass_ns_case$&index = $&pass_ns"
 
-  if index gt 1
-    let held[slot] = gain1
-    let held[slot + 1] = gain2
-    let held[slot + 2] = gain3
-    let held[slot + 3] = gain4
-    let slot = slot + 4
-  end
+  let held[slot] = gain1
+  let held[slot + 1] = gain2
+  let held[slot + 2] = gain3
+  let held[slot + 3] = gain4
+  let slot = slot + 4
   let index = index + 1
 end
 

@@ -82,9 +82,7 @@ let half = @vsup[dc] / 2
 let held = vector(16)
 let slot = 0
 
-* The gain bench's 1 ps cases are printed only, so they are left out here. Cases keep that
-* bench's numbers, so case 2 is still 5 ps.
-let index = 2
+let index = 0
 foreach skew_ps 5 -5 20 -20
   let value = $skew_ps * 1e-12
   alterparam skew = $&value

@@ -418,7 +418,7 @@ def sample(folder, rng, started, pool, population):
     product = []
     if os.environ.get("SIGNOFF_CORNER", "") == PRODUCT_CORNER:
         for index, values in enumerate(results):
-            product.append(run_case(folder, f"_product{index}", values["word"], half, puf.READOUT_WINDOW))
+            product.append(product_case(folder, index, values, half))
 
     against, notes = against_run.result()
     for note in notes:
@@ -597,6 +597,19 @@ def run_case(folder, index, word, half, window=CHARACTERISATION):
     return result
 
 
+def product_case(folder, index, values, half):
+    """A bench case's word in the product's readout window.
+
+    A case that decided at n_min ran exactly as a readout in any window that starts there, since
+    the window's end enters only the controller, so its run stands for the product's.
+    """
+    first = puf.READOUT_WINDOW[0]
+    decided = values["finished"] and not values["unreliable"]
+    if first == values["window"][0] and decided and int(values["count"]) == first:
+        return dict(values, window=puf.READOUT_WINDOW, shared=True)
+    return run_case(folder, f"_product{index}", values["word"], half, puf.READOUT_WINDOW)
+
+
 def outcome_of(values):
     """Loop outcome of a case and whether a decision has the other sign than dosc."""
     finished, unreliable, response = (bool(values[name]) for name in ("finished", "unreliable", "response"))
@@ -663,8 +676,9 @@ def report(folder, results, calibration, edges, started, product=(), against=())
     for index, values in enumerate(product):
         loop_outcome, decided, wrong = outcome_of(values)
         sign = "other sign than dosc" if wrong else ("sign of dosc" if decided else "no decision")
+        shared = ", the bench case's own run, which decided at n_min" if values.get("shared") else ""
         print(f"note: product case{index} challenge {values['word']:#010x} window {values['window'][0]} to "
-              f"{values['window'][1]} outcome {loop_outcome} at oscillation {int(values['count'])}, {sign}")
+              f"{values['window'][1]} outcome {loop_outcome} at oscillation {int(values['count'])}, {sign}{shared}")
         print(f"product_energy_pj_case{index} = {values['energy_pj']:.4g}")
         product_energies.append(values["energy_pj"])
 

@@ -106,7 +106,10 @@ Sources are the array of 32 drawn stages, the arbiter and the loop gate from the
 layouts (capacitance only), the parity switch, the isolation buffers and the controller
 boundary from their schematics (the controller through d_cosim), or the statistical model fed
 by those simulations. Every figure is from the sign-off benches on the code of 618b5e2, apart
-from those that name 6efcd8e, which are from single benches on that code with the same circuit.
+from those that name 6efcd8e, which are from single benches on that code with the same circuit,
+and the whole-loop rows (energy, every corner, against s, cases after N_min and the model
+agreement), which are from the CI sign-off run of 83837ad on the same circuit, where every loop
+run sets trtol to 7.
 
 ===============================  ================  ================================  ============  ==============================
 Row                              Limit             Figure                            Source        Conditions
@@ -125,7 +128,7 @@ Flag rate                        10 %              5.24 % (tt), 3.19 % (ss_cold)
                                                    7.57 % (ff_hot)                                 enrolment and readout
 Bit-error rate (stretch)         0.1 %             0.49 % at ss_cold, missed         model         as above
 Temperature flips (stretch)      5 %               0.83 %, -40 C against 85 C        model         tt, noise-free outcomes
-Energy per bit                   100 pJ            42.2 pJ from start to done        extracted     tt, product window, 3
+Energy per bit                   100 pJ            41.0 pJ from start to done        extracted     tt, product window, 3
                                                                                                    samples by 2 cases
 Latency at the largest count     150 ns            134.5 ns, flag at count 7         extracted     ss_cold
 Whole loop, every corner         0 failures        0 of 18 cases                     extracted     3 samples by 2 cases,
@@ -133,17 +136,17 @@ Whole loop, every corner         0 failures        0 of 18 cases                
                                                                                                    to leave the dead zone
                                                                                                    near oscillation 5,
                                                                                                    window 4 to 7
-Whole loop against s (own)       0 failures        0 of 24 cases                     extracted     3 samples a corner, up to
+Whole loop against s (own)       0 failures        0 of 21 cases                     extracted     3 samples a corner, up to
                                                                                                    3 cases each aimed at a
                                                                                                    dosc of 0.5 ps against s
 Skew gain per pass (own)         0.97 to 1.03      0.9513 (ss_cold) to 1.0266 (tt)   extracted     every corner, missed at
                                                                                                    ss_cold
 Launch offset sigma (own)        2 ps              1.82 ps (tt), 3.56 ps             extracted     40 samples a corner, missed
                                                    (ss_cold), 1.09 ps (ff_hot)                     at ss_cold
-Cases after N_min (own)          a third           0.33 (tt), 0 (ss_cold), 0.17      extracted     3 samples by 2 cases,
-                                                   (ff_hot)                                        missed at ss_cold, ff_hot
-Model agreement                  0 passes over     1.75 to 3.75 (tt), 0 to 4         model and     3 samples by 2 cases a
-                                 the larger of     (ss_cold), -2 to 3.75 (ff_hot)    extracted     corner, missed at every
+Cases after N_min (own)          a third           0 (tt), 0 (ss_cold), 0.17         extracted     3 samples by 2 cases,
+                                                   (ff_hot)                                        missed at every corner
+Model agreement                  0 passes over     -2 to 1.75 (tt), -2 to 3.75       model and     3 samples by 2 cases a
+                                 the larger of     (ss_cold), -2 to 1.75 (ff_hot)    extracted     corner, missed at every
                                  15 % and 2                                                        corner
 Stage alone (own)                gain 0.99 to      0.9985 to 1.0040 through eight    extracted     every corner
                                  1.01 at 20 ps     stages
@@ -247,16 +250,17 @@ four single passes, and the model predicts a case's dosc from that table at the 
 gain, with only s and the arbiter's edges taken from the loop. The cases run in a
 characterisation window of 4 to 7, each the one of a fixed list of 4096 that the model expects
 to leave the dead zone nearest oscillation 5, with the compression that the loop shows on small
-phases. On 618b5e2 the excess read 1.75 to 3.75 passes at tt, 0 to 4 at ss_cold and -2 to 3.75
-at ff_hot. Nine of the eighteen cases flagged where the model expected a decision, with a loop
-dosc of 0.1 to 1.9 ps in size where the calibration gave 2.1 to 3.3 ps, and three decided two to
-three oscillations later than expected. 0.33 of the cases
-decided after N_min at tt, 0 at ss_cold and 0.17 at ff_hot. A case of a few ps still grows more
+phases. In the CI run of 83837ad the excess read -2 to 1.75 passes at tt, -2 to 3.75 at ss_cold
+and -2 to 1.75 at ff_hot. Four of the eighteen cases flagged where the model expected a decision,
+with a loop dosc of 0.19 to 1.07 ps in size where the calibration gave 2.6 to 3.2 ps, and one
+decided at oscillation 4 against the model's outcome, with a loop dosc of 3.71 ps where the
+calibration gave -3.27 ps. No case decided after N_min at tt or ss_cold, and 0.17 of them did at
+ff_hot. A case of a few ps still grows more
 slowly in the loop than its dosc once past zero (``doc/failures.rst``, Phase compression in the
 loop, Cases in the characterisation window). Beside them every instance runs up to three cases
 aimed at a dosc of 0.5 ps against its own s, for the sign rule alone (``doc/failures.rst``,
-Decisions that follow the launch offset). All 24 of them either flagged or decided with the
-sign of their dosc. ``make population`` compares eight instances by sixteen random challenges
+Decisions that follow the launch offset). All 21 of them either flagged (13) or decided with
+the sign of their dosc (8). ``make population`` compares eight instances by sixteen random challenges
 at ss_cold in ``doc/population.rst``. It was last run on the schematic array, where 2 of its 128
 cases decided against the sign of their dosc, and not on the drawn core.
 

@@ -8,8 +8,8 @@ first whole loop, whose sign-off run showed that the two rings lock, and the pla
 it. A third round (22 to 35) read the built loop, its model and its figures, and then the plan
 that followed from it. A fourth round (36 to 46) read the drawn stage's sign-off run, the model
 bench's own files and a sweep of the controller's window. Row 47 came from a run of the whole
-loop outside the benches, and row 48 from a reading of the documents against the benches'
-figures. The table keeps each failing case, the fix that the design carries, and the run or
+loop outside the benches, row 48 from a reading of the documents against the benches'
+figures, and row 49 from a CI job that ran out of time. The table keeps each failing case, the fix that the design carries, and the run or
 test that covers it now.
 
 .. list-table::
@@ -186,7 +186,7 @@ test that covers it now.
      - The switch was timed in the whole loop first and each bench's minutes were set from it.
        Sensitivities are taken once a corner.
      - The CI times in ``README.md``. The calibrated loop bench runs in CI, its four calibration
-       words in one ngspice session.
+       words two at a time.
    * - 22
      - The bit-error rate was taken against the noise-free outcome, so a bit whose reference
        flags could never err, while a key store enrols each bit with one noisy readout.
@@ -261,8 +261,8 @@ test that covers it now.
    * - 31
      - The calibrated agreement bench did not fit the CI budget as built.
      - serious
-     - The calibration words share one ngspice session, each stops at its passes, and the model
-       bench runs its decks side by side. The CI time is recorded.
+     - Each calibration word stops at its passes, a loop sample runs two ngspice runs at once,
+       and the model bench runs its decks side by side. The CI time is recorded.
      - The CI times in ``README.md``.
    * - 32
      - The error correction would have been sized on the bit-error rate alone, at one
@@ -385,3 +385,11 @@ test that covers it now.
      - The rows say that they enrol and read at the same corner, and the datasheet gives each
        bit's chance of a wrong or flagged readout against 27 C and 1.2 V.
      - The model bench's bit_failure figures.
+   * - 49
+     - The CI job ran past two hours, because each loop sample ran its eight to ten launches one
+       after another.
+     - serious
+     - Two ngspice runs a loop sample at once with the cases against s beside the bench cases,
+       trtol 7 in every loop run as in the core's own benches, and the gain bench's skews side
+       by side.
+     - The CI times in ``README.md``.

@@ -220,3 +220,27 @@ def test_crossing_at_any_gain_meets_the_phase(gain, s, dosc):
     assert np.isfinite(n) and n > 0
     edge = upper if puf.phase(n + 1, s, dosc, gain) > s else lower
     assert puf.phase(n, s, dosc, gain) == pytest.approx(edge, abs=1e-9)
+
+
+def case_values(count, finished=1.0, unreliable=0.0):
+    return {"word": 0x1234, "window": loop.CHARACTERISATION, "count": float(count), "finished": finished,
+            "unreliable": unreliable, "response": 1.0, "energy_pj": 40.0}
+
+
+@pytest.mark.parametrize("count, unreliable, shared", [(4, 0.0, True), (5, 0.0, False), (4, 1.0, False),
+                                                       (7, 1.0, False)])
+def test_product_readout_shares_only_a_decision_at_n_min(monkeypatch, count, unreliable, shared):
+    runs = []
+    monkeypatch.setattr(loop, "run_case", lambda folder, index, word, half, window: runs.append(window) or {"run": True})
+    result = loop.product_case(Path("."), 0, case_values(count, unreliable=unreliable), HALF)
+    if shared:
+        assert runs == [] and result["window"] == puf.READOUT_WINDOW and result["energy_pj"] == 40.0
+    else:
+        assert runs == [puf.READOUT_WINDOW] and result == {"run": True}
+
+
+def test_product_readout_runs_when_the_case_did_not_finish(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "run_case", lambda folder, index, word, half, window: runs.append(window) or {})
+    loop.product_case(Path("."), 1, case_values(4, finished=0.0), HALF)
+    assert runs == [puf.READOUT_WINDOW]

@@ -70,7 +70,9 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 
 The figures below are from the sign-off benches on the code of commit 618b5e2: `signoff run` of
 the arbiter, loop gate and stage configurations, and every bench of `signoff/atrloopkey.toml` at
-its corners and samples (`signoff run` and `signoff sim`), on 8 cores. The 32 stages of the switch
+its corners and samples (`signoff run` and `signoff sim`), on 8 cores. The rows of the whole loop
+(every corner, against s, energy, latches, cases after N_min and the model agreement) are from the
+CI sign-off run of 83837ad, on the same circuit, where every loop run sets trtol to 7. The 32 stages of the switch
 array, the arbiter and the loop gate are simulated from their extracted layouts (capacitance
 only), and the parity switch, the isolation buffers and the controller boundary from their
 schematics. The model rows are the model bench's figures, in the product's windows (enrolment
@@ -83,14 +85,14 @@ and readout at oscillation 4 alone).
 | Single-pass mismatch over jitter | at least 6 | 13.57 (tt), 14.48 (ss_cold), 13.51 (ff_hot) | 40 samples a corner, white jitter | met |
 | Whole loop, typical | 0 failures | 0 | tt, 3 samples by 2 chosen challenges | met |
 | Whole loop, every corner | 0 failures | 0 of 18 cases | 3 samples by 2 challenges at each corner, each chosen by the model to leave the dead zone near oscillation 5, window 4 to 7 | met |
-| Whole loop against s (own row) | 0 failures | 0 of 24 cases | 3 samples at each corner, up to 3 cases aimed at a dosc of 0.5 ps against s | met |
-| Energy per bit | at most 100 pJ | 42.2 pJ from the start pulse to done | tt, product window, mean of 3 samples by 2 challenges | met |
+| Whole loop against s (own row) | 0 failures | 0 of 21 cases | 3 samples at each corner, up to 3 cases aimed at a dosc of 0.5 ps against s | met |
+| Energy per bit | at most 100 pJ | 41.0 pJ from the start pulse to done | tt, product window, mean of 3 samples by 2 challenges | met |
 | Latency at the maximum count | at most 150 ns | 134.5 ns | ss_cold, no mismatch, flag at count 7 | met |
 | Logic bench and reset test | 0 | 0 and 0 | Verilator and Icarus, every window and every refused one | met |
 | Skew gain per pass (own row) | 0.97 to 1.03 | 0.9792 to 1.0266 (tt), 0.9513 to 1.0227 (ss_cold), 0.9855 to 1.0250 (ff_hot) | nominal core, 5 and 20 ps, every corner | largest met, smallest missed at ss_cold, pending |
 | Launch offset sigma (own row) | at most 2 ps | 1.82 ps (tt), 3.56 ps (ss_cold), 1.09 ps (ff_hot) | 40 samples a corner | missed at ss_cold, pending |
 | Latches at rail at launch (own row) | at most 10 mV | 0.084 to 0.088 mV | every loop case | met |
-| Cases after N_min (own row) | at least a third | 0.33 (tt), 0 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases, window 4 to 7 | met at tt, missed at ss_cold and ff_hot, pending after three attempts |
+| Cases after N_min (own row) | at least a third | 0 (tt), 0 (ss_cold), 0.17 (ff_hot) | mean of 3 samples by 2 cases, window 4 to 7 | missed at every corner, pending after three attempts |
 | Arbiter alone (signoff/arbiter.toml) | 4 to 12 ps | 8.16 to 9.10 ps, DRC clean, LVS match, 536 um2 | extracted, behind the drawn stage, every corner | SIGNOFF PASS |
 | Loop gate alone (signoff/loopgate.toml) | gain 0.99 to 1.01 at 20 ps | 0.9977 to 1.0008, DRC clean, LVS match, 36.8 um2 | extracted, every corner | SIGNOFF PASS |
 | Stage alone (signoff/stage.toml) | gain 0.99 to 1.01 through eight stages at 20 ps | 0.9985 to 1.0040, DRC clean, LVS match, 1401 um2 drawn, 1355 um2 at its pitch | extracted, every corner | SIGNOFF PASS |
@@ -102,7 +104,7 @@ and readout at oscillation 4 alone).
 | Flag rate (model) | at most 10 % | 5.24 % (tt), 3.19 % (ss_cold), 7.57 % (ff_hot) | same population, enrolled and read at the same corner, the larger of enrolment and readout flags | met |
 | Bit-error rate, stretch (model) | at most 0.1 % | 0.49 % at ss_cold | same population, enrolled and read at the same corner | missed, printed |
 | Temperature flips, stretch (model) | at most 5 % | 0.83 % | tt, the same instances at -40 C and 85 C, noise-free outcomes | met |
-| Model agreement | excess at most 0 passes | 1.75 to 3.75 (tt), 0 to 4 (ss_cold), -2 to 3.75 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner, window 4 to 7 | missed at every corner, pending after three attempts |
+| Model agreement | excess at most 0 passes | -2 to 1.75 (tt), -2 to 3.75 (ss_cold), -2 to 1.75 (ff_hot) | loop bench, 3 samples by 2 chosen cases a corner, window 4 to 7 | missed at every corner, pending after three attempts |
 
 The window was chosen on the model bench's sweep of enrolment and readout windows at every
 corner. Each cell gives the bit-error rate with its 95 % bound, then the readout flags and the
@@ -212,15 +214,16 @@ pass). It was stopped before ff_hot, so the document still holds the earlier run
 met on the way in `doc/failures.rst`, and every row and part that is not met or not built in
 `signoff/pending`.
 
-The CI job on f22cb8c took 53.2 minutes of wall time and 339 CPU-minutes on 8 cores (GNU time
-of `.ci/run` on a clean clone, with nothing else on the machine). In it the sign-off's spec
-check took 49.5 minutes. The calibrated loop bench is the largest part, now with its cases in a
-window to 7 and the product readouts at tt, then the model bench, whose 32 arbiter copies take
-most of its time, and the gain bench at ss_cold. The loop bench now runs up to three more cases
-on each sample, and the gain bench at ss_cold has 45 minutes. In a CI run of 0e26927 (2 hours
-of wall time) the nine loop samples shared the eight cores at about ten minutes a run, and the
-60-minute time-out stopped every tt sample after its calibration and four of its seven runs, so
-the loop bench now has 120 minutes and the model bench 40.
+The CI job on 83837ad took 117 minutes of wall time and 743 CPU-minutes on 8 cores (GNU time
+of `.ci/run` on a clean clone, with nothing else on the machine), and the sign-off's spec check
+took 111 minutes of it. The CI job has two hours. The loop bench is the largest part (its nine
+samples from 31 to 53 minutes each, two ngspice runs at a time), then the 120 single passes
+(20 minutes on the eight cores), the model bench and the gain bench. The gain bench started
+last, when the loop samples had freed their slots, and ran its six launch skews one after
+another for 34 minutes at ss_cold. Since then it runs its four gating skews (5 and 20 ps of
+either sign) side by side (`benches/gain.py` on the deck `benches/gain.sp`), and the 1 ps
+skews, which were printed only, are gone. A product readout at tt also reuses its bench case
+when that case decided at n_min, since the run is then the same.
 
 ## Set-up
 
@@ -239,16 +242,20 @@ bash .ci/run    # installs the Python packages, builds, runs pytest, the rule sc
 `make loop` runs the loop bench (`benches/loop.py`) at tt on two mismatch samples. For each
 sample it first times every element of the array and the return, on both rails, rising and
 falling, in single passes at four calibration challenges (all straight, all crossed, and both
-with stage 0 flipped), all in one ngspice session. It then picks two challenges from a fixed list
+with stage 0 flipped). It then picks two challenges from a fixed list
 of 4096, each the one that the calibrated additive model (`model/atrloopkey/puf.py`) expects to
 leave the dead zone nearest oscillation 5 of the characterisation window (n_min 4 to n_max 7), with
 the compression that the loop shows on small phases. Each runs from the start pulse to done in
 that window, and at tt the same two challenges run again in the product's window (4 alone) for
-the energy of a product readout. Up to three more cases on each sample are not chosen by their
+the energy of a product readout, except a case that decided at oscillation 4, whose run is the
+product readout itself. Up to three more cases on each sample are not chosen by their
 crossing. They aim at a dosc of 0.5 ps against the sample's own launch offset s, where phi(n)
 keeps the sign of s longest, the first from the list and each further one a two-bit neighbour
 of the last, chosen on the calibrated change that the last case's own dosc still needed. They
-are judged by the same sign rule in the row loop_against_offset. The bench prints, per case, the step dosc and the launch offset
+are judged by the same sign rule in the row loop_against_offset. They need the calibration
+alone, so they run beside the bench cases. A sample runs two ngspice runs at once, each in a
+folder of its own, and each run sets trtol back to ngspice's default of 7, which the
+controller's d_cosim instance would otherwise lower to 1 for the whole circuit. The bench prints, per case, the step dosc and the launch offset
 s in ps, the model's dosc, the loop's and the model's passes to decision (the model at the
 corner's skew gain) and the energy, and then the failures, the mean energy of the product
 readouts, the largest distance of the latches from a rail at launch, the share of cases that
