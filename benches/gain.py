@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import ngspice_run
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "gain.sp"
 FIGURES = ("launch_skew_ps", "gain_fall1", "gain_rise2", "gain_fall3", "gain_rise4", "pass_ns")
@@ -45,18 +47,7 @@ def case_deck(text, index, skew):
 
 
 def run(folder, index, text, skew):
-    run_folder = folder / f"case{index}"
-    run_folder.mkdir(exist_ok=True)
-    path = run_folder / f"case{index}.sp"
-    path.write_text(case_deck(text, index, skew))
-    with open(run_folder / f"case{index}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=run_folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=2700)
-    output = (run_folder / f"case{index}.log").read_text()
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted",
-                                           output, re.MULTILINE):
-        raise GainError(f"ngspice failed in case {index}, see case{index}/case{index}.log")
-    return output
+    return ngspice_run.run(folder, f"case{index}", case_deck(text, index, skew), timeout=2700)
 
 
 def case_figures(output, index):
@@ -96,6 +87,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (GainError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (GainError, ngspice_run.SpiceError, OSError, KeyError, ValueError,
+            subprocess.TimeoutExpired) as error:
         print(f"gain: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from atrloopkey import puf  # noqa: E402
 from atrloopkey.rates import FLAG  # noqa: E402
+import ngspice_run  # noqa: E402
 
 STAGES = 32
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -173,19 +174,8 @@ SHOT_STOPS = ("v(xcore.ina) < $&low", "v(xcore.ina) > $&high", "v(xcore.ina) < $
 
 
 def simulate(folder, name, control):
-    """One ngspice run in a folder of its own, folder/name, which also takes its waveforms."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    path = run / f"{name}.sp"
-    path.write_text(deck("\n".join(control)))
-    with open(run / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=3600)
-    text = (run / f"{name}.log").read_text()
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted",
-                                           text, re.MULTILINE):
-        raise LoopError(f"ngspice failed in {name}, see {name}.log")
-    return text
+    """One ngspice run in folder/name, which also takes its waveforms."""
+    return ngspice_run.run(folder, name, deck("\n".join(control)), timeout=3600)
 
 
 # Waveforms
@@ -716,6 +706,6 @@ if __name__ == "__main__":
         if sys.argv[1:] not in ([], ["population"]):
             raise LoopError(f"unknown arguments {sys.argv[1:]}, only population is known")
         sys.exit(main(population=sys.argv[1:] == ["population"]))
-    except (LoopError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (LoopError, ngspice_run.SpiceError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -260,8 +260,8 @@ slowly in the loop than its dosc once past zero (``doc/failures.rst``, Phase com
 loop, Cases in the characterisation window). Beside them every instance runs up to three cases
 aimed at a dosc of 0.5 ps against its own s, for the sign rule alone (``doc/failures.rst``,
 Decisions that follow the launch offset). All 21 of them either flagged (13) or decided with
-the sign of their dosc (8). ``make population`` compares eight instances by sixteen random challenges
-at ss_cold in ``doc/population.rst``. It was last run on the schematic array, where 2 of its 128
+the sign of their dosc (8). ``make population`` compares eight instances by sixteen random
+challenges at ss_cold in ``doc/population.rst``. It was last run on the schematic array, where 2 of its 128
 cases decided against the sign of their dosc, and not on the drawn core.
 
 Key store

@@ -9,8 +9,8 @@ it. A third round (22 to 35) read the built loop, its model and its figures, and
 that followed from it. A fourth round (36 to 46) read the drawn stage's sign-off run, the model
 bench's own files and a sweep of the controller's window. Row 47 came from a run of the whole
 loop outside the benches, row 48 from a reading of the documents against the benches'
-figures, and row 49 from a CI job that ran out of time. The table keeps each failing case, the fix that the design carries, and the run or
-test that covers it now.
+figures, and row 49 from a CI job that ran out of time. The table keeps each failing case, the
+fix that the design carries, and the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1

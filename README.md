@@ -71,9 +71,9 @@ settle their gate nets to within 1 % in 4.1 ns at ss_cold.
 The figures below are from the sign-off benches on the code of commit 618b5e2: `signoff run` of
 the arbiter, loop gate and stage configurations, and every bench of `signoff/atrloopkey.toml` at
 its corners and samples (`signoff run` and `signoff sim`), on 8 cores. The rows of the whole loop
-(every corner, against s, energy, latches, cases after N_min and the model agreement) are from the
-CI sign-off run of 83837ad, on the same circuit, where every loop run sets trtol to 7. The 32 stages of the switch
-array, the arbiter and the loop gate are simulated from their extracted layouts (capacitance
+(typical, every corner, against s, energy, latches, cases after N_min and the model agreement)
+are from the CI sign-off run of 83837ad, on the same circuit, where every loop run sets trtol to
+7. The 32 stages of the switch array, the arbiter and the loop gate are simulated from their extracted layouts (capacitance
 only), and the parity switch, the isolation buffers and the controller boundary from their
 schematics. The model rows are the model bench's figures, in the product's windows (enrolment
 and readout at oscillation 4 alone).
@@ -217,10 +217,10 @@ met on the way in `doc/failures.rst`, and every row and part that is not met or 
 The CI job on 83837ad took 117 minutes of wall time and 743 CPU-minutes on 8 cores (GNU time
 of `.ci/run` on a clean clone, with nothing else on the machine), and the sign-off's spec check
 took 111 minutes of it. The CI job has two hours. The loop bench is the largest part (its nine
-samples from 31 to 53 minutes each, two ngspice runs at a time), then the 120 single passes
+samples from 27 to 61 minutes each, two ngspice runs at a time), then the 120 single passes
 (20 minutes on the eight cores), the model bench and the gain bench. The gain bench started
 last, when the loop samples had freed their slots, and ran its six launch skews one after
-another for 34 minutes at ss_cold. Since then it runs its four gating skews (5 and 20 ps of
+another for about half an hour at ss_cold. Since then it runs its four gating skews (5 and 20 ps of
 either sign) side by side (`benches/gain.py` on the deck `benches/gain.sp`), and the 1 ps
 skews, which were printed only, are gone. A product readout at tt also reuses its bench case
 when that case decided at n_min, since the run is then the same.
@@ -255,7 +255,8 @@ of the last, chosen on the calibrated change that the last case's own dosc still
 are judged by the same sign rule in the row loop_against_offset. They need the calibration
 alone, so they run beside the bench cases. A sample runs two ngspice runs at once, each in a
 folder of its own, and each run sets trtol back to ngspice's default of 7, which the
-controller's d_cosim instance would otherwise lower to 1 for the whole circuit. The bench prints, per case, the step dosc and the launch offset
+controller's d_cosim instance would otherwise lower to 1 for the whole circuit. The bench
+prints, per case, the step dosc and the launch offset
 s in ps, the model's dosc, the loop's and the model's passes to decision (the model at the
 corner's skew gain) and the energy, and then the failures, the mean energy of the product
 readouts, the largest distance of the latches from a rail at launch, the share of cases that
