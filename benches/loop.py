@@ -126,7 +126,7 @@ def deck(control):
         ".control",
         "set num_threads=1",
         "* The controller's d_cosim instance would lower trtol from 7 to 1 for the whole circuit,",
-        "* which costs a third more time. The core's own benches run at 7.",
+        "* which takes about 1.4 times as long. The core's own benches run at 7.",
         "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",

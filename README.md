@@ -223,7 +223,9 @@ last, when the loop samples had freed their slots, and ran its six launch skews 
 another for about half an hour at ss_cold. Since then it runs its four gating skews (5 and 20 ps of
 either sign) side by side (`benches/gain.py` on the deck `benches/gain.sp`), and the 1 ps
 skews, which were printed only, are gone. A product readout at tt also reuses its bench case
-when that case decided at n_min, since the run is then the same.
+when that case decided at n_min, since the run is then the same. With these changes the CI job
+on 84b54c5 took 95.5 minutes of wall time and 719 CPU-minutes, its spec check 90 minutes, with
+every figure of the loop bench as on 83837ad.
 
 ## Set-up
 
